@@ -1,0 +1,156 @@
+"""Run one ngspice deck at one corner, outside signoff.
+
+The deck is written as for signoff: a title line, no model or cell lines,
+the supply from {vdd}, figures echoed as "name = value". The header that
+signoff would write (corner libraries, temperature, seed, vdd) is added
+here, and the leaf cells of signoff/agrin_tick.toml are included.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "agrin_tick.toml"
+LIMITS = ROOT / "signoff" / "agrin_tick.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise DeckError(f"unknown corner '{name}'; the corners are {', '.join(table)}")
+    return table[name]
+
+
+def leaf_cells():
+    with open(CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    paths = []
+    for cell in config.get("cell", []):
+        path = ROOT / cell["schematic"]
+        # a cell not yet written fails in ngspice as an unknown subcircuit
+        if path.exists():
+            paths.append(path)
+    return paths
+
+
+def spice_options():
+    with open(CONFIG, "rb") as handle:
+        options = tomllib.load(handle).get("spice", {}).get("options", "")
+    return f".options {options}\n" if options else ""
+
+
+def header(point, temp, vdd, seed=None):
+    process = point.get("process", "tt")
+    res = point.get("res", "typ")
+    cap = point.get("cap", "typ")
+    tail = "_mismatch" if seed is not None else ""
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{tail}",
+        f".lib {MODELS}/cornerRES.lib res_{res}{tail}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}{tail}",
+        f".option seed={seed if seed is not None else 1}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    return "\n".join(lines) + "\n" + spice_options()
+
+
+def absolute_includes(body):
+    def fix(match):
+        path = match.group(2)
+        if not os.path.isabs(path):
+            path = str(ROOT / path)
+        return f"{match.group(1)}{path}"
+
+    return re.sub(r"(?im)^(\s*\.include\s+)(\S+)", fix, body)
+
+
+def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=()):
+    point = corner(corner_name)
+    vdd = point["vdd"] if vdd is None else vdd
+    temp = point["temp"] if temp is None else temp
+    text = Path(deck).read_text()
+    title, _, body = text.partition("\n")
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    cells = "".join(f".include {path}\n" for path in [STDCELLS, *leaf_cells()])
+    extra = "".join(f".param {param}\n" for param in params)
+    out = run / "run.sp"
+    out.write_text(f"{title}\n* {corner_name}, {vdd} V, {temp} C\n"
+                   + header(point, temp, vdd, seed) + cells + extra + absolute_includes(body))
+    init = [f"osdi {KIT}/libs.tech/ngspice/osdi/{name}" for name in OSDI]
+    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n" + "\n".join(init) + "\n")
+    return out
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=(), timeout=1800):
+    path = write(deck, run_dir, corner_name, vdd, temp, seed, params)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise DeckError(f"{deck}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (path.parent / "run.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
+    if done.returncode != 0 or bad:
+        reason = bad[0] if bad else f"exit {done.returncode}"
+        raise DeckError(f"{deck}: ngspice failed at {corner_name} ({reason}); see {path.parent}/run.log")
+    return figures(done.stdout)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--seed", type=int)
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, more .params")
+    parser.add_argument("--run", help="run folder (default build/run/DECK-CORNER)")
+    args = parser.parse_args(argv)
+    run_dir = args.run or ROOT / "build" / "run" / f"{Path(args.deck).stem}-{args.corner}"
+    try:
+        found = run(args.deck, run_dir, args.corner, args.vdd, args.temp, args.seed, args.param)
+    except DeckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
