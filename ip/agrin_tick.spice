@@ -1,0 +1,29 @@
+.subckt agrin_tick VDD VSS EN VREF T5 T4 T3 T2 T1 T0 CLK READY
+
+* reference filters; the comparators get their own RC so that their
+* kickback does not reach the op-amp input
+xrvrefa VREF VREFA VSS rhigh w=0.5u l=7.3u
+xcvrefa VREFA VSS cap_cmim w=36.5u l=36.5u
+xrvrefc VREFA VREFC VSS rhigh w=0.5u l=7.3u
+xcvrefc VREFC VSS cap_cmim w=51.6u l=51.6u
+
+* current reference
+xamp VDD VSS VREFA SENSE FORCE IIN FG PB ENIB vtoi_amp
+xstring FORCE SENSE VSS C0 C1 C2 C3 C4 C5 C6 C7 F0 F1 F2 F3 F4 F5 F6 F7 rstring
+xstart VDD VSS PB FG ENI ENIB NOCUR startup
+
+* timing core
+xcore VDD VSS IIN PB VREFC ENI ENIB CHGA RSTA CHGB RSTB SET RST core
+
+* latch, clock output, control
+xlatch VDD VSS SET RST ENI Q CHGA RSTA CHGB RSTB srlatch
+xbuffer VDD VSS Q CLK outbuf
+xcontrol VDD VSS EN CLK NOCUR T0 T1 T2 T3 T4 T5 C0 C1 C2 C3 C4 C5 C6 C7
++ F0 F1 F2 F3 F4 F5 F6 F7 READY ENI ENIB osc_ctrl
+
+* wire estimate: bias and enable lines across the macro, about 150 um each
+cw_pb PB VSS 20f
+cw_eni ENI VSS 20f
+cw_enib ENIB VSS 20f
+cw_q Q VSS 5f
+.ends agrin_tick

@@ -1,0 +1,74 @@
+"""Figures of a whole-circuit run, read from the raw file its deck wrote.
+
+    python3 -m meas.post osc [RUN_DIR]      freq_mhz, duty_pct, idd_ua
+    python3 -m meas.post startup [RUN_DIR]  t_first_edge_ns
+
+RUN_DIR defaults to $SIGNOFF_DIR. The deck writes BENCH.raw there with the
+vectors clk, vdd (the supply node) and i(vdd) (osc), or clk, en (startup),
+and echoes the supply voltage it used as "vdd_v".
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from meas import raw, wave
+
+PERIODS = 4
+
+
+def supply(run_dir):
+    log = Path(run_dir) / "run.log"
+    for line in log.read_text().splitlines() if log.exists() else []:
+        name, _, value = line.partition("=")
+        if name.strip() == "vdd_v":
+            return float(value)
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd:
+        return float(vdd)
+    raise wave.WaveError("no supply voltage: neither vdd_v in run.log nor SIGNOFF_VDD")
+
+
+def osc(table, vdd):
+    time = raw.trace(table, "time")
+    found = wave.clock(time, raw.trace(table, "v(clk)"), vdd, PERIODS)
+    current = -raw.trace(table, "i(vdd)")
+    idd = wave.average(time, current, found["start"], found["stop"])
+    return {"freq_mhz": found["freq_hz"] / 1e6, "duty_pct": 100.0 * found["duty"], "idd_ua": idd * 1e6}
+
+
+def startup(table, vdd):
+    time = raw.trace(table, "time")
+    enable = wave.crossings(time, raw.trace(table, "v(en)"), 0.5 * vdd, +1)
+    if len(enable) == 0:
+        raise wave.WaveError("EN never rises")
+    delay = wave.first_edge(time, raw.trace(table, "v(clk)"), vdd, enable[0])
+    return {"t_first_edge_ns": delay * 1e9}
+
+
+BENCHES = {"osc": osc, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m meas.post {{{','.join(BENCHES)}}} [RUN_DIR]", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    run_dir = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("error: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        table = raw.read(Path(run_dir) / f"{bench}.raw")
+        figures = BENCHES[bench](table, supply(run_dir))
+    except (raw.RawError, wave.WaveError, OSError) as error:
+        print(f"error: {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+module osc_ctrl (
+    input  logic       en,
+    input  logic       clk,
+    input  logic       nocur,
+    input  logic [5:0] trim,
+    output logic [7:0] coarse,
+    output logic [7:0] fine,
+    output logic       ready,
+    output logic       eni,
+    output logic       enib
+);
+
+    localparam logic [3:0] READY_COUNT = 4'd14;
+
+    logic clear_n;
+    logic clear_n_hold;
+    logic hold;
+    logic sync_first, sync_second;
+    logic [3:0] count;
+
+    // string decoders
+    assign coarse = 8'b1 << trim[5:3];
+    assign fine = 8'b1 << trim[2:0];
+
+    // EN low or no current clears everything that counts
+    assign clear_n = en & ~nocur;
+
+    assign clear_n_hold = ~nocur;
+
+    // hold is set at each rising CLK edge while EN is high, so a fall of EN
+    // while CLK is high keeps the oscillator on until CLK falls (no runt).
+    // The no-current flag clears it, so a latch that wakes high with EN low
+    // is not kept running.
+    always_ff @(posedge clk or negedge clear_n_hold) begin
+        if (!clear_n_hold) hold <= 1'b0;
+        else hold <= en;
+    end
+
+    assign eni = en | (clk & hold);
+    assign enib = ~eni;
+
+    // release synchronised to CLK
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            sync_first <= 1'b0;
+            sync_second <= 1'b0;
+        end else begin
+            sync_first <= 1'b1;
+            sync_second <= sync_first;
+        end
+    end
+
+    // saturating count; with the two synchroniser edges READY rises at the
+    // 16th rising CLK edge after the clear is released
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) count <= 4'd0;
+        else if (sync_second && count != READY_COUNT) count <= count + 4'd1;
+    end
+
+    assign ready = (count == READY_COUNT);
+
+endmodule

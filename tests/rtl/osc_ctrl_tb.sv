@@ -1,0 +1,88 @@
+`timescale 1ns/1ps
+module osc_ctrl_tb;
+    logic en, clk, nocur;
+    logic [5:0] trim = 6'd28;
+    logic [7:0] coarse, fine;
+    logic ready, eni, enib;
+    int failures = 0;
+    int edges;
+
+    osc_ctrl dut (.*);
+
+    task automatic check(input string what, input logic got, input logic want);
+        if (got !== want) begin
+            failures++;
+            $display("miss: %s: %b, expected %b at %0t", what, got, want, $time);
+        end
+    endtask
+
+    task automatic cycle;
+        #15 clk = 1;
+        #16 clk = 0;
+    endtask
+
+    initial begin
+        // inputs leave x after the flops wait, as at power-up
+        #1 en = 0;
+        clk = 0;
+        nocur = 1;
+
+        // decoders
+        for (int code = 0; code < 64; code++) begin
+            trim = code;
+            #1;
+            check($sformatf("coarse at %0d", code), coarse == (8'b1 << code[5:3]), 1'b1);
+            check($sformatf("fine at %0d", code), fine == (8'b1 << code[2:0]), 1'b1);
+        end
+        trim = 28;
+
+        // disabled, no current
+        #5;
+        check("eni while EN low", eni, 1'b0);
+        check("enib while EN low", enib, 1'b1);
+        check("ready while EN low", ready, 1'b0);
+
+        // enable, current comes up before the first edge
+        en = 1;
+        #1 check("eni follows EN at once", eni, 1'b1);
+        #50 nocur = 0;
+        edges = 0;
+        while (!ready && edges < 40) begin
+            cycle();
+            edges++;
+        end
+        check("ready at the 16th rising edge", edges == 16, 1'b1);
+        repeat (5) cycle();
+        check("ready holds", ready, 1'b1);
+
+        // EN falls while CLK is high: eni waits for the fall
+        #15 clk = 1;
+        #5 en = 0;
+        #1 check("eni held while CLK high", eni, 1'b1);
+        check("ready cleared by EN low", ready, 1'b0);
+        #10 clk = 0;
+        #1 check("eni falls with CLK", eni, 1'b0);
+        #20 nocur = 1;
+
+        // EN falls while CLK is low: at once
+        #20 en = 1;
+        #20 nocur = 0;
+        repeat (20) cycle();
+        check("ready again", ready, 1'b1);
+        #5 en = 0;
+        #1 check("eni falls at once with CLK low", eni, 1'b0);
+        #20 nocur = 1;
+
+        // current lost while running with EN high
+        #20 en = 1;
+        #20 nocur = 0;
+        repeat (20) cycle();
+        nocur = 1;
+        #1 check("ready cleared by no current", ready, 1'b0);
+        check("eni stays with EN high", eni, 1'b1);
+
+        $display("%0d passed, %0d failed", failures == 0 ? 1 : 0, failures == 0 ? 0 : 1);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+endmodule

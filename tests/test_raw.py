@@ -1,0 +1,80 @@
+import subprocess
+
+import numpy as np
+import pytest
+
+import raw_cases
+from meas import post, raw, wave
+
+
+def write(tmp_path, name, data):
+    path = tmp_path / name
+    path.write_bytes(data)
+    return path
+
+
+def test_ascii_reads(tmp_path):
+    table = raw.read(write(tmp_path, "good.raw", raw_cases.good_ascii()))
+    assert set(table) == {"time", "v(clk)"}
+    assert raw.trace(table, "V(CLK)").max() == pytest.approx(1.2)
+
+
+def test_binary_reads(tmp_path):
+    time, clk = raw_cases.clock(62.5e-9, 0.4, 1.2, 3)
+    table = raw.read(write(tmp_path, "good.raw", raw_cases.binary(["time", "v(clk)"], [time, clk])))
+    assert np.allclose(table["v(clk)"], clk)
+
+
+@pytest.mark.parametrize("case", ["truncated_binary", "truncated_ascii", "garbled_value", "garbled_header"])
+def test_broken_files_fail(tmp_path, case):
+    path = write(tmp_path, f"{case}.raw", getattr(raw_cases, case)())
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+
+
+def test_empty_and_missing_fail(tmp_path):
+    with pytest.raises(raw.RawError):
+        raw.read(write(tmp_path, "empty.raw", b""))
+    with pytest.raises(OSError):
+        raw.read(tmp_path / "absent.raw")
+
+
+def test_missing_vector_fails(tmp_path):
+    table = raw.read(write(tmp_path, "good.raw", raw_cases.good_ascii()))
+    with pytest.raises(raw.RawError):
+        raw.trace(table, "v(ramp)")
+
+
+def test_ngspice_file_of_known_clock(tmp_path):
+    deck = tmp_path / "pulse.sp"
+    deck.write_text("""known clock
+vclk clk 0 pulse(0 1.2 10n 0.2n 0.2n 24.8n 62.5n)
+rl clk 0 1k
+.control
+tran 50p 400n
+write pulse.raw v(clk)
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
+    table = raw.read(tmp_path / "pulse.raw")
+    found = wave.clock(raw.trace(table, "time"), raw.trace(table, "v(clk)"), 1.2, periods=4)
+    assert found["freq_hz"] == pytest.approx(16e6, rel=1e-4)
+    assert found["duty"] == pytest.approx(25.0 / 62.5, abs=1e-3)
+
+
+def test_post_osc_figures(tmp_path):
+    time, clk = raw_cases.clock(62.5e-9, 0.45, 1.2, 8)
+    current = -np.full_like(time, 250e-6)
+    data = raw_cases.binary(["time", "v(clk)", "i(vdd)"], [time, clk, current])
+    write(tmp_path, "osc.raw", data)
+    (tmp_path / "run.log").write_text("vdd_v = 1.2\n")
+    figures = post.osc(raw.read(tmp_path / "osc.raw"), post.supply(tmp_path))
+    assert figures["freq_mhz"] == pytest.approx(16.0, rel=1e-3)
+    assert figures["duty_pct"] == pytest.approx(45.0, abs=0.2)
+    assert figures["idd_ua"] == pytest.approx(250.0, rel=1e-3)
+
+
+def test_post_fails_without_raw(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("vdd_v = 1.2\n")
+    assert post.main(["osc", str(tmp_path)]) == 1
