@@ -40,5 +40,7 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 save v(clk) v(vdd) i(vdd)
 tran 20p {stop}
 write osc.raw v(clk) v(vdd) i(vdd)
+let vdd_v = v(vdd)[0]
+echo "vdd_v = $&vdd_v"
 .endc
 .end

@@ -36,10 +36,15 @@ def corners():
 
 
 def corner(name):
+    """A corner of the limits, or a process name that exactly one corner uses."""
     table = corners()
-    if name not in table:
-        raise DeckError(f"unknown corner '{name}'; the corners are {', '.join(table)}")
-    return table[name]
+    if name in table:
+        return table[name]
+    by_process = [point for point in table.values() if point.get("process") == name]
+    if len(by_process) == 1:
+        return by_process[0]
+    processes = ", ".join(sorted({point["process"] for point in table.values()}))
+    raise DeckError(f"unknown corner '{name}'; the corners are {', '.join(table)} (or by process: {processes})")
 
 
 def leaf_cells():
@@ -86,6 +91,11 @@ def absolute_includes(body):
     return re.sub(r"(?im)^(\s*\.include\s+)(\S+)", fix, body)
 
 
+def spiceinit(run):
+    init = [f"osdi {KIT}/libs.tech/ngspice/osdi/{name}" for name in OSDI]
+    (Path(run) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + "\n".join(init) + "\n")
+
+
 def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=()):
     point = corner(corner_name)
     vdd = point["vdd"] if vdd is None else vdd
@@ -96,11 +106,14 @@ def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=()
     run.mkdir(parents=True, exist_ok=True)
     cells = "".join(f".include {path}\n" for path in [STDCELLS, *leaf_cells()])
     extra = "".join(f".param {param}\n" for param in params)
+    # a parameter given here replaces the deck's own default
+    for param in params:
+        name = param.partition("=")[0].strip()
+        body = re.sub(rf"(?im)^\.param\s+{re.escape(name)}\s*=.*$", "", body)
     out = run / "run.sp"
     out.write_text(f"{title}\n* {corner_name}, {vdd} V, {temp} C\n"
                    + header(point, temp, vdd, seed) + cells + extra + absolute_includes(body))
-    init = [f"osdi {KIT}/libs.tech/ngspice/osdi/{name}" for name in OSDI]
-    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n" + "\n".join(init) + "\n")
+    spiceinit(run)
     return out
 
 
@@ -133,7 +146,8 @@ def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("deck")
+    parser.add_argument("deck", nargs="?")
+    parser.add_argument("--check", action="store_true", help="only check the corner name")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
@@ -141,6 +155,13 @@ def main(argv=None):
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, more .params")
     parser.add_argument("--run", help="run folder (default build/run/DECK-CORNER)")
     args = parser.parse_args(argv)
+    if args.check or not args.deck:
+        try:
+            corner(args.corner)
+        except DeckError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     run_dir = args.run or ROOT / "build" / "run" / f"{Path(args.deck).stem}-{args.corner}"
     try:
         found = run(args.deck, run_dir, args.corner, args.vdd, args.temp, args.seed, args.param)

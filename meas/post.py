@@ -2,6 +2,8 @@
 
     python3 -m meas.post osc [RUN_DIR]      freq_mhz, duty_pct, idd_ua
     python3 -m meas.post startup [RUN_DIR]  t_first_edge_ns
+    python3 -m meas.post power_ramp [RUN_DIR]  READY against the CLK edges on a supply ramp
+    python3 -m meas.post vref_loss [RUN_DIR]   READY and CLK after VREF is lost at 2 us
 
 RUN_DIR defaults to $SIGNOFF_DIR. The deck writes BENCH.raw there with the
 vectors clk, vdd (the supply node) and i(vdd) (osc), or clk, en (startup),
@@ -11,6 +13,8 @@ and echoes the supply voltage it used as "vdd_v".
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from meas import raw, wave
 
@@ -46,7 +50,40 @@ def startup(table, vdd):
     return {"t_first_edge_ns": delay * 1e9}
 
 
-BENCHES = {"osc": osc, "startup": startup}
+def half_rail_edges(time, value, supply, direction, floor=0.3):
+    """Crossings of half the (moving) supply while the supply is above floor."""
+    times = wave.crossings(time, value - 0.5 * supply, 0.0, direction)
+    return times[np.interp(times, time, supply) > floor]
+
+
+def power_ramp(table, vdd):
+    time = raw.trace(table, "time")
+    supply = raw.trace(table, "v(vdd)")
+    clk = half_rail_edges(time, raw.trace(table, "v(clk)"), supply, +1)
+    ready = half_rail_edges(time, raw.trace(table, "v(ready)"), supply, +1)
+    if len(ready) == 0:
+        raise wave.WaveError("READY never rises")
+    return {"clk_edges_before_ready": float(np.sum(clk < ready[0])),
+            "t_ready_us": ready[0] * 1e6,
+            "t_first_clk_us": clk[0] * 1e6 if len(clk) else float("nan")}
+
+
+LOSS_AT = 2e-6
+
+
+def vref_loss(table, vdd):
+    time = raw.trace(table, "time")
+    ready = raw.trace(table, "v(ready)")
+    if np.interp(LOSS_AT, time, ready) < 0.5 * vdd:
+        raise wave.WaveError("READY is not high when VREF is lost")
+    falls = wave.crossings(time, ready, 0.5 * vdd, -1)
+    falls = falls[falls > LOSS_AT]
+    clk = wave.crossings(time, raw.trace(table, "v(clk)"), 0.5 * vdd, +1)
+    return {"t_ready_fall_ns": (falls[0] - LOSS_AT) * 1e9 if len(falls) else float("nan"),
+            "clk_edges_after_loss": float(np.sum(clk > LOSS_AT + 0.5e-6))}
+
+
+BENCHES = {"osc": osc, "startup": startup, "power_ramp": power_ramp, "vref_loss": vref_loss}
 
 
 def main(argv=None):

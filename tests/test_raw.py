@@ -78,3 +78,22 @@ def test_post_osc_figures(tmp_path):
 def test_post_fails_without_raw(tmp_path, capsys):
     (tmp_path / "run.log").write_text("vdd_v = 1.2\n")
     assert post.main(["osc", str(tmp_path)]) == 1
+
+
+def test_post_startup_first_edge(tmp_path):
+    time = np.linspace(0, 1e-6, 10001)
+    enable = np.where(time > 100e-9, 1.2, 0.0)
+    clk = np.where((time > 400e-9) & (time < 430e-9), 1.2, 0.0)
+    data = raw_cases.binary(["time", "v(clk)", "v(en)"], [time, clk, enable])
+    write(tmp_path, "startup.raw", data)
+    figures = post.startup(raw.read(tmp_path / "startup.raw"), 1.2)
+    assert figures["t_first_edge_ns"] == pytest.approx(300.0, abs=0.5)
+
+
+def test_post_startup_without_edge_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 1001)
+    enable = np.where(time > 100e-9, 1.2, 0.0)
+    data = raw_cases.binary(["time", "v(clk)", "v(en)"], [time, np.zeros_like(time), enable])
+    write(tmp_path, "startup.raw", data)
+    with pytest.raises(wave.WaveError):
+        post.startup(raw.read(tmp_path / "startup.raw"), 1.2)

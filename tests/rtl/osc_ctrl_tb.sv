@@ -81,7 +81,6 @@ module osc_ctrl_tb;
         #1 check("ready cleared by no current", ready, 1'b0);
         check("eni stays with EN high", eni, 1'b1);
 
-        $display("%0d passed, %0d failed", failures == 0 ? 1 : 0, failures == 0 ? 0 : 1);
         $display("failures = %0d", failures);
         $finish;
     end

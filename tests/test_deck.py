@@ -1,0 +1,77 @@
+import pytest
+
+from meas import deck, whole
+
+
+@pytest.mark.parametrize("name", ["nokit", "zz"])
+def test_unknown_corner_stops_before_writing(tmp_path, capsys, name):
+    run_dir = tmp_path / "run"
+    assert deck.main(["benches/osc.sp", "--corner", name, "--run", str(run_dir)]) == 1
+    message = capsys.readouterr().err
+    assert f"unknown corner '{name}'" in message
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert corner in message
+    assert not run_dir.exists()
+
+
+def test_process_name_picks_its_corner():
+    assert deck.corner("ss")["name"] == "ss_cold"
+    assert deck.corner("ff_hot")["res"] == "bcs"
+
+
+def test_header_follows_the_corner():
+    text = deck.header(deck.corner("ss_cold"), -40, 1.08, seed=3)
+    assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text and "cap_wcs_mismatch" in text
+    assert ".temp -40" in text and ".param vdd=1.08" in text and "seed=3" in text
+
+
+def test_given_parameter_replaces_the_deck_default(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("title\n.param code=28\nr1 a 0 1k\n.end\n")
+    text = deck.write(source, tmp_path / "run", params=["code=5"]).read_text()
+    assert ".param code=5" in text
+    assert ".param code=28" not in text
+
+
+class Fake:
+    """Frequencies of a string whose half period is linear in the code."""
+
+    def __init__(self, base_ns, step_ns, offset_hz=0.0):
+        self.base_ns = base_ns
+        self.step_ns = step_ns
+        self.offset_hz = offset_hz
+        self.temp = 27.0
+        self.vdd = 1.2
+        self.runs = []
+
+    def frequency(self, code, temp, vdd):
+        self.runs.append((code, temp, vdd))
+        period = 2e-9 * (self.base_ns + self.step_ns * code)
+        return {"freq_hz": 1.0 / period + self.offset_hz}
+
+
+def test_linear_pick_lands_on_the_target():
+    # half period 24.5 ns + 0.25 ns a code gives 16 MHz at code 27
+    assert whole.predicted_code(Fake(24.5, 0.25)) == 27
+
+
+def test_trim_checks_both_neighbours():
+    fake = Fake(24.5, 0.25)
+    figures = whole.trim(fake)
+    tried = {code for code, _, _ in fake.runs}
+    assert {0, 63, 26, 27, 28} <= tried
+    assert figures["code"] == 27
+    assert abs(figures["err_pct"]) < 0.1
+
+
+def test_trim_takes_a_better_neighbour():
+    # a constant offset bends the linear prediction off by one code
+    fake = Fake(24.5, 0.25, offset_hz=-60e3)
+    figures = whole.trim(fake)
+    errors = {code: abs(1 / (2e-9 * (24.5 + 0.25 * code)) - 60e3 - 16e6) for code in (26, 27, 28)}
+    assert figures["code"] == min(errors, key=errors.get)
+
+
+def test_string_that_does_not_grow_fails():
+    with pytest.raises(deck.DeckError):
+        whole.predicted_code(Fake(40.0, -0.2))
