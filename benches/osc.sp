@@ -4,6 +4,7 @@ agrin-tick whole circuit, free running at one trim code
 
 .param code=28
 .param stop=420n
+.csparam tstop={stop}
 
 * supply and reference through their source impedances
 vdd vdd 0 {vdd}
@@ -38,7 +39,7 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 .control
 save v(clk) v(vdd) i(vdd)
-tran 20p {stop}
+tran 1n $&tstop
 write osc.raw v(clk) v(vdd) i(vdd)
 let vdd_v = v(vdd)[0]
 echo "vdd_v = $&vdd_v"

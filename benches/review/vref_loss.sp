@@ -36,7 +36,7 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 .control
 save v(clk) v(ready) v(vdd)
-tran 50p 3.5u
+tran 1n 3.5u
 write vref_loss.raw v(clk) v(ready) v(vdd)
 let vdd_v = v(vdd)[0]
 echo "vdd_v = $&vdd_v"
