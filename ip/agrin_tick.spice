@@ -2,9 +2,9 @@
 
 * reference filters; the comparators get their own RC so that their
 * kickback does not reach the op-amp input
-xrvrefa VREF VREFA VSS rhigh w=0.5u l=7.3u
+xrvrefa VREF VREFA VSS rhigh w=0.5u l=7.3u b=0
 xcvrefa VREFA VSS cap_cmim w=36.5u l=36.5u
-xrvrefc VREFA VREFC VSS rhigh w=0.5u l=7.3u
+xrvrefc VREFA VREFC VSS rhigh w=0.5u l=7.3u b=0
 xcvrefc VREFC VSS cap_cmim w=51.6u l=51.6u
 
 * current reference

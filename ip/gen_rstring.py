@@ -25,6 +25,12 @@ UNIT_RPPD = {"w": 4.0, "l": 1.565}
 FORCE_SWITCH = {"w": 8.0, "l": 0.13, "ng": 2}
 SENSE_SWITCH = {"w": 1.0, "l": 0.13, "ng": 1}
 
+# wire estimates in fF: the force and sense lines run the length of the
+# string, about 120 um each, and each coarse sense node spans one group
+WIRE_FORCE = 18
+WIRE_SENSE = 18
+WIRE_GROUP = 3
+
 # kit diffusion lengths, outer and shared
 Z_OUTER = 0.34
 Z_INNER = 0.38
@@ -90,6 +96,12 @@ def netlist():
     lines += ["", "* sense mux, coarse"]
     for c in range(GROUPS):
         lines.append(nmos(f"xmc{c}", "SENSE", coarse[c], f"g{c}", SENSE_SWITCH))
+
+    lines += ["", "* wire estimates"]
+    lines.append(f"cw_force FORCE VSS {WIRE_FORCE}f")
+    lines.append(f"cw_sense SENSE VSS {WIRE_SENSE}f")
+    for c in range(GROUPS):
+        lines.append(f"cw_g{c} g{c} VSS {WIRE_GROUP}f")
 
     lines += [".ends rstring", ""]
     return "\n".join(lines)

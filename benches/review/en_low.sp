@@ -1,4 +1,5 @@
 agrin-tick held disabled for 10 us with the comparator outputs started at each rail
+.include ip/mirror.spice
 .include ip/core.spice
 .include ip/agrin_tick.spice
 

@@ -1,4 +1,5 @@
 agrin-tick losing VREF while running, READY must fall
+.include ip/mirror.spice
 .include ip/core.spice
 .include ip/agrin_tick.spice
 

@@ -1,0 +1,26 @@
+.subckt startup VDD VSS PB FG ENI ENIB NOCUR
+
+* current sense, a quarter-unit copy from PB, if 11.9 at full current
+xsense sense PB VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* fixed sink of about 1 uA, so sense rises once the reference carries about
+* a fifth of its current. The upper gate is held at VDD so that the ENI edge
+* does not couple into sense and release the kick early.
+xsink1 sense VDD sink VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsink2 sink ENI VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xclear sense ENIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* no-current flag and kick gate
+xflagn NOCUR sense VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xflagp NOCUR sense VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xgaten kick NOCUR VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgatep kick NOCUR VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+
+* kick into FG, if 31 per device. Once released, k1 is pulled to VSS, so the
+* device next to FG has FG as its source and its gate 0.7 V above it, and the
+* upper device leaks into VSS instead of FG. This keeps FG clean at 125 C.
+xkick1 k1 kick VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbleed k1 kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick2 k2 kick k1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkicken FG ENIB k2 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends startup

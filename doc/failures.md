@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry is a failure met while building the first transistor-level cut, with its cause and the fix
+that was kept. Figures name the bench and corner that showed them; all are schematic runs.
+
+## Mirror and timing capacitors
+
+- **Charge switch too narrow.** A 1 um charge switch could not pass 20 uA with the ramp at 0.35 V at
+  ss_cold, 1.08 V, and the mirror output rose to 0.92 V, out of compliance. Fix: 4 um at 0.13 um.
+- **Cascode loop at 25 degrees.** The first regulated-cascode loop crossed at 84 MHz with 25 degrees of
+  phase margin, because node X, loaded by the wide gain PMOS, puts the second pole near 60 MHz. Fix: a
+  294 fF cap_cmim on each gain-stage output sets the dominant pole (`lg_rcasc`: 73 to 78 degrees).
+- **Dump switch leakage.** A single 4 um dump switch leaked 11.8 nA at ff_hot while the ramp charged
+  (15.5 nA in all). Fix: two 2 um devices stacked and a 0.8 um reset switch (`ramp_start`, ff_hot: 4.5 to
+  4.8 nA against 5 nA).
+- **Unbalanced steering charge.** A narrower dump switch unbalanced the charge moved between the two
+  steering switches and the injection rose to 0.4 to 0.7 % of C·VREF. Fix: equal-resistance switches and
+  an RST-gated device on RAMP that takes back the charge switch's charge.
+- **Sink leakage while disabled.** With EN low the mirror drew 614 nA at ff_hot, about 250 nA in each long
+  2 um sink with its gate at VSS. Fix: a short ENI-gated switch in series with each sink (47.5 nA).
+- **Reference-side loop gain unreadable.** Double injection on the reference side, which is also closed
+  through PB by its diode connection, gave |T| near 1 at 180 degrees over a decade. Fix: the reference side
+  is judged by a current-step transient (overshoot 8 to 11 %, settles cleanly) and `lg_rcasc` breaks output
+  A only.
+
+## Comparator, latch and buffer
+
+- **Port and net merged.** ngspice merges node names that differ only in case, so the port Q and an
+  internal net q of the latch became one node with two drivers. Fix: the internal nodes are state and
+  stateb.
+- **Free latch while disabled.** Cutting the RSTA gate from NAND3 to NAND2 left the A line pair as a free
+  latch while ENI was low. Fix: a parallel NMOS on the ENI complement pulls CHGA low.
+- **Slow comparator.** With a balanced second stage the comparator took 1.64 to 1.78 ns at tt, because its
+  second stage left the rail only once the first stage had caught up. Fix: the second-stage source gives
+  half the current of the gain device at balance, so the comparator trips early (static threshold
+  -5.5 mV at tt, delay 1.09 ns).
+
+## Benches and simulation
+
+- **Parameters inside `.control`.** `{vdd}` and `{stop}` are not substituted inside `.control`, and the
+  first `osc` run stopped with "TSTOP is invalid". Fix: `.csparam` passes the stop time, and supplies are
+  read from `v(vdd)`.
+- **Whole-circuit run too slow.** With a 20 ps step ceiling one `osc` run took 193 s at tt. A 1 ns ceiling
+  took 41 s and moved the frequency by +0.025 % (15.6107 against 15.6069 MHz), far below the 0.81 % trim
+  step. Kept: 1 ns.
+- **Timestep too small.** The trim search at tt stopped at code 26 with "timestep too small" on the VREF
+  node at 409.6 ns. The same deck ran with `rshunt=1e12` (1 pA at 1.2 V per node). Kept in the sign-off
+  options for every run.
