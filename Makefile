@@ -99,10 +99,10 @@ latch-powerup:
 	$(call deck,benches/blocks/latch_powerup.sp,ff_hot,,$(REVIEW)/latch_powerup-ff_hot)
 
 en-low: rtl
-	for corner in ff_hot ss_cold; do for seta in 0 1; do for setb in 0 1; do \
-	  $(PYTHON) -m meas.deck benches/review/en_low.sp --corner $$corner \
-	    --param seta=$$seta --param setb=$$setb --run $(REVIEW)/en_low-$$corner-$$seta$$setb || exit 1; \
-	done; done; done
+	for corner in ff_hot ss_cold; do for q in 0 1; do for seta in 0 1; do for setb in 0 1; do \
+	  $(PYTHON) -m meas.deck benches/review/en_low.sp --corner $$corner --param qstart=$$q \
+	    --param seta=$$seta --param setb=$$setb --run $(REVIEW)/en_low-$$corner-$$q$$seta$$setb || exit 1; \
+	done; done; done; done
 
 power-ramp: rtl
 	for corner in ss_cold ff_hot; do for rise in 10u 1m; do \

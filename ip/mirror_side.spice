@@ -21,6 +21,8 @@ xcut TAIL ENI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * disabled: the gain output would float with its sink cut, so it is pulled
 * to VDD and the cascode is held off
 xgainup GAIN ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* X would float between two off devices, so it is held at VDD too
+xmainup X ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * dominant pole; node X, loaded by the wide gain stage, is the second pole near 60 MHz
 xcomp GAIN VSS cap_cmim w=14u l=14u

@@ -1,4 +1,4 @@
-agrin-tick held disabled for 10 us with the comparator outputs started at each rail
+agrin-tick held disabled for 10 us, the latch and the comparator outputs started at each rail
 .include ip/mirror.spice
 .include ip/core.spice
 .include ip/agrin_tick.spice
@@ -6,6 +6,7 @@ agrin-tick held disabled for 10 us with the comparator outputs started at each r
 .param code=28
 .param seta=0
 .param setb=0
+.param qstart=0
 
 vdd vdd 0 {vdd}
 vref vref_source 0 0.3
@@ -37,6 +38,8 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 * comparator outputs (latch inputs) started at a rail
 .ic v(xdut.set)={seta*vdd} v(xdut.rst)={setb*vdd}
+* latch state at start
+.ic v(xdut.xlatch.state)={qstart*vdd} v(xdut.xlatch.stateb)={(1-qstart)*vdd}
 
 .control
 save v(clk) v(en) v(vdd) i(vdd) v(xdut.q) v(xdut.set) v(xdut.rst)

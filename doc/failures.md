@@ -46,3 +46,11 @@ that was kept. Figures name the bench and corner that showed them; all are schem
 - **Timestep too small.** The trim search at tt stopped at code 26 with "timestep too small" on the VREF
   node at 409.6 ns. The same deck ran with `rshunt=1e12` (1 pA at 1.2 V per node). Kept in the sign-off
   options for every run.
+- **Gear stops at switching edges.** The first whole `signoff run` lost five of its whole-circuit runs to
+  "timestep too small" with `method=gear reltol=1e-4`: `osc` at ss_cold at 1.7 ns, and `range` and `push`
+  at 1.08 V at a CLK edge (tt at 27 and -40 °C, ss_cold at 27 °C). Raising itl4 to 50 did not help, and the
+  failures came and went with unrelated option changes. The same decks ran with the trapezoidal method.
+  Kept: `reltol=1e-4 rshunt=1e12` with the default (trapezoidal) integration.
+- **Disabled mirror floated.** With EN low, node X of each mirror side sat between two off devices, and the
+  `startup` operating point at ss_cold, -40 °C converged only by ngspice's transient fallback. Fix: a
+  0.3 um PMOS holds X at VDD while ENI is low, as a 0.5 um one already holds the gain output.
