@@ -41,14 +41,12 @@ string:
 typ:
 	$(call check_corner,tt)
 	$(MAKE) --no-print-directory rtl
-	$(call deck,benches/osc.sp,tt,,$(RUN)/typ)
-	$(PYTHON) -m meas.post osc $(RUN)/typ
+	$(PYTHON) -m meas.whole osc --corner tt --run $(RUN)/typ
 
 point:
 	$(call check_corner,$(CORNER))
 	$(MAKE) --no-print-directory rtl
-	$(PYTHON) -m meas.deck benches/osc.sp $(point_args) --run $(RUN)/point-$(CORNER)
-	$(PYTHON) -m meas.post osc $(RUN)/point-$(CORNER)
+	$(PYTHON) -m meas.whole osc $(point_args) --run $(RUN)/point-$(CORNER)
 
 trim:
 	$(call check_corner,$(CORNER))

@@ -11,17 +11,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from meas import deck, post, raw, wave
+from meas import deck, raw, wave, whole
 
 SEEDS = range(1, 17)
-BENCH = deck.ROOT / "benches" / "osc.sp"
 
 
 def one(corner_name, seed, run_root):
-    run_dir = Path(run_root) / f"seed{seed}"
-    deck.run(BENCH, run_dir, corner_name, seed=seed)
-    table = raw.read(run_dir / "osc.raw")
-    return post.osc(table, post.supply(run_dir))
+    setting = whole.Setting.local(corner_name, None, None, seed, Path(run_root) / f"seed{seed}")
+    return whole.oscillate(setting)
 
 
 def main(argv=None):

@@ -1,11 +1,12 @@
-"""Whole-circuit frequency runs: the trim search, the range and the pushing.
+"""Whole-circuit runs: oscillation, start-up, the trim search, the range and the pushing.
 
-    python3 -m meas.whole trim|range|push [--corner C] [--temp T] [--vdd V] [--seed N] [--run DIR]
+    python3 -m meas.whole osc|startup|trim|range|push [--corner C] [--temp T] [--vdd V] [--seed N] [--run DIR]
 
 Under signoff the corner, the point and the run folder come from the
 SIGNOFF_* variables, and the models and cells from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST. Each run is benches/osc.sp at one code, temperature and
-supply, in a folder of its own. Only figures are printed on stdout.
+$SIGNOFF_NETLIST. A frequency run is benches/osc.sp at one code,
+temperature and supply, and a start-up run is benches/startup.sp, each in
+a folder of its own. Only figures are printed on stdout.
 """
 
 import argparse
@@ -24,6 +25,9 @@ CODES = 64
 PERIODS = 4
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
+# step ceiling and integration method of each try
+TRIES = (("1n", "trap"), ("0.7n", "trap"), ("0.5n", "trap"), ("1n", "gear"))
+STARTUP = ROOT / "benches" / "startup.sp"
 
 
 class Setting:
@@ -64,37 +68,63 @@ class Setting:
         return self.done[key]
 
     def _run(self, code, temp, vdd):
-        folder = self.run_dir / f"code{code}_{temp:g}C_{vdd:g}V"
-        folder.mkdir(parents=True, exist_ok=True)
-        header = re.sub(r"(?im)^\.temp\s+.*$", f".temp {temp:g}", self.header)
-        header = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", header)
-        title, _, body = TEMPLATE.read_text().partition("\n")
-        body = re.sub(r"(?im)^\.param\s+(code|stop)\s*=.*$", "", body)
         # about 15 % beyond the slowest corner's period at this code
         period = 62.5e-9 * (0.785 + 0.0081 * code) / 1.012 * 1.15
         stop = 120e-9 + (PERIODS + 1.5) * period
-        text = (f"{title} at code {code}\n{header}{self.cells}"
-                f".param code={code}\n.param stop={stop:.4g}\n{deck.absolute_includes(body)}")
-        (folder / "run.sp").write_text(text)
+        folder = self.run_dir / f"code{code}_{temp:g}C_{vdd:g}V"
+        table = self.simulate(TEMPLATE, folder, temp, vdd, {"code": code, "stop": f"{stop:.4g}"}, "osc.raw")
+        found = osc_figures(table, vdd)
+        print(f"code {code} at {temp:g} C, {vdd:g} V: {found['freq_hz'] / 1e6:.4f} MHz", file=sys.stderr)
+        return found
+
+    def simulate(self, template, folder, temp, vdd, params, raw_name):
+        """Run one deck and read its raw file.
+
+        ngspice sometimes stops at a switching edge of the whole circuit with
+        "timestep too small", and the same deck runs with another step
+        ceiling or method. Such a run is repeated with the next try, and
+        each try keeps its own deck and log.
+        """
+        folder.mkdir(parents=True, exist_ok=True)
+        header = re.sub(r"(?im)^\.temp\s+.*$", f".temp {temp:g}", self.header)
+        header = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", header)
+        title, _, body = Path(template).read_text().partition("\n")
+        for name in params:
+            body = re.sub(rf"(?im)^\.param\s+{name}\s*=.*$", "", body)
+        values = "".join(f".param {name}={value}\n" for name, value in params.items())
         deck.spiceinit(folder)
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(deck.KIT.parent))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=3600)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        bad = [line for line in log.splitlines()
-               if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
-        if done.returncode != 0 or bad:
+        for attempt, (ceiling, method) in enumerate(TRIES):
+            text = (f"{title}\n{header}.options method={method}\n{self.cells}{values}"
+                    + re.sub(r"(?im)^tran\s+\S+", f"tran {ceiling}", deck.absolute_includes(body)))
+            name = f"run{attempt}" if attempt else "run"
+            (folder / f"{name}.sp").write_text(text)
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                                  capture_output=True, text=True, timeout=3600)
+            log = done.stdout + done.stderr
+            (folder / f"{name}.log").write_text(log)
+            bad = [line for line in log.splitlines()
+                   if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
+            if done.returncode == 0 and not bad:
+                if attempt:
+                    print(f"{folder.name}: ran at try {attempt + 1}, a {ceiling} step ceiling and {method}",
+                          file=sys.stderr)
+                return raw.read(folder / raw_name)
             reason = bad[0] if bad else f"exit {done.returncode}"
-            raise deck.DeckError(f"code {code}, {temp:g} C, {vdd:g} V: ngspice failed ({reason}); see {folder}/run.log")
-        table = raw.read(folder / "osc.raw")
-        time = raw.trace(table, "time")
-        found = wave.clock(time, raw.trace(table, "v(clk)"), vdd, PERIODS)
-        current = -raw.trace(table, "i(vdd)")
-        idd = wave.average(time, current, found["start"], found["stop"])
-        result = {"freq_hz": found["freq_hz"], "duty": found["duty"], "idd": idd}
-        print(f"code {code} at {temp:g} C, {vdd:g} V: {found['freq_hz'] / 1e6:.4f} MHz", file=sys.stderr)
-        return result
+            if not any("timestep too small" in line.lower() for line in bad):
+                break
+            # the ngspice line itself stays in the try's log: signoff reads it as a failed run
+            print(f"{folder.name}: try {attempt + 1} stopped early ({ceiling} step ceiling, {method})",
+                  file=sys.stderr)
+        raise deck.DeckError(f"{folder.name}: ngspice failed ({reason.strip()}); see {folder}")
+
+
+def osc_figures(table, vdd):
+    time = raw.trace(table, "time")
+    found = wave.clock(time, raw.trace(table, "v(clk)"), vdd, PERIODS)
+    current = -raw.trace(table, "i(vdd)")
+    idd = wave.average(time, current, found["start"], found["stop"])
+    return {"freq_hz": found["freq_hz"], "duty": found["duty"], "idd": idd}
 
 
 def predicted_code(setting):
@@ -137,7 +167,24 @@ def push(setting):
     return {"code": code, "pushing_pct_per_v": pushing}
 
 
-BENCHES = {"trim": trim, "range": span, "push": push}
+def oscillate(setting):
+    """The whole circuit at code 28 and the corner's own point."""
+    found = setting.frequency(28, setting.temp, setting.vdd)
+    return {"freq_mhz": found["freq_hz"] / 1e6, "duty_pct": 100.0 * found["duty"], "idd_ua": 1e6 * found["idd"]}
+
+
+def start(setting):
+    """First full-swing CLK edge after EN rises, from the disabled state."""
+    table = setting.simulate(STARTUP, setting.run_dir / "startup", setting.temp, setting.vdd, {}, "startup.raw")
+    time = raw.trace(table, "time")
+    enable = wave.crossings(time, raw.trace(table, "v(en)"), 0.5 * setting.vdd, +1)
+    if len(enable) == 0:
+        raise wave.WaveError("EN never rises")
+    delay = wave.first_edge(time, raw.trace(table, "v(clk)"), setting.vdd, enable[0])
+    return {"t_first_edge_ns": delay * 1e9}
+
+
+BENCHES = {"osc": oscillate, "startup": start, "trim": trim, "range": span, "push": push}
 
 
 def main(argv=None):

@@ -54,3 +54,10 @@ that was kept. Figures name the bench and corner that showed them; all are schem
 - **Disabled mirror floated.** With EN low, node X of each mirror side sat between two off devices, and the
   `startup` operating point at ss_cold, -40 °C converged only by ngspice's transient fallback. Fix: a
   0.3 um PMOS holds X at VDD while ENI is low, as a 0.5 um one already holds the gain output.
+- **Stops at switching edges remain.** With the trapezoidal method the second whole `signoff run` still
+  lost four runs to "timestep too small" (`range` and `push` at ff_hot, -40 °C, 1.32 V; `startup` at tt and
+  ff_hot, 125 °C), always at a latch edge, and each named the VREF or EN pin node. Changes to rshunt,
+  gmin, abstol or the step ceiling each cleared one failing deck and broke none of a few, but no setting
+  cleared them all, and the cause was not found. Kept: every whole-circuit run goes through `meas.whole`,
+  which repeats a run that stopped early with a 0.7 ns and a 0.5 ns ceiling and then with Gear, keeps
+  each try's deck and log, and says which try ran. The ceiling moves the frequency by about 0.025 %.

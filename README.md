@@ -1,0 +1,96 @@
+# agrin-tick
+
+agrin-tick is a 16 MHz trimmed RC relaxation oscillator IP for IHP SG13G2, built from sg13_lv devices.
+It is the free-running clock of an optical transceiver's management controller and loss-of-signal
+timers, and the fallback clock when the reference crystal is absent. After one trim at 27 °C it must stay
+within ±3 % of 16 MHz from 1.08 to 1.32 V and from -40 to 125 °C at every process corner.
+
+A current I = VREF/R, set by a V-to-I converter across a trimmed resistor string, is mirrored into two
+2 pF capacitors in turn. When a ramp crosses VREF its comparator flips the latch, which steers the
+current to the other capacitor and resets the first, so each half period is R·C plus the comparator and
+latch delays. VREF cancels to first order. The mirror is a symmetric regulated cascode: every side,
+the reference included, has its own common-source gain stage that holds the mirror device's VSD near
+2 VDS(sat), so the charging current holds while the ramp climbs and the supply sags.
+
+```
+ VREF ─[RC]─┬──────────────[RC]──────────┬───────────────┐
+            │ +                          │ -             │ -
+      ┌─────┴─────┐  FG   ┌─────────┐ ┌──┴─────┐      ┌──┴─────┐
+      │ vtoi_amp  ├──────►│ startup │ │ comp A │      │ comp B │
+      │ +follower │◄──────┤         │ └──▲──┬──┘      └──▲──┬──┘
+      └──┬─────▲──┘  PB   └────┬────┘    │  │SET         │  │RST
+   FORCE │     │ SENSE         │NOCUR    │RAMPA     RAMPB│  │
+      ┌──▼─────┴──┐  IIN  ┌────┴──────────┴──────────────┴┐ │  ┌─────────┐
+      │ rstring   ├──────►│ mirror, steering, tcap A and B │◄┴──┤ srlatch ├─► outbuf ─► CLK
+      │ 64 codes  │       │ (symmetric regulated cascode)  │    │ +drivers│
+      └─────▲─────┘       └────────────────────────────────┘    └────▲────┘
+            │ C[7:0] F[7:0]                                          │ ENI
+      ┌─────┴───────────────────────────────────────────────────────┴───┐
+ EN ─►│ osc_ctrl: string decoders, enable, synchroniser, READY counter  ├─► READY
+ T ──►└──────────────────────────────────────────────────────────────────┘
+```
+
+## Results
+
+Every figure comes from the schematic (sg13_lv transistors, the kit's resistors and capacitors, junction
+areas and estimated wire loads, the logic synthesised to kit cells) in the `signoff run` named beside it.
+No layout is drawn yet.
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V and ground |
+| EN | input | high to run. Low gives zero current, CLK low and READY low. A falling EN takes effect at the next CLK fall |
+| VREF | input | 0.3 V reference, filtered on the IP. The testbenches drive it from 10 kΩ |
+| T5 to T0 | input | trim code, static |
+| CLK | output | full-swing clock into 50 fF and one kit cell input |
+| READY | output | rises on the 16th CLK cycle after EN. Cleared while EN is low or while no current flows |
+
+## Blocks
+
+Each block is a hand-written SPICE subcircuit in `ip/`, with the reason for each size beside its device.
+`ip/rstring.spice` is written by `ip/gen_rstring.py`, and `build/rtl/osc_ctrl.spice` by Yosys and
+`rtl/spice_netlist.py` from `rtl/osc_ctrl.sv`. `design/size.py` prints each device's inversion level,
+gm/ID and VDS(sat) from the all-region inversion-level model, for the devices listed in
+`design/devices/`.
+
+| block | file | circuit |
+|---|---|---|
+| V-to-I | `ip/vtoi_amp.spice` | two-stage Miller op-amp, PMOS inputs in their own well, NMOS follower in weak inversion |
+| string | `ip/rstring.spice` | rppd with an rhigh share, R0 = 0.785·Rn and 64 steps of 0.81 %, Kelvin sensed |
+| start-up | `ip/startup.spice` | kicks the follower gate while no current flows, raises the no-current flag |
+| mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs |
+| capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch with a half dummy |
+| comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
+| latch | `ip/srlatch.spice` | reset-dominant latch held reset while disabled, one make-before-break driver pair a capacitor |
+| buffer | `ip/outbuf.spice` | two inverters |
+| control | `rtl/osc_ctrl.sv` | string decoders, the enable that waits for the CLK fall, two-flop synchroniser, READY counter |
+| levels | `ip/core.spice`, `ip/agrin_tick.spice` | the core and the whole IP |
+
+## Use
+
+On a fresh machine with the tools below:
+
+    make typ      # whole oscillator at typical, 1.2 V, 27 °C: frequency, duty cycle, supply current
+    make test     # what CI runs: logic build, string check, unit tests, signoff run, pending list
+
+More targets: `make point CORNER=ss VDD=1.08 TEMP=-40`, `make trim CORNER=ff`, `make mc` (16 fixed
+mismatch seeds), and the design-review benches (`make review`, or each of `mirror-compliance`,
+`latch-delay`, `ramp-start`, `latch-powerup`, `en-low`, `power-ramp`, `vref-loss`, `duty-ends`). A corner
+is one of tt, ss_cold and ff_hot, or its process name. `make budget`, `make layout`, `make model` and
+`make datasheet` are not built yet and say so.
+
+The project needs ngspice with the kit's OSDI models, Yosys with `read_slang`, Icarus Verilog, Python 3
+with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges
+every row of `signoff/agrin_tick.limits.toml`. Only a run that ends SIGNOFF PASS is signed off. Rows not
+yet met, and parts not yet built, are listed in `signoff/pending` with their reasons, and CI prints that
+list.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the design review, their fixes and the runs that cover them.
+- `doc/failures.md`: design failures met, with causes and fixes.
+- `doc/ci_time.md`: measured simulation and CI times.
