@@ -114,9 +114,7 @@ vref-loss: rtl
 
 duty-ends: rtl
 	for corner in ss_cold ff_hot; do for code in 0 63; do \
-	  $(PYTHON) -m meas.deck benches/osc.sp --corner $$corner --param code=$$code --param stop=700n \
-	    --run $(REVIEW)/duty-$$corner-$$code || exit 1; \
-	  $(PYTHON) -m meas.post osc $(REVIEW)/duty-$$corner-$$code || exit 1; \
+	  $(PYTHON) -m meas.whole osc --corner $$corner --code $$code --run $(REVIEW)/duty-$$corner-$$code || exit 1; \
 	done; done
 
 # block benches

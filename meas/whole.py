@@ -39,6 +39,7 @@ class Setting:
         self.run_dir = Path(run_dir)
         self.temp = temp
         self.vdd = vdd
+        self.code = 28
         self.done = {}
 
     @classmethod
@@ -168,8 +169,8 @@ def push(setting):
 
 
 def oscillate(setting):
-    """The whole circuit at code 28 and the corner's own point."""
-    found = setting.frequency(28, setting.temp, setting.vdd)
+    """The whole circuit at its code (28 unless given) and the corner's own point."""
+    found = setting.frequency(setting.code, setting.temp, setting.vdd)
     return {"freq_mhz": found["freq_hz"] / 1e6, "duty_pct": 100.0 * found["duty"], "idd_ua": 1e6 * found["idd"]}
 
 
@@ -194,6 +195,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--code", type=int, default=28, help="trim code of an osc run")
     parser.add_argument("--run", help="run folder (default build/run/BENCH-CORNER)")
     args = parser.parse_args(argv)
     try:
@@ -202,6 +204,7 @@ def main(argv=None):
         else:
             run_dir = args.run or ROOT / "build" / "run" / f"{args.bench}-{args.corner}"
             setting = Setting.local(args.corner, args.temp, args.vdd, args.seed, run_dir)
+        setting.code = args.code
         figures = BENCHES[args.bench](setting)
     except (deck.DeckError, raw.RawError, wave.WaveError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)

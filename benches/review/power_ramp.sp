@@ -5,6 +5,8 @@ agrin-tick supply ramp with EN tied high, READY against the first CLK edges
 
 .param rise=10u
 .csparam tstop={rise + 3u}
+* a step of a two-thousandth of the ramp while idle; edges shorten it
+.csparam tstep={rise / 2000}
 
 * supply ramp from 0 V; EN tied to the supply through 1 kOhm
 vdd vdd 0 pwl(0 0 {rise} {vdd})
@@ -29,7 +31,7 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 .control
 save v(clk) v(ready) v(vdd)
 stop when v(ready) > 0.6
-tran 1n $&tstop
+tran $&tstep $&tstop
 write power_ramp.raw v(clk) v(ready) v(vdd)
 let vdd_v = v(vdd)[length(v(vdd)) - 1]
 echo "vdd_v = $&vdd_v"

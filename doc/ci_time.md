@@ -1,0 +1,37 @@
+# CI time
+
+CI runs `make test`: the logic synthesis, the string check, the unit tests and one whole
+`signoff run signoff/agrin_tick.toml` on 8 cores. Every figure below was measured on this project's
+8-core machine with one ngspice thread a run.
+
+## One whole-circuit run
+
+A frequency run starts from an operating point with the latch and both ramps set by `.ic` and simulates
+about 5.5 periods, of which the last 4 are measured.
+
+| run | step ceiling | time | frequency |
+|---|---|---|---|
+| `osc`, tt, code 28 | 20 ps | 193 s | 15.6069 MHz |
+| `osc`, tt, code 28 | 1 ns | 41 s | 15.6107 MHz |
+| `osc`, ss_cold, code 28 | 1 ns | 39 s | 12.8512 MHz |
+
+The 1 ns ceiling is kept. These runs were timed with `python3 -m meas.deck` while other simulations
+shared the machine.
+
+## Whole sign-off run
+
+| bench | runs | simulations |
+|---|---|---|
+| `osc` | 3 corners and 16 seeds | 20 |
+| `startup` | 3 corners at 2 temperatures | 9 |
+| `trim` | 1 | 6 |
+| `range` | 3 corners at 6 points | 56 |
+| `push` | 3 corners at 2 temperatures | 26 |
+| `lg_vtoi`, `lg_rcasc`, `jitter` | 3 corners each | seconds each |
+
+The simulations column counts the tries of the run at commit 1346861, where five runs were repeated with
+a smaller step ceiling (`meas.whole`). That run took 14 min 42 s of wall time and 96 CPU-minutes. The two
+earlier whole runs took 13 min 46 s (102 CPU-minutes) and 10 min 40 s (78 CPU-minutes), with some runs
+lost to "timestep too small" instead of repeated. The unit tests and the logic synthesis take a few
+seconds. The planted faults, the model, the logic flow and the extracted core are not built yet, so the
+plan's 30-minute aim has about 15 minutes left for them.
