@@ -126,22 +126,60 @@ def figures(text):
     return found
 
 
-def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=(), timeout=1800):
-    path = write(deck, run_dir, corner_name, vdd, temp, seed, params)
+# step ceiling and integration method of each try
+TRIES = (("1n", "trap"), ("0.7n", "trap"), ("0.5n", "trap"), ("1n", "gear"))
+
+
+def tries(folder, text, timeout=3600):
+    """Run a deck in folder and return ngspice's output.
+
+    ngspice sometimes stops at a switching edge of the whole circuit with
+    "timestep too small" (a MOS device with drain and source on one node is
+    involved, see doc/failures.md), and the same deck runs with another step
+    ceiling or method. Such a run is repeated with the next try, and each try
+    keeps its own deck and log. A deck without a tran line runs once.
+    """
+    folder = Path(folder)
+    title, _, body = text.partition("\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+    has_tran = re.search(r"(?im)^tran\s", body) is not None
+    for attempt, (ceiling, method) in enumerate(TRIES if has_tran else TRIES[:1]):
+        name = f"run{attempt}" if attempt else "run"
+        if has_tran:
+            deck_text = f"{title}\n.options method={method}\n" + re.sub(r"(?im)^tran\s+\S+", f"tran {ceiling}", body)
+        else:
+            deck_text = text
+        (folder / f"{name}.sp").write_text(deck_text)
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                                  capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise DeckError(f"{folder}: ngspice ran past {timeout} s") from error
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
+        bad = [line for line in log.splitlines()
+               if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
+        if done.returncode == 0 and not bad:
+            if attempt:
+                print(f"{folder.name}: ran at try {attempt + 1}, a {ceiling} step ceiling and {method}",
+                      file=sys.stderr)
+            return done.stdout
+        reason = bad[0].strip() if bad else f"exit {done.returncode}"
+        if not any("timestep too small" in line.lower() for line in bad):
+            break
+        # the ngspice line itself stays in the try's log: signoff reads it as a failed run
+        print(f"{folder.name}: try {attempt + 1} stopped early ({ceiling} step ceiling, {method})",
+              file=sys.stderr)
+    raise DeckError(f"ngspice failed ({reason}); see {folder}/{name}.log")
+
+
+def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=(), timeout=3600):
+    path = write(deck, run_dir, corner_name, vdd, temp, seed, params)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise DeckError(f"{deck}: ngspice ran past {timeout} s") from error
-    log = done.stdout + done.stderr
-    (path.parent / "run.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
-    if done.returncode != 0 or bad:
-        reason = bad[0] if bad else f"exit {done.returncode}"
-        raise DeckError(f"{deck}: ngspice failed at {corner_name} ({reason}); see {path.parent}/run.log")
-    return figures(done.stdout)
+        output = tries(path.parent, path.read_text(), timeout)
+    except DeckError as error:
+        raise DeckError(f"{deck} at {corner_name}: {error}") from error
+    return figures(output)
 
 
 def main(argv=None):

@@ -12,21 +12,18 @@ a folder of its own. Only figures are printed on stdout.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from meas import deck, raw, wave
+from meas import deck, post, raw, wave
 
 ROOT = deck.ROOT
 TEMPLATE = ROOT / "benches" / "osc.sp"
 TARGET_HZ = 16e6
 CODES = 64
-PERIODS = 4
+PERIODS = post.PERIODS
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
-# step ceiling and integration method of each try
-TRIES = (("1n", "trap"), ("0.7n", "trap"), ("0.5n", "trap"), ("1n", "gear"))
 STARTUP = ROOT / "benches" / "startup.sp"
 
 
@@ -79,13 +76,7 @@ class Setting:
         return found
 
     def simulate(self, template, folder, temp, vdd, params, raw_name):
-        """Run one deck and read its raw file.
-
-        ngspice sometimes stops at a switching edge of the whole circuit with
-        "timestep too small", and the same deck runs with another step
-        ceiling or method. Such a run is repeated with the next try, and
-        each try keeps its own deck and log.
-        """
+        """Run one deck, with the repeats of deck.tries, and read its raw file."""
         folder.mkdir(parents=True, exist_ok=True)
         header = re.sub(r"(?im)^\.temp\s+.*$", f".temp {temp:g}", self.header)
         header = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", header)
@@ -94,38 +85,13 @@ class Setting:
             body = re.sub(rf"(?im)^\.param\s+{name}\s*=.*$", "", body)
         values = "".join(f".param {name}={value}\n" for name, value in params.items())
         deck.spiceinit(folder)
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(deck.KIT.parent))
-        for attempt, (ceiling, method) in enumerate(TRIES):
-            text = (f"{title}\n{header}.options method={method}\n{self.cells}{values}"
-                    + re.sub(r"(?im)^tran\s+\S+", f"tran {ceiling}", deck.absolute_includes(body)))
-            name = f"run{attempt}" if attempt else "run"
-            (folder / f"{name}.sp").write_text(text)
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                  capture_output=True, text=True, timeout=3600)
-            log = done.stdout + done.stderr
-            (folder / f"{name}.log").write_text(log)
-            bad = [line for line in log.splitlines()
-                   if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
-            if done.returncode == 0 and not bad:
-                if attempt:
-                    print(f"{folder.name}: ran at try {attempt + 1}, a {ceiling} step ceiling and {method}",
-                          file=sys.stderr)
-                return raw.read(folder / raw_name)
-            reason = bad[0] if bad else f"exit {done.returncode}"
-            if not any("timestep too small" in line.lower() for line in bad):
-                break
-            # the ngspice line itself stays in the try's log: signoff reads it as a failed run
-            print(f"{folder.name}: try {attempt + 1} stopped early ({ceiling} step ceiling, {method})",
-                  file=sys.stderr)
-        raise deck.DeckError(f"{folder.name}: ngspice failed ({reason.strip()}); see {folder}")
+        deck.tries(folder, f"{title}\n{header}{self.cells}{values}{deck.absolute_includes(body)}")
+        return raw.read(folder / raw_name)
 
 
 def osc_figures(table, vdd):
-    time = raw.trace(table, "time")
-    found = wave.clock(time, raw.trace(table, "v(clk)"), vdd, PERIODS)
-    current = -raw.trace(table, "i(vdd)")
-    idd = wave.average(time, current, found["start"], found["stop"])
-    return {"freq_hz": found["freq_hz"], "duty": found["duty"], "idd": idd}
+    found = post.osc(table, vdd)
+    return {"freq_hz": found["freq_mhz"] * 1e6, "duty": found["duty_pct"] / 100.0, "idd": found["idd_ua"] * 1e-6}
 
 
 def predicted_code(setting):
@@ -177,12 +143,7 @@ def oscillate(setting):
 def start(setting):
     """First full-swing CLK edge after EN rises, from the disabled state."""
     table = setting.simulate(STARTUP, setting.run_dir / "startup", setting.temp, setting.vdd, {}, "startup.raw")
-    time = raw.trace(table, "time")
-    enable = wave.crossings(time, raw.trace(table, "v(en)"), 0.5 * setting.vdd, +1)
-    if len(enable) == 0:
-        raise wave.WaveError("EN never rises")
-    delay = wave.first_edge(time, raw.trace(table, "v(clk)"), setting.vdd, enable[0])
-    return {"t_first_edge_ns": delay * 1e9}
+    return post.startup(table, setting.vdd)
 
 
 BENCHES = {"osc": oscillate, "startup": start, "trim": trim, "range": span, "push": push}
@@ -206,7 +167,7 @@ def main(argv=None):
             setting = Setting.local(args.corner, args.temp, args.vdd, args.seed, run_dir)
         setting.code = args.code
         figures = BENCHES[args.bench](setting)
-    except (deck.DeckError, raw.RawError, wave.WaveError, OSError, subprocess.TimeoutExpired) as error:
+    except (deck.DeckError, raw.RawError, wave.WaveError, OSError) as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -46,7 +46,8 @@ save v(clk) v(en) v(vdd) i(vdd) v(xdut.q) v(xdut.set) v(xdut.rst)
 tran 1n 11u
 write en_low.raw v(clk) v(en) v(vdd) i(vdd) v(xdut.q)
 let vdd_v = v(vdd)[0]
-meas tran clk_max max v(clk) from=0 to=9.99u
+* the latch may start set; its forced reset takes a few ns
+meas tran clk_max max v(clk) from=100n to=9.99u
 meas tran iavg avg i(vdd) from=2u to=9.99u
 meas tran q_before find v(xdut.q) at=9.99u
 meas tran t_edge when v(clk)=$&vdd_v/2 rise=1 td=10u

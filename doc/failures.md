@@ -57,7 +57,12 @@ that was kept. Figures name the bench and corner that showed them; all are schem
 - **Stops at switching edges remain.** With the trapezoidal method the second whole `signoff run` still
   lost four runs to "timestep too small" (`range` and `push` at ff_hot, -40 °C, 1.32 V; `startup` at tt and
   ff_hot, 125 °C), always at a latch edge, and each named the VREF or EN pin node. Changes to rshunt,
-  gmin, abstol or the step ceiling each cleared one failing deck and broke none of a few, but no setting
-  cleared them all, and the cause was not found. Kept: every whole-circuit run goes through `meas.whole`,
-  which repeats a run that stopped early with a 0.7 ns and a 0.5 ns ceiling and then with Gear, keeps
-  each try's deck and log, and says which try ran. The ceiling moves the frequency by about 0.025 %.
+  gmin, abstol or the step ceiling each cleared one failing deck and broke another. Six decks that
+  stopped (range, two start-ups, two EN-low runs, a supply ramp) all ran once the two charge-cancelling
+  devices of `tcap` were taken out, which are the only MOS devices with drain and source on one node
+  (the half dummy on RAMP gated by CHG and the balance device gated by RST). The named pin node is
+  therefore not where the trouble lies. The devices are kept, because they set the injection, and every
+  whole-circuit run goes through `meas.deck.tries`, which repeats a run that stopped early with a 0.7 ns
+  and a 0.5 ns ceiling and then with Gear, keeps each try's deck and log, and says which try ran. The
+  ceiling moves the frequency by about 0.025 %. Redrawing the cancellation without a drain-to-source short
+  is left to the closing of the corners.
