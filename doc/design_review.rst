@@ -69,13 +69,15 @@ Findings
      - serious
      - The start-up block's no-current flag clears the synchroniser and the counter asynchronously.
      - Logic: ``tests/rtl/osc_ctrl_tb.sv`` checks READY cleared by the no-current flag (passes).
-       ``make power-ramp`` and ``make vref-loss`` on the whole circuit: see below.
+       ``make vref-loss``: READY falls (met). ``make power-ramp``: met at ff_hot, **missed** at
+       ss_cold, where READY rose before any CLK edge. See below.
    * - R7
      - EN low leaves the latch inputs floating, so CLK drifts and the first edge may come from a race.
      - serious
      - EN low pulls each comparator output low with an NMOS, holds the set input inactive, and the latch
        is reset-dominant.
-     - ``make en-low``: see below.
+     - ``make en-low``: CLK stays low and the first edge rises from Q = 0 in every run that finished.
+       Supply current while disabled 3.79 µA at ff_hot against 1 µA: **missed**. See below.
    * - R8
      - The string's temperature drift is twice its allocation at ff_hot.
      - serious
@@ -88,8 +90,8 @@ Findings
      - The trim range had no margin at the fast end.
      - minor
      - String spans 0.785 to 1.295·Rn in steps of 0.81 %.
-     - ``rstring_tc``: step 0.810 %, R(63)/Rn 1.295 at tt; 0.828 % and 1.307 at ff_hot. ``make trim
-       CORNER=ff``: see below.
+     - ``rstring_tc``: step 0.810 %, R(63)/Rn 1.295 at tt; 0.828 % and 1.307 at ff_hot. The trim search
+       at ff_hot picks code 53 (below 62), 15.975 MHz. Met.
    * - R10
      - Comparator kickback through the 10 kΩ VREF source moves VREF near the crossing.
      - minor
@@ -111,7 +113,8 @@ Findings
      - Pushing and duty at code 28 are not where the part runs at ss and ff.
      - minor
      - ``push`` trims at 27 °C first; duty recorded at codes 0 and 63.
-     - ``push`` does so in every run. ``make duty-ends``: see below.
+     - ``push`` does so in every run. ``make duty-ends``: 49.68 and 49.80 % at codes 0 and 63 at
+       ss_cold, 49.80 and 49.88 % at ff_hot. Met.
    * - R14
      - The jitter estimate missed kT/C at each reset and VREF's source noise.
      - minor
@@ -124,9 +127,57 @@ Findings
      - serious
      - While the internal enable is low, the latch holds its reset input active and its set input
        inactive, and both ramps are held reset.
-     - ``make latch-powerup`` (block) and ``make en-low`` (whole circuit, each latch state): see below.
+     - ``make latch-powerup`` (block) and ``make en-low`` (whole circuit, each latch state): Q and CLK
+       stay low. Fixed.
 
 Runs of the whole circuit
 -------------------------
 
 These own runs are not part of CI.
+
+All ran with ``python3 -m meas.deck`` or ``python3 -m meas.whole`` on the schematic at commit 4316999 or
+the same netlists. Where a run stopped at a switching edge and was repeated (see ``doc/failures.md``),
+the try that ran is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Run
+     - Corner
+     - Result
+   * - ``power_ramp``, 10 µs, EN tied high
+     - ff_hot
+     - First CLK edge at 3.84 µs (VDD near 0.51 V), READY at 5.47 µs after exactly 16 CLK edges. Met.
+   * - ``power_ramp``, 10 µs, EN tied high
+     - ss_cold
+     - READY crossed half the supply at 4.75 µs (VDD near 0.51 V) before any CLK edge. The first edge came
+       at 7.10 µs. **Missed**: the counter powered up near its end count, and the no-current flag did
+       not clear it at that supply. A power-on clear is needed, which changes the architecture and
+       must be reviewed first.
+   * - ``power_ramp``, 1 ms, EN tied high
+     - ss_cold, ff_hot
+     - Not finished: each run stopped at every try, or was still running when this record was written.
+   * - ``vref_loss``, VREF to 0 V at 2 µs
+     - tt
+     - READY fell 510 ns after VREF was lost. CLK still ran, more slowly, while the filtered VREF decayed.
+   * - ``en_low``, 10 µs, Q and each comparator output started at each rail
+     - ff_hot
+     - All 8 ran (two at the third try). CLK at most 21 µV from 100 ns on, Q at most 18 µV before EN
+       rises, the first edge 67.5 to 67.6 ns after EN. Supply current 3.79 µA.
+   * - ``en_low``, as above
+     - ss_cold
+     - 6 of 8 ran (one at the second try, one at the fourth): CLK at most 0.4 µV, supply current 1.5 nA, the first edge
+       140.5 ns after EN. The two runs with Q and comparator A started low stopped in the transient
+       operating point at every try (listed in ``signoff/pending``).
+   * - ``latch_powerup`` (block), VDD from 0 V in 1 µs with EN low
+     - tt, ss_cold, ff_hot
+     - Q and CLK end below 0.1 mV from either start state. A copy held at full supply with Q high is
+       forced low in 0.67, 1.08 and 0.48 ns.
+   * - ``trim``
+     - ff_hot
+     - Code 53, 15.975 MHz (-0.16 %), untrimmed 19.19 MHz at code 28.
+   * - ``osc`` at codes 0 and 63
+     - ss_cold, ff_hot
+     - 16.42 and 10.11 MHz with 49.68 and 49.80 % duty at ss_cold; 24.91 and 14.98 MHz with 49.80 and
+       49.88 % at ff_hot.

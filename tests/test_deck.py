@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from meas import deck, whole
@@ -75,3 +78,47 @@ def test_trim_takes_a_better_neighbour():
 def test_string_that_does_not_grow_fails():
     with pytest.raises(deck.DeckError):
         whole.predicted_code(Fake(40.0, -0.2))
+
+
+class FakeNgspice:
+    """Stands in for ngspice: each call takes the next of the given logs."""
+
+    def __init__(self, logs):
+        self.logs = list(logs)
+        self.decks = []
+
+    def __call__(self, command, cwd, **kwargs):
+        self.decks.append((Path(cwd) / command[-1]).read_text())
+        log = self.logs.pop(0)
+        return subprocess.CompletedProcess(command, 0, stdout=log, stderr="")
+
+
+DECK = "title\n.param code=28\ntran 1n 400n\n.end\n"
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 2e-07\n"
+
+
+def test_stopped_run_is_repeated_with_the_next_try(tmp_path, monkeypatch):
+    fake = FakeNgspice([STOPPED, "freq = 16\n"])
+    monkeypatch.setattr(deck.subprocess, "run", fake)
+    assert deck.tries(tmp_path, DECK) == "freq = 16\n"
+    assert "tran 1n 400n" in fake.decks[0] and "method=trap" in fake.decks[0]
+    assert "tran 0.7n 400n" in fake.decks[1]
+    assert (tmp_path / "run.log").read_text() == STOPPED
+    assert (tmp_path / "run1.log").exists()
+
+
+def test_other_errors_are_not_repeated(tmp_path, monkeypatch):
+    fake = FakeNgspice(["Error: unknown subckt: xdut\n", "freq = 16\n"])
+    monkeypatch.setattr(deck.subprocess, "run", fake)
+    with pytest.raises(deck.DeckError):
+        deck.tries(tmp_path, DECK)
+    assert len(fake.decks) == 1
+
+
+def test_every_try_stopped_fails(tmp_path, monkeypatch):
+    fake = FakeNgspice([STOPPED] * len(deck.TRIES))
+    monkeypatch.setattr(deck.subprocess, "run", fake)
+    with pytest.raises(deck.DeckError):
+        deck.tries(tmp_path, DECK)
+    assert len(fake.decks) == len(deck.TRIES)
+    assert "method=gear" in fake.decks[-1]

@@ -39,7 +39,7 @@ No layout is drawn yet.
 The figures below come from one `signoff run signoff/agrin_tick.toml -j 8` of the schematic at commit
 1346861, across the three corners (tt: 1.2 V, 27 °C; ss_cold: ss with res and cap wcs, 1.08 V, -40 °C;
 ff_hot: ff with res and cap bcs, 1.32 V, 125 °C), the points each row names, and 16 fixed mismatch seeds
-at tt.
+at tt. `.ci/run` on a clean clone at commit 4316999 gave the same figures.
 
 | row | limit | result (schematic) | status |
 |---|---|---|---|
@@ -58,7 +58,10 @@ at tt.
 | jitter (stretch), estimate from .noise | at most 20 ps rms | 52.3 to 53.7 ps | missed |
 | model, logic_bench, logic_reset, slack_setup, slack_hold, route_clean | | | not built yet |
 
-The rows name the extracted core too. The core is not drawn yet, so these are schematic figures only.
+The decks that signoff wrote for this run were read at each corner and for a mismatch sample: each
+names its corner's model sections, temperature and supply, the samples use the kit's mismatch sections
+with their own seeds, and every block is the transistor netlist of `ip/` and `build/rtl/`. The rows name
+the extracted core too. The core is not drawn yet, so these are schematic figures only.
 Pushing is positive at every point: the comparator and latch delays fall as the supply rises (design
 review R2). The jitter estimate is dominated by the charging current's noise and the comparator's input
 noise. The figures of the design-review benches are in `doc/design_review.rst`.
