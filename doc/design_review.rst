@@ -157,7 +157,9 @@ the try that ran is named.
        must be reviewed first.
    * - ``power_ramp``, 1 ms, EN tied high
      - ss_cold, ff_hot
-     - Not finished: each run stopped at every try, or was still running when this record was written.
+     - Not finished. Without repeats both runs stopped with "timestep too small", at 0.33 ms (ff_hot) and
+       0.61 ms (ss_cold), before READY rose. With repeats, each first try was still running after about
+       50 minutes and was stopped.
    * - ``vref_loss``, VREF to 0 V at 2 µs
      - tt
      - READY fell 510 ns after VREF was lost. CLK still ran, more slowly, while the filtered VREF decayed.
