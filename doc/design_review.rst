@@ -57,7 +57,8 @@ Findings
      - ``range`` takes its code from two 27 °C runs, frequency runs start from ``.ic`` and measure 4
        periods, faults aim at short benches.
      - Timed in ``doc/ci_time.md``: one ``osc`` run takes 41 s at tt and 39 s at ss_cold with a 1 ns step
-       ceiling. The whole ``signoff run`` time is recorded there.
+       ceiling, and the whole of ``.ci/run`` on a clean clone took 17 min 24 s on 8 cores. The faults,
+       the model, the logic flow and the extracted core are not built yet.
    * - R5
      - The locked rows did not reach the extracted core.
      - serious
