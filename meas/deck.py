@@ -117,6 +117,11 @@ def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=()
     return out
 
 
+def print_figures(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
 def figures(text):
     found = {}
     for line in text.splitlines():
@@ -206,8 +211,7 @@ def main(argv=None):
     except DeckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import raw, wave
+from meas import deck, raw, wave
 
 PERIODS = 4
 
@@ -102,8 +102,7 @@ def main(argv=None):
     except (raw.RawError, wave.WaveError, OSError) as error:
         print(f"error: {bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    deck.print_figures(figures)
     return 0
 
 

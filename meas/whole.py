@@ -66,8 +66,9 @@ class Setting:
         return self.done[key]
 
     def _run(self, code, temp, vdd):
-        # about 15 % beyond the slowest corner's period at this code
-        period = 62.5e-9 * (0.785 + 0.0081 * code) / 1.012 * 1.15
+        # the slowest period seen at this code is about 1.25 times the nominal
+        # one (ss_cold, code 63, 27 C: 98 ns), so 1.3 leaves room for 4 periods
+        period = 62.5e-9 * (0.785 + 0.0081 * code) / 1.012 * 1.3
         stop = 120e-9 + (PERIODS + 1.5) * period
         folder = self.run_dir / f"code{code}_{temp:g}C_{vdd:g}V"
         table = self.simulate(TEMPLATE, folder, temp, vdd, {"code": code, "stop": f"{stop:.4g}"}, "osc.raw")
@@ -115,6 +116,16 @@ def trim(setting):
         if 0 <= code < CODES:
             tried[code] = setting.frequency(code, TRIM_TEMP, TRIM_VDD)["freq_hz"]
     best = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
+
+    # a neighbour that beats the pick means the line was off by more than a
+    # step: walk on until the error grows, so the best code always has both
+    # of its neighbours tried
+    for _ in range(CODES):
+        if best - 1 in tried and best + 1 in tried or not 0 < best < CODES - 1:
+            break
+        code = best + 1 if best - 1 in tried else best - 1
+        tried[code] = setting.frequency(code, TRIM_TEMP, TRIM_VDD)["freq_hz"]
+        best = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
     untrimmed = setting.frequency(28, TRIM_TEMP, TRIM_VDD)["freq_hz"]
     return {"code": best, "freq_untrimmed_mhz": untrimmed / 1e6,
             "freq_mhz": tried[best] / 1e6, "err_pct": error_pct(tried[best])}
@@ -170,8 +181,7 @@ def main(argv=None):
     except (deck.DeckError, raw.RawError, wave.WaveError, OSError) as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    deck.print_figures(figures)
     return 0
 
 

@@ -122,3 +122,23 @@ def test_every_try_stopped_fails(tmp_path, monkeypatch):
         deck.tries(tmp_path, DECK)
     assert len(fake.decks) == len(deck.TRIES)
     assert "method=gear" in fake.decks[-1]
+
+
+class Bent(Fake):
+    """A string whose period bends away from the line through codes 0 and 63."""
+
+    def frequency(self, code, temp, vdd):
+        self.runs.append((code, temp, vdd))
+        period = 2e-9 * (24.5 + 0.25 * code + 0.004 * code * (63 - code))
+        return {"freq_hz": 1.0 / period}
+
+
+def test_trim_walks_past_a_pick_that_is_off_by_more_than_a_step():
+    fake = Bent(0, 0)
+    figures = whole.trim(fake)
+    tried = {code for code, _, _ in fake.runs}
+    errors = {code: abs(Bent(0, 0).frequency(code, 27, 1.2)["freq_hz"] - 16e6) for code in range(64)}
+    best = min(errors, key=errors.get)
+    assert abs(whole.predicted_code(Bent(0, 0)) - best) > 1
+    assert figures["code"] == best
+    assert {best - 1, best + 1} <= tried

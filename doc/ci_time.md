@@ -34,6 +34,7 @@ a smaller step ceiling (`meas.whole`). That run took 14 min 42 s of wall time an
 earlier whole runs took 13 min 46 s (102 CPU-minutes) and 10 min 40 s (78 CPU-minutes), with some runs
 lost to "timestep too small" instead of repeated. The whole of `.ci/run` on a clean clone at commit
 4316999, with an empty HOME, took 17 min 24 s of wall time and 98 CPU-minutes, with the same five runs
-repeated and the same figures; the sign-off run was 17 min of it. The unit tests and the logic synthesis take a few
+repeated and the same figures; the sign-off run was 17 min of it. A second one at commit 7ad5a95 took
+12 min 51 s (85 CPU-minutes). The unit tests and the logic synthesis take a few
 seconds. The planted faults, the model, the logic flow and the extracted core are not built yet, so the
 plan's 30-minute aim has about 15 minutes left for them.

@@ -3,6 +3,18 @@
 Each entry is a failure met while building the first transistor-level cut, with its cause and the fix
 that was kept. Figures name the bench and corner that showed them; all are schematic runs.
 
+## V-to-I converter and start-up
+
+- **Kick released early.** The ENI edge coupled through the sink device's gate into the start-up sense
+  node and released the kick before current flowed. Fix: the upper sink device's gate is held at VDD.
+- **Kick leaked into FG.** The first kick, a plain off PMOS stack, leaked 4.3 nA into FG at ff_hot
+  (`startup_kick`). Fix: once released, the stack's middle node is pulled to VSS, so the device next to FG
+  is firmly off (0.29 nA).
+- **NMOS kick too weak.** An NMOS kick lifted FG only to 0.38 V at ss_cold, because the second-stage gate
+  follows FG through the Miller capacitor, and the kick took 197 ns. Fix: back to a PMOS kick (3.3 ns).
+- **Noise run singular.** The `.noise` run of `rstring_tc` warned of a singular matrix at ss_cold. Fix:
+  the noise run uses its own resistors that carry no current.
+
 ## Mirror and timing capacitors
 
 - **Charge switch too narrow.** A 1 um charge switch could not pass 20 uA with the ramp at 0.35 V at
@@ -35,7 +47,28 @@ that was kept. Figures name the bench and corner that showed them; all are schem
   half the current of the gain device at balance, so the comparator trips early (static threshold
   -5.5 mV at tt, delay 1.09 ns).
 
+## Whole circuit
+
+- **READY before CLK on a fast supply ramp.** On a 10 us supply ramp with EN tied high at ss_cold, READY
+  rose at about 0.5 V of supply before any CLK edge (`power_ramp`). The counter powers up near its end
+  count, and the start-up block's no-current flag is not a valid logic level at that supply, so it never
+  clears the counter. Not fixed yet: it needs a power-on clear, a new block to be reviewed first. Listed
+  in `signoff/pending`.
+- **Disabled current at ff_hot.** With EN low the whole circuit draws 3.79 uA at ff_hot (`en_low`),
+  mostly the off wide PMOS tails of the comparators and the latch, against 1 uA. Not fixed yet; listed.
+
 ## Benches and simulation
+
+- **Sub-circuits hidden from signoff.** `lg_rcasc` instantiates the mirror's sides and bias, which were
+  sub-circuits inside `ip/mirror.spice`, and signoff stopped with "unknown subckt", because it supplies
+  only the cells that the configuration lists. Fix: `mirror_side` and `mirror_bias` are leaf cells of
+  their own, and `ip/mirror.spice` is a level that the decks include.
+- **A progress line read as a failure.** Repeating a stopped run first printed ngspice's own
+  "timestep too small" line, and signoff voided the run that had then passed. Fix: the line stays in the
+  try's log, and the command prints its own wording.
+- **ngspice control language.** A `let` made before an `ac` run is lost for `echo $&` after it, `$var.node`
+  inside `foreach` reads as one variable name, and after a `dc` run the transient vectors are out of scope.
+  Fix: figures are echoed before the next analysis, and the meas lines are written out in full.
 
 - **Parameters inside `.control`.** `{vdd}` and `{stop}` are not substituted inside `.control`, and the
   first `osc` run stopped with "TSTOP is invalid". Fix: `.csparam` passes the stop time, and supplies are
