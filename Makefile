@@ -79,17 +79,16 @@ mirror-compliance:
 	$(call deck,benches/blocks/mirror_compliance.sp,ss_cold,,$(REVIEW)/mirror_compliance-ss_cold)
 	$(call deck,benches/blocks/mirror_compliance.sp,tt,--temp -40 --vdd 1.08,$(REVIEW)/mirror_compliance-tt_cold)
 
+# the bench powers one latch at 1.08 V and one at 1.32 V itself
 latch-delay:
-	for vdd in 1.08 1.32; do \
-	  $(call deck,benches/blocks/latch_delay.sp,ss_cold,--temp 125 --vdd $$vdd,$(REVIEW)/latch_delay-ss_hot-$$vdd) || exit 1; \
-	  $(call deck,benches/blocks/latch_delay.sp,ff_hot,--temp -40 --vdd $$vdd,$(REVIEW)/latch_delay-ff_cold-$$vdd) || exit 1; \
-	done
+	$(call deck,benches/blocks/latch_delay.sp,ss_cold,--temp 125,$(REVIEW)/latch_delay-ss_hot)
+	$(call deck,benches/blocks/latch_delay.sp,ff_hot,--temp -40,$(REVIEW)/latch_delay-ff_cold)
 
 ramp-start:
-	for vdd in 1.08 1.32; do \
-	  $(call deck,benches/blocks/ramp_start.sp,ss_cold,--vdd $$vdd,$(REVIEW)/ramp_start-ss_cold-$$vdd) || exit 1; \
-	  $(call deck,benches/blocks/ramp_start.sp,ff_hot,--vdd $$vdd,$(REVIEW)/ramp_start-ff_hot-$$vdd) || exit 1; \
-	done
+	status=0; for vdd in 1.08 1.32; do \
+	  $(call deck,benches/blocks/ramp_start.sp,ss_cold,--vdd $$vdd,$(REVIEW)/ramp_start-ss_cold-$$vdd) || status=1; \
+	  $(call deck,benches/blocks/ramp_start.sp,ff_hot,--vdd $$vdd,$(REVIEW)/ramp_start-ff_hot-$$vdd) || status=1; \
+	done; exit $$status
 
 latch-powerup:
 	$(call deck,benches/blocks/latch_powerup.sp,tt,,$(REVIEW)/latch_powerup-tt)
@@ -97,25 +96,25 @@ latch-powerup:
 	$(call deck,benches/blocks/latch_powerup.sp,ff_hot,,$(REVIEW)/latch_powerup-ff_hot)
 
 en-low: rtl
-	for corner in ff_hot ss_cold; do for q in 0 1; do for seta in 0 1; do for setb in 0 1; do \
+	status=0; for corner in ff_hot ss_cold; do for q in 0 1; do for seta in 0 1; do for setb in 0 1; do \
 	  $(PYTHON) -m meas.deck benches/review/en_low.sp --corner $$corner --param qstart=$$q \
-	    --param seta=$$seta --param setb=$$setb --run $(REVIEW)/en_low-$$corner-$$q$$seta$$setb || exit 1; \
-	done; done; done; done
+	    --param seta=$$seta --param setb=$$setb --run $(REVIEW)/en_low-$$corner-$$q$$seta$$setb || status=1; \
+	done; done; done; done; exit $$status
 
 power-ramp: rtl
-	for corner in ss_cold ff_hot; do for rise in 10u 1m; do \
-	  $(call deck,benches/review/power_ramp.sp,$$corner,--param rise=$$rise,$(REVIEW)/power_ramp-$$corner-$$rise) || exit 1; \
-	  $(PYTHON) -m meas.post power_ramp $(REVIEW)/power_ramp-$$corner-$$rise || exit 1; \
-	done; done
+	status=0; for corner in ss_cold ff_hot; do for rise in 10u 1m; do \
+	  $(call deck,benches/review/power_ramp.sp,$$corner,--param rise=$$rise,$(REVIEW)/power_ramp-$$corner-$$rise) \
+	    && $(PYTHON) -m meas.post power_ramp $(REVIEW)/power_ramp-$$corner-$$rise || status=1; \
+	done; done; exit $$status
 
 vref-loss: rtl
 	$(call deck,benches/review/vref_loss.sp,tt,,$(REVIEW)/vref_loss-tt)
 	$(PYTHON) -m meas.post vref_loss $(REVIEW)/vref_loss-tt
 
 duty-ends: rtl
-	for corner in ss_cold ff_hot; do for code in 0 63; do \
-	  $(PYTHON) -m meas.whole osc --corner $$corner --code $$code --run $(REVIEW)/duty-$$corner-$$code || exit 1; \
-	done; done
+	status=0; for corner in ss_cold ff_hot; do for code in 0 63; do \
+	  $(PYTHON) -m meas.whole osc --corner $$corner --code $$code --run $(REVIEW)/duty-$$corner-$$code || status=1; \
+	done; done; exit $$status
 
 # block benches
 comp-delay outbuf-edge vtoi-dc startup-kick rstring-tc:
