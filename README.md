@@ -36,19 +36,19 @@ Every figure comes from the schematic (sg13_lv transistors, the kit's resistors 
 areas and estimated wire loads, the logic synthesised to kit cells) in the `signoff run` named beside it.
 No layout is drawn yet.
 
-The figures below come from one `signoff run signoff/agrin_tick.toml -j 8` of the schematic at commit
-1346861, across the three corners (tt: 1.2 V, 27 °C; ss_cold: ss with res and cap wcs, 1.08 V, -40 °C;
-ff_hot: ff with res and cap bcs, 1.32 V, 125 °C), the points each row names, and 16 fixed mismatch seeds
-at tt. `.ci/run` on a clean clone at commit 4316999 gave the same figures.
+The figures below come from `.ci/run` on a clean clone at commit 4c4f9fd, whose
+`signoff run signoff/agrin_tick.toml` covers the three corners (tt: 1.2 V, 27 °C; ss_cold: ss with res
+and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and cap bcs, 1.32 V, 125 °C), the points each row names,
+and 16 fixed mismatch seeds at tt.
 
 | row | limit | result (schematic) | status |
 |---|---|---|---|
 | function_typ: frequency at code 28, tt | 15.2 to 16.8 MHz | 15.61 MHz | met |
 | function: frequency at code 28, each corner | 12 to 21 MHz | 12.85 (ss_cold) to 19.23 MHz (ff_hot) | met |
 | freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 15.989 MHz at code 25 (-0.07 %) | met |
-| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.67 to +0.92 % (codes 25, 3 and 53) | met |
-| freq_range_1pct (stretch) | ±1 % | -0.67 to +0.92 % | met |
-| pushing at -40 and 125 °C | ±2 %/V | +1.28 to +2.96 %/V | **missed** at ss_cold (2.96, 2.55) and tt, -40 °C (2.25) |
+| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -1.29 to +0.15 % (codes 25, 4 and 53) | met |
+| freq_range_1pct (stretch) | ±1 % | -1.29 % at ss_cold, -40 °C, 1.08 V | missed |
+| pushing at -40 and 125 °C | ±2 %/V | +1.29 to +2.93 %/V | **missed** at ss_cold (2.93, 2.53) and tt, -40 °C (2.25) |
 | duty | 45 to 55 % | 49.75 to 49.85 % | met |
 | duty_mismatch, 16 seeds | 45 to 55 % | 48.76 to 51.23 % | met |
 | startup: first full-swing edge after EN | at most 1000 ns | 67 to 140 ns | met |
@@ -58,6 +58,9 @@ at tt. `.ci/run` on a clean clone at commit 4316999 gave the same figures.
 | jitter (stretch), estimate from .noise | at most 20 ps rms | 52.3 to 53.7 ps | missed |
 | model, logic_bench, logic_reset, slack_setup, slack_hold, route_clean | | | not built yet |
 
+`range` takes its code from the line through codes 0 and 63 at 27 °C without trying the neighbours,
+so at ss_cold it may sit one step (0.8 %) from the best code: an earlier run at commit 1346861 picked
+code 3 there and gave -0.67 to +0.92 % over all points.
 The decks that signoff wrote for this run were read at each corner and for a mismatch sample: each
 names its corner's model sections, temperature and supply, the samples use the kit's mismatch sections
 with their own seeds, and every block is the transistor netlist of `ip/` and `build/rtl/`. The rows name

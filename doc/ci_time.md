@@ -35,6 +35,7 @@ earlier whole runs took 13 min 46 s (102 CPU-minutes) and 10 min 40 s (78 CPU-mi
 lost to "timestep too small" instead of repeated. The whole of `.ci/run` on a clean clone at commit
 4316999, with an empty HOME, took 17 min 24 s of wall time and 98 CPU-minutes, with the same five runs
 repeated and the same figures; the sign-off run was 17 min of it. A second one at commit 7ad5a95 took
-12 min 51 s (85 CPU-minutes). The unit tests and the logic synthesis take a few
+12 min 51 s (85 CPU-minutes), and a third at commit 4c4f9fd, whose frequency runs simulate about 13 %
+longer, took 16 min 10 s (110 CPU-minutes). The unit tests and the logic synthesis take a few
 seconds. The planted faults, the model, the logic flow and the extracted core are not built yet, so the
 plan's 30-minute aim has about 15 minutes left for them.
