@@ -70,6 +70,7 @@ signoff: rtl
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	$(PYTHON) -m meas.repeats build/signoff || status=1; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # own benches for the design review, recorded in doc/design_review.rst
