@@ -13,7 +13,7 @@ check_corner = $(PYTHON) -m meas.deck --check --corner $(1)
 deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) --run $(4)
 
 .PHONY: all rtl string typ point trim mc test logic pytest signoff review \
-	mirror-compliance latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
+	mirror-compliance latch-delay ramp-start latch-powerup outbuf-edge comp-delay en-fall \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
 	budget layout model datasheet clean
 
@@ -74,7 +74,7 @@ signoff: rtl
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # own benches for the design review, recorded in doc/design_review.rst
-review: mirror-compliance latch-delay ramp-start latch-powerup en-low power-ramp vref-loss duty-ends
+review: mirror-compliance latch-delay ramp-start latch-powerup en-low power-ramp vref-loss duty-ends en-fall
 
 mirror-compliance:
 	$(call deck,benches/blocks/mirror_compliance.sp,ss_cold,,$(REVIEW)/mirror_compliance-ss_cold)
@@ -111,6 +111,13 @@ power-ramp: rtl
 vref-loss: rtl
 	$(call deck,benches/review/vref_loss.sp,tt,,$(REVIEW)/vref_loss-tt)
 	$(PYTHON) -m meas.post vref_loss $(REVIEW)/vref_loss-tt
+
+# EN falling at ten phases of one period at tt (code 28, period near 64 ns)
+en-fall: rtl
+	status=0; for phase in 0 1 2 3 4 5 6 7 8 9; do \
+	  $(call deck,benches/review/en_fall.sp,tt,--param tfall=$$(( 400 + 64 * phase / 10 ))n,$(REVIEW)/en_fall-$$phase) \
+	    && $(PYTHON) -m meas.review en_fall $(REVIEW)/en_fall-$$phase || status=1; \
+	done; exit $$status
 
 duty-ends: rtl
 	status=0; for corner in ss_cold ff_hot; do for code in 0 63; do \
