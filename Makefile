@@ -13,7 +13,7 @@ check_corner = $(PYTHON) -m meas.deck --check --corner $(1)
 deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) --run $(4)
 
 .PHONY: all rtl string typ point trim mc test logic pytest signoff review \
-	mirror-compliance latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
+	mirror-compliance latch-delay ramp-start latch-powerup outbuf-edge comp-delay push-terms \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
 	budget layout model datasheet clean
 
@@ -114,6 +114,20 @@ vref-loss: rtl
 duty-ends: rtl
 	status=0; for corner in ss_cold ff_hot; do for code in 0 63; do \
 	  $(PYTHON) -m meas.whole osc --corner $$corner --code $$code --run $(REVIEW)/duty-$$corner-$$code || status=1; \
+	done; done; exit $$status
+
+# supply pushing terms of the timing loop at both corners and temperature ends
+PUSH := build/push
+push-terms:
+	status=0; for corner in ss_cold ff_hot; do for temp in -40 125; do \
+	  echo "latch and switch drivers, $$corner, $$temp C"; \
+	  $(call deck,benches/blocks/latch_delay.sp,$$corner,--temp $$temp,$(PUSH)/latch_delay-$$corner-$$temp) || status=1; \
+	  for vdd in 1.08 1.32; do \
+	    echo "comparator, $$corner, $$temp C, $$vdd V"; \
+	    $(call deck,benches/blocks/comp_delay.sp,$$corner,--temp $$temp --vdd $$vdd,$(PUSH)/comp_delay-$$corner-$$temp-$$vdd) || status=1; \
+	    echo "ramp start, $$corner, $$temp C, $$vdd V"; \
+	    $(call deck,benches/blocks/ramp_start.sp,$$corner,--temp $$temp --vdd $$vdd,$(PUSH)/ramp_start-$$corner-$$temp-$$vdd) || status=1; \
+	  done; \
 	done; done; exit $$status
 
 # block benches

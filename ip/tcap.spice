@@ -16,9 +16,10 @@ xdump DUMP VSS VSS rppd w=0.5u l=11u b=0
 * reset switch, minimum length on purpose: longer channels have a lower threshold and leak more
 xreset RAMP RST VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* injection cancellation: the half-size dummy takes back the reset switch's
-* charge, and the balance device takes back what the charge switch draws
-* from the ramp when it turns on
-xdummy RAMP CHG RAMP VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xbalance RAMP RST RAMP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* supply compensation, bottom plate on RST
+* RST falls by VDD at release, after the reset switch has let go, so the ramp
+* starts lower by C/2 pF times VDD. The later crossing offsets the loop delays,
+* which shorten as VDD rises, and it nearly cancels the mirror output's charge
+* shared into the ramp at 1.2 V.
+xpush RAMP RST cap_cmim w=2.4u l=2.4u
 .ends tcap

@@ -10,24 +10,21 @@ xoff OUT VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 cwire OUT VSS 5f
 .ends
 
-.subckt switches LINE VSS
-* steering gate, reset switch with its half dummy, wire
-xsteer VSS LINE VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreset VSS LINE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdummy VSS LINE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-cwire LINE VSS 6f
-.ends
-
 .subckt bench VDD VSS INSET INRST
 xdset VDD VSS INSET set drive
 xdrst VDD VSS INRST rst drive
 xlatch VDD VSS set rst VDD q chga rsta chgb rstb srlatch
 xbuf yq q VDD VSS sg13g2_inv_1
 cwq q VSS 5f
-xla chga VSS switches
-xlb rsta VSS switches
-xlc chgb VSS switches
-xld rstb VSS switches
+* both capacitors with their switches, fed from the mirror's 20 uA
+xcapa VDD VSS outa rampa chga rsta tcap
+xcapb VDD VSS outb rampb chgb rstb tcap
+iouta VDD outa 20u
+ioutb VDD outb 20u
+cwchga chga VSS 6f
+cwrsta rsta VSS 6f
+cwchgb chgb VSS 6f
+cwrstb rstb VSS 6f
 .ends
 
 * one copy at each supply end; the bench sets its own supplies
