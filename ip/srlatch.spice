@@ -5,7 +5,8 @@ xenn enb ENI VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xenp enb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * set side, stateb = !(ENI (SET + state))
-* 3u n 87 uA and 5u p 70 uA at VGS 0.6 V (if 29 and 22)
+* 4u n 116 uA and 5u p 70 uA at VGS 0.6 V (if 29 and 22); the pull-down
+* starts the release of capacitor B, so it is the wider side
 * ENI low pulls stateb high, which holds the latch reset whatever its start state
 xqbn1 net1 ENI VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xqbn2 stateb SET net1 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -15,6 +16,7 @@ xqbp2 net2 SET VDD VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10
 xqbp3 stateb state net2 VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * reset side, state = !(RST + stateb)
+* RST pull-down 4u n 116 uA, it starts the release of capacitor A; the rest
 * 1.5u n 44 uA and 4u p 56 uA at VGS 0.6 V
 * RST alone pulls state low, so reset wins when both inputs are high
 xqn1 state RST VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -22,14 +24,19 @@ xqn2 state stateb VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u
 xqp1 net3 RST VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xqp2 state stateb net3 VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* fast copies of state and stateb for the reset lines
+* light copies of state and stateb for the reset lines
+* The reset lines wait for these rather than for state and stateb, whose
+* series pull-ups drive most of the latch. Each sees two gates, which takes
+* 0.06 to 0.1 ns out of the release at ss_cold, 1.08 V.
+* 3u p 42 uA for the edge that releases; 1u n 29 uA for the other
 xsetdn setd stateb VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsetdp setd stateb VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrstdn rstd state VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrstdp rstd state VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* capacitor B lines, a cross-coupled pair on state and stateb
-* 2.5u n 73 uA, two in series, and 1.5u p 21 uA at VGS 0.6 V
+* capacitor B lines, a cross-coupled pair on setd and stateb
+* RSTB pull-down 4u n 116 uA, two in series; CHGB pull-up 4u p 56 uA, both
+* on the release path. Others 2.5u n 73 uA, two in series, and 1.5u p 21 uA
 * Each line waits for its partner to turn on before it turns off, so the
 * mirror output always has a path (make before break).
 xrbn1 RSTB setd net4 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -41,7 +48,8 @@ xcbn2 net5 RSTB VSS VSS sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u p
 xcbp1 CHGB stateb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcbp2 CHGB RSTB VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* capacitor A lines, the same pair with CHGA forced low while ENI is low
+* capacitor A lines, the same pair on rstd and state, with CHGA forced low
+* while ENI is low. CHGA pull-up 8u p 112 uA, two in series, on the release path
 xran1 RSTA rstd net6 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xran2 net6 CHGA VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrap1 RSTA rstd VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and the fix
+Each entry is a failure met while building the transistor-level design, with its cause and the fix
 that was kept. Figures name the bench and corner that showed them; all are schematic runs.
 
 ## V-to-I converter and start-up
@@ -46,6 +46,78 @@ that was kept. Figures name the bench and corner that showed them; all are schem
   second stage left the rail only once the first stage had caught up. Fix: the second-stage source gives
   half the current of the gain device at balance, so the comparator trips early (static threshold
   -5.5 mV at tt, delay 1.09 ns).
+
+## Supply pushing
+
+The first cut gave 2.93 %/V at ss_cold, -40 C (`push`). The terms below are the change of each half
+period from 1.08 to 1.32 V, positive where the half period shortens, from `make push-terms`: the
+comparator from a 10 mV/ns ramp to SET (`comp_delay`), the latch and drivers from SET or RST to the
+falling RST line of the capacitor that starts (`latch_delay`, the mean of both edges), and the ramp
+start as the extrapolated start over the slope (`ramp_start`). The entries follow the order in which
+the remedies were tried.
+
+- **Reset lines waited for the latch's heavy nodes.** A capacitor starts when its RST line falls, three
+  stages after the comparator output (stateb, then CHG, then RST). Each RST line also waited for state
+  or stateb, which rise through two series PMOS devices and drive most of the latch, so the last stage
+  alone took 0.19 ns (`latch_delay`, ss_cold, -40 C, 1.08 V: SET to RSTB 0.412 ns). Widening the line
+  drivers alone gave 0.373 ns, because state was still late. Fix: each RST line waits for a light
+  inverter copy of state or stateb, the set and reset pull-downs are 4 um, the CHGB pull-up 4 um and
+  the CHGA pull-up 8 um. SET to RSTB is now 0.250 ns at 1.08 V and 0.149 ns at 1.32 V, and the latch
+  term fell from 0.148 to 0.099 ns at ss_cold, -40 C. Three stages remain, because a line may only
+  turn off once its partner is on.
+- **Reset switch released ahead of its line.** A gate in `tcap` that pulled the reset switch's gate low
+  as soon as CHG rose let the switch go 0.03 to 0.05 ns earlier (`latch_delay` at the switch gate), but
+  `push` gave 1.28 %/V at ss_cold, -40 C against 1.24 %/V without it, and 0.35 against 0.34 %/V at
+  ff_hot, -40 C. The ramp takes the whole current only once the dump side lets go with RST. Dropped.
+- **More current in the comparator's second stage.** Twice the current (a 32 um source and a 2 um gain
+  device) changed the delay by 0.108 ns over the supply against 0.098 ns (`comp_delay`, ss_cold,
+  -40 C). Most of the change is static: the threshold moves by -0.67 mV, 0.48 mV of it because the
+  output inverter's trip point on x rises by 0.14 V with the supply against a gain of about 300, and
+  the rest because the tail, at a VSD of 0.29 V at 1.08 V, carries more current as the supply rises.
+  A second-stage source at L = 0.5 or 0.25 um did not move it. A tail of 128 um at L = 2 um gave
+  0.086 ns for twice the gate area on PB, gain devices and loads at L = 0.5 um gave 0.092 ns at a delay
+  of 1.64 ns, and a 1.5 um output pull-down gave 0.087 ns at 1.29 ns. All dropped, and the comparator
+  is unchanged.
+- **Switch charge against the supply.** Once the two dummies of `tcap` were gone (next entry), the
+  switches' own injection changed by only 0.006 to 0.034 % of C·VREF over the supply (`ramp_start`), at
+  most 0.003 ns, so there was nothing left to gain there. The larger part of the start term is the
+  mirror output's charge, held at the dump level and shared into the ramp at release. The dump level
+  falls as the stacked dump switches' resistance falls with the supply, which lengthens the half
+  period by about 0.05 ns at ss_cold and opposes the delays. Kept as it is.
+- **Injection cancelled by devices with drain and source on one node.** The half dummy on RAMP gated by
+  CHG and the balance device gated by RST are removed (R19). Without them the switch injection
+  (`ramp_start`, the release step less that of the bare coupling capacitor) is +0.12 to +0.25 % of
+  C·VREF (first cut -0.12 to +0.13 %) and its change over the supply 0.006 to 0.034 % (first cut
+  0.062 to 0.089 %). The change meets 0.05 %, the level does not. The level is mostly the charge
+  switch's channel charge, which holds with the supply and is trimmed out with the rest of the start
+  level. A cap_cmim that cancelled it would sit on the same RST edge as the compensation
+  below, so the two are one capacitor.
+- **Supply compensation at release.** With the faster latch the block terms still summed to about
+  0.14 ns at ss_cold against 0.105 ns. Fix: a 9 fF cap_cmim from RST onto RAMP. RST falls by VDD at
+  release, so the ramp starts lower in proportion to VDD, by 0.36 to 0.40 % of VREF over the supply
+  at every corner (`ramp_start`, push_pct, about -1.6 % at 1.08 V and -2.0 % at 1.32 V). Both
+  capacitors are cap_cmim, so the step is a fixed share of the swing, and its time is the same share
+  of the trimmed half period. A first try of 12.5 fF with the first-cut latch
+  gave 1.13 %/V at ss_cold, -40 C and 0.72 %/V at ff_hot, 125 C (`push`). The 5.4 mV step at 1.2 V
+  also takes back most of the mirror output's charge, so code 28 at tt now runs at 15.36 MHz (15.61
+  before) and the trim picks code 2 at ss_cold (3 to 4 before).
+
+| term, ns | ss_cold, -40 C | ss_cold, 125 C | ff_hot, -40 C | ff_hot, 125 C |
+|---|---|---|---|---|
+| comparator, first cut | 0.098 | 0.102 | 0.060 | 0.058 |
+| comparator | 0.099 | 0.103 | 0.063 | 0.061 |
+| latch and drivers, first cut | 0.148 | 0.121 | 0.081 | 0.067 |
+| latch and drivers | 0.099 | 0.081 | 0.054 | 0.045 |
+| ramp start, first cut | -0.074 | -0.062 | -0.056 | -0.045 |
+| ramp start, with the compensation | -0.186 | -0.174 | -0.137 | -0.128 |
+| sum, first cut | 0.173 | 0.161 | 0.085 | 0.079 |
+| sum | 0.012 | 0.010 | -0.020 | -0.023 |
+
+The comparator's figures after the change include the heavier latch input. `push` then gave
+1.24 %/V at ss_cold, -40 C, 1.03 at ss_cold, 125 C, 0.75 at tt, -40 C, 0.40 at tt, 125 C, 0.34 at
+ff_hot, -40 C and 0.02 at ff_hot, 125 C. The whole circuit sees about 0.05 ns more at ss_cold than
+the sum of these terms in the first cut and about 0.08 ns more now, which leaves the mirror, the
+V-to-I converter and the reference's kickback above their 0.01 ns.
 
 ## Whole circuit
 
@@ -99,3 +171,11 @@ that was kept. Figures name the bench and corner that showed them; all are schem
   and a 0.5 ns ceiling and then with Gear, keeps each try's deck and log, and says which try ran. The
   ceiling moves the frequency by about 0.025 %. Redrawing the cancellation without a drain-to-source short
   is left to the closing of the corners.
+- **A stop at a comparator edge remains.** With the dummies of `tcap` gone, one of 31 whole-circuit
+  runs still stopped: `push` at ff_hot, 125 C, code 50, 1.32 V, at 154.9 ns, as comparator B tripped,
+  with the 1 ns and the 0.7 ns ceilings (ngspice named VREF). It ran at the third try. The same deck
+  ran to its end with trtol=1, with xmu=0.45, with Gear, with either capacitor of `tcap` written as an
+  ideal capacitor, or with the first-cut latch, while without the compensation capacitor it stopped
+  at 30.2 ns. The stop follows the trapezoidal step control across a comparator edge taken with a step
+  near the ceiling, not one device. Not fixed: the integration options belong to the sign-off
+  configuration.
