@@ -16,9 +16,12 @@ xdump DUMP VSS VSS rppd w=0.5u l=11u b=0
 * reset switch, minimum length on purpose: longer channels have a lower threshold and leak more
 xreset RAMP RST VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* injection cancellation: the half-size dummy takes back the reset switch's
-* charge, and the balance device takes back what the charge switch draws
-* from the ramp when it turns on
-xdummy RAMP CHG RAMP VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xbalance RAMP RST RAMP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* supply compensation, 9 fF, bottom plate on RST
+* RST falls by VDD at release, far faster than the reset switch can drain the
+* ramp, so the ramp starts lower by 9 fF/2 pF of VDD. Over 1.08 to 1.32 V that
+* lengthens each half period by about 0.11 ns at every corner, against the
+* loop delays, which shorten as VDD rises. At 1.2 V the 5.4 mV step takes back
+* most of the mirror output's charge shared into the ramp. No MOS device is
+* used here, because one with drain and source on one node stops ngspice.
+xpush RAMP RST cap_cmim w=2.4u l=2.4u
 .ends tcap
