@@ -1,74 +1,138 @@
-regulated-cascode loop gain, output side loaded by its ramp
+regulated-cascode loop gains, output A and the reference side, each loaded as in the mirror
 
 vsupply vdd 0 {vdd}
 veni eni 0 {vdd}
 venib enib 0 0
 
 * the V-to-I follower is replaced by an ideal 20 uA sink, its value at code 28
-iref iin 0 20u
+* two copies of the mirror, rebuilt from its own cells, each opened at one
+* gain-stage output; the zero-volt injection sources keep the dc path
 
-* mirror rebuilt from its own cells with output A opened between its gain
-* stage and its cascode gate; the zero-volt injection sources keep the dc path
-xbias vdd 0 iin nb enib mirror_bias
-xref vdd 0 iin nb eni iin gref gref mirror_side
-xouta vdd 0 iin nb eni outa gout gin mirror_side
-xoutb vdd 0 iin nb eni outb gb gb mirror_side
-xpbup iin eni vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cw_pb iin 0 10f
+* copy A: output A opened between its gain stage and its cascode gate
+iref iin 0 20u
+xbias vdd 0 pb nb enib mirror_bias
+xref vdd 0 pb nb eni iin gref gref mirror_side
+rw_pb iin pb 5
+xouta vdd 0 pb nb eni outa gout gin mirror_side
+xoutb vdd 0 pb nb eni outb gb gb mirror_side
+xpbup pb eni vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cw_pb pb 0 10f
 cw_outa outa 0 5f
 cw_outb outb 0 5f
-vinj gin gout dc 0 ac 1
+vinj gin gout dc 0 ac 0
 iinj 0 gin dc 0 ac 0
 
-* ramp A charging, ramp B in reset
+* copy R: the reference side opened between its gain stage and its cascode
+* gate, with its diode connection through PB left closed. The cascode gate
+* carries no dc current and lies outside the PB path, so the diode loop is
+* only a part of the load seen from the break and the cascode loop is read
+* alone. A break at PB or at the cascode drain reads both loops at once.
+iref_r iin_r 0 20u
+xbias_r vdd 0 pb_r nb_r enib mirror_bias
+xref_r vdd 0 pb_r nb_r eni iin_r gout_r gin_r mirror_side
+rw_pb_r iin_r pb_r 5
+xouta_r vdd 0 pb_r nb_r eni outa_r ga_r ga_r mirror_side
+xoutb_r vdd 0 pb_r nb_r eni outb_r gb_r gb_r mirror_side
+xpbup_r pb_r eni vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cw_pb_r pb_r 0 10f
+cw_outa_r outa_r 0 5f
+cw_outb_r outb_r 0 5f
+vinj_r gin_r gout_r dc 0 ac 0
+iinj_r 0 gin_r dc 0 ac 0
+
+* ramp A charging, ramp B in reset, in both copies
 xcapa vdd 0 outa rampa vdd 0 tcap
 xcapb vdd 0 outb rampb 0 vdd tcap
+xcapa_r vdd 0 outa_r rampa_r vdd 0 tcap
+xcapb_r vdd 0 outb_r rampb_r 0 vdd tcap
 
 * the ramp is held at its level through a choke, so that its capacitor still
 * loads the loop
 vhold hold 0 0.05
 lhold hold rampa 1
+lhold_r hold rampa_r 1
 
 .control
-save v(gout) v(gin) i(vinj)
-let pm_worst = 1000
-let ugf_worst = 0
-let gain_worst = 1000
+save v(gout) v(gin) i(vinj) v(gout_r) v(gin_r) i(vinj_r)
+let pm_a_worst = 1000
+let pm_r_worst = 1000
+let ugf_a_worst = 0
+let ugf_r_worst = 0
+let gain_a_worst = 1000
+let gain_r_worst = 1000
 foreach level 0.05 0.35
   alter vhold dc = $level
 
-  * voltage injection
+  * voltage injection, both copies at once; they share only ideal sources
   alter vinj acmag = 1
+  alter vinj_r acmag = 1
   alter iinj acmag = 0
+  alter iinj_r acmag = 0
   ac dec 20 1 10g
-  let tv = -v(gout) / v(gin)
+  let tv_a = -v(gout) / v(gin)
+  let tv_r = -v(gout_r) / v(gin_r)
   set voltplot = $curplot
 
   * current injection
   alter vinj acmag = 0
+  alter vinj_r acmag = 0
   alter iinj acmag = 1
+  alter iinj_r acmag = 1
   ac dec 20 1 10g
-  let ti = i(vinj) / (1 - i(vinj))
-  let tv = {$voltplot}.tv
+  let ti_a = i(vinj) / (1 - i(vinj))
+  let ti_r = i(vinj_r) / (1 - i(vinj_r))
+  let tv_a = {$voltplot}.tv_a
+  let tv_r = {$voltplot}.tv_r
 
-  * Middlebrook double injection
-  let loop = (tv * ti - 1) / (tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_ph = 180 / pi * cph(loop)
-  meas ac ugf when loop_db=0 fall=1
-  meas ac phase find loop_ph at=ugf
-  let pm = 180 + phase
-  let gain0 = loop_db[0]
-  echo "ramp at $level V: pm $&pm deg, ugf $&ugf Hz, dc gain $&gain0 dB"
-  if pm < pm_worst
-    let pm_worst = pm
-    let ugf_worst = ugf
+  * Middlebrook double injection, output A
+  let loop_a = (tv_a * ti_a - 1) / (tv_a + ti_a + 2)
+  let loop_a_db = db(loop_a)
+  let loop_a_ph = 180 / pi * cph(loop_a)
+  meas ac ugf_a when loop_a_db=0 fall=1
+  meas ac phase_a find loop_a_ph at=ugf_a
+  let pm_a = 180 + phase_a
+  let gain0_a = loop_a_db[0]
+
+  * reference side
+  let loop_r = (tv_r * ti_r - 1) / (tv_r + ti_r + 2)
+  let loop_r_db = db(loop_r)
+  let loop_r_ph = 180 / pi * cph(loop_r)
+  meas ac ugf_r when loop_r_db=0 fall=1
+  meas ac phase_r find loop_r_ph at=ugf_r
+  let pm_r = 180 + phase_r
+  let gain0_r = loop_r_db[0]
+
+  echo "ramp at $level V, output A: pm $&pm_a deg, ugf $&ugf_a Hz, dc gain $&gain0_a dB"
+  echo "ramp at $level V, reference: pm $&pm_r deg, ugf $&ugf_r Hz, dc gain $&gain0_r dB"
+
+  if pm_a < pm_a_worst
+    let pm_a_worst = pm_a
+    let ugf_a_worst = ugf_a
   end
-  if gain0 < gain_worst
-    let gain_worst = gain0
+  if pm_r < pm_r_worst
+    let pm_r_worst = pm_r
+    let ugf_r_worst = ugf_r
+  end
+  if gain0_a < gain_a_worst
+    let gain_a_worst = gain0_a
+  end
+  if gain0_r < gain_r_worst
+    let gain_r_worst = gain0_r
   end
 end
 
+* each side alone, then the worst of both
+echo "pm_out_a_deg = $&pm_a_worst"
+echo "dc_gain_out_a_db = $&gain_a_worst"
+echo "pm_ref_deg = $&pm_r_worst"
+echo "dc_gain_ref_db = $&gain_r_worst"
+let pm_worst = pm_a_worst
+let ugf_worst = ugf_a_worst
+if pm_r_worst < pm_a_worst
+  let pm_worst = pm_r_worst
+  let ugf_worst = ugf_r_worst
+end
+let gain_worst = min(gain_a_worst, gain_r_worst)
 let ugf_mhz = ugf_worst / 1e6
 echo "pm_deg = $&pm_worst"
 echo "ugf_mhz = $&ugf_mhz"
