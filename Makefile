@@ -12,7 +12,7 @@ point_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(
 check_corner = $(PYTHON) -m meas.deck --check --corner $(1)
 deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) --run $(4)
 
-.PHONY: all rtl string typ point trim mc test logic pytest signoff review \
+.PHONY: all rtl string typ point trim trim-check mc test logic pytest signoff review \
 	mirror-compliance latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
 	budget layout model datasheet clean
@@ -52,6 +52,12 @@ trim:
 	$(call check_corner,$(CORNER))
 	$(MAKE) --no-print-directory rtl
 	$(PYTHON) -m meas.whole trim --corner $(CORNER) --run $(RUN)/trim-$(CORNER)
+
+# the search's code against full runs of the codes around it
+trim-check:
+	$(call check_corner,$(CORNER))
+	$(MAKE) --no-print-directory rtl
+	$(PYTHON) -m meas.whole trim-check --corner $(CORNER) --run $(RUN)/trim_check-$(CORNER)
 
 mc:
 	$(call check_corner,$(CORNER))

@@ -36,7 +36,7 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 .control
 save v(clk) v(en) v(vdd)
-tran 1n 1.3u
+tran 1n 1.1u
 write startup.raw v(clk) v(en) v(vdd)
 let vdd_v = v(vdd)[0]
 echo "vdd_v = $&vdd_v"

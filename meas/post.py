@@ -4,6 +4,7 @@
     python3 -m meas.post startup [RUN_DIR]  t_first_edge_ns
     python3 -m meas.post power_ramp [RUN_DIR]  READY against the CLK edges on a supply ramp
     python3 -m meas.post vref_loss [RUN_DIR]   READY and CLK after VREF is lost at 2 us
+    python3 -m meas.post headroom [RUN_DIR]    mirror VSD, cascode gates and sink VDS over whole periods
 
 RUN_DIR defaults to $SIGNOFF_DIR. The deck writes BENCH.raw there with the
 vectors clk, vdd (the supply node) and i(vdd) (osc), or clk, en (startup),
@@ -33,9 +34,9 @@ def supply(run_dir):
     raise wave.WaveError("no supply voltage: neither vdd_v in run.log nor SIGNOFF_VDD")
 
 
-def osc(table, vdd):
+def osc(table, vdd, periods=PERIODS):
     time = raw.trace(table, "time")
-    found = wave.clock(time, raw.trace(table, "v(clk)"), vdd, PERIODS)
+    found = wave.clock(time, raw.trace(table, "v(clk)"), vdd, periods)
     current = -raw.trace(table, "i(vdd)")
     idd = wave.average(time, current, found["start"], found["stop"])
     return {"freq_mhz": found["freq_hz"] / 1e6, "duty_pct": 100.0 * found["duty"], "idd_ua": idd * 1e6}
@@ -46,7 +47,13 @@ def startup(table, vdd):
     enable = wave.crossings(time, raw.trace(table, "v(en)"), 0.5 * vdd, +1)
     if len(enable) == 0:
         raise wave.WaveError("EN never rises")
-    delay = wave.first_edge(time, raw.trace(table, "v(clk)"), vdd, enable[0])
+    # a circuit that never starts is a result, not a broken run: it prints
+    # nan, which signoff reads as a row the circuit did not meet
+    try:
+        delay = wave.first_edge(time, raw.trace(table, "v(clk)"), vdd, enable[0])
+    except wave.WaveError as reason:
+        print(f"startup: {reason}, the circuit did not start within the run", file=sys.stderr)
+        return {"t_first_edge_ns": float("nan")}
     return {"t_first_edge_ns": delay * 1e9}
 
 
@@ -83,7 +90,51 @@ def vref_loss(table, vdd):
             "clk_edges_after_loss": float(np.sum(clk > LOSS_AT + 0.5e-6))}
 
 
-BENCHES = {"osc": osc, "startup": startup, "power_ramp": power_ramp, "vref_loss": vref_loss}
+MIRROR = "xdut.xcore.xmirror"
+SIDES = {"ref": ("xref", "gref"), "a": ("xouta", "ga"), "b": ("xoutb", "gb")}
+
+
+def headroom(table, vdd):
+    """Mirror headroom over the last whole periods of a free-running whole circuit.
+
+    Per side: VSD of the mirror device (VDD - X), the cascode gate, and VDS of
+    the gain-stage sink (gate node - TAIL). The moment of the highest VSD is
+    given from the CLK rising edge that starts its period.
+    """
+    time = raw.trace(table, "time")
+    clk = raw.trace(table, "v(clk)")
+    found = wave.clock(time, clk, vdd, PERIODS)
+    inside = (time >= found["start"]) & (time <= found["stop"])
+    supply = raw.trace(table, "v(vdd)")
+    figures = {}
+    peaks = {}
+    for side, (name, gate) in SIDES.items():
+        vsd = supply - raw.trace(table, f"v({MIRROR}.{name}.x)")
+        gate_v = raw.trace(table, f"v({MIRROR}.{gate})")
+        sink = gate_v - raw.trace(table, f"v({MIRROR}.{name}.tail)")
+        index = np.flatnonzero(inside)[np.argmax(vsd[inside])]
+        peaks[side] = (float(vsd[index]), float(time[index]))
+        figures[f"vsd_{side}_max_v"] = float(vsd[inside].max())
+        figures[f"vsd_{side}_min_v"] = float(vsd[inside].min())
+        figures[f"cascode_gate_{side}_min_v"] = float(gate_v[inside].min())
+        figures[f"sink_vds_{side}_min_v"] = float(sink[inside].min())
+
+    side = max(peaks, key=lambda key: peaks[key][0])
+    vsd, moment = peaks[side]
+    rising = wave.full_swing_edges(time, clk, vdd, +1)
+    start = rising[rising <= moment][-1]
+    figures["vsd_max_v"] = vsd
+    figures["vsd_max_side"] = float(list(SIDES).index(side))
+    figures["vsd_max_after_rise_ns"] = (moment - start) * 1e9
+    figures["vsd_max_clk_v"] = float(np.interp(moment, time, clk))
+    figures["cascode_gate_min_v"] = wave.worst_low(figures[f"cascode_gate_{key}_min_v"] for key in SIDES)
+    figures["sink_vds_min_v"] = wave.worst_low(figures[f"sink_vds_{key}_min_v"] for key in SIDES)
+    figures["period_ns"] = 1e9 / found["freq_hz"]
+    return figures
+
+
+BENCHES = {"osc": osc, "startup": startup, "power_ramp": power_ramp, "vref_loss": vref_loss,
+           "headroom": headroom}
 
 
 def main(argv=None):

@@ -1,6 +1,6 @@
 """Whole-circuit runs: oscillation, start-up, the trim search, the range and the pushing.
 
-    python3 -m meas.whole osc|startup|trim|range|push [--corner C] [--temp T] [--vdd V] [--seed N] [--run DIR]
+    python3 -m meas.whole osc|startup|trim|range|push|trim-check [--corner C] [--temp T] [--vdd V] [--seed N] [--run DIR]
 
 Under signoff the corner, the point and the run folder come from the
 SIGNOFF_* variables, and the models and cells from $SIGNOFF_HEADER and
@@ -22,6 +22,8 @@ TEMPLATE = ROOT / "benches" / "osc.sp"
 TARGET_HZ = 16e6
 CODES = 64
 PERIODS = post.PERIODS
+LINE_PERIODS = 2
+SEARCH_PERIODS = 3
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 STARTUP = ROOT / "benches" / "startup.sp"
@@ -58,22 +60,23 @@ class Setting:
         cells = "".join(f".include {path}\n" for path in [deck.STDCELLS, *deck.leaf_cells()])
         return cls(header, cells, run_dir, temp, vdd)
 
-    def frequency(self, code, temp, vdd):
+    def frequency(self, code, temp, vdd, periods=PERIODS):
         """Frequency, duty and supply current of one run, reused within the bench."""
-        key = (code, temp, vdd)
+        key = (code, temp, vdd, periods)
         if key not in self.done:
-            self.done[key] = self._run(code, temp, vdd)
+            self.done[key] = self._run(code, temp, vdd, periods)
         return self.done[key]
 
-    def _run(self, code, temp, vdd):
+    def _run(self, code, temp, vdd, periods):
         # the slowest period seen at this code is about 1.25 times the nominal
-        # one (ss_cold, code 63, 27 C: 98 ns), so 1.3 leaves room for 4 periods
+        # one (ss_cold, code 63, 27 C: 98 ns), so 1.3 leaves room for the periods
         period = 62.5e-9 * (0.785 + 0.0081 * code) / 1.012 * 1.3
-        stop = 120e-9 + (PERIODS + 1.5) * period
-        folder = self.run_dir / f"code{code}_{temp:g}C_{vdd:g}V"
+        stop = 120e-9 + (periods + 1.5) * period
+        folder = self.run_dir / f"code{code}_{temp:g}C_{vdd:g}V_{periods}p"
         table = self.simulate(TEMPLATE, folder, temp, vdd, {"code": code, "stop": f"{stop:.4g}"}, "osc.raw")
-        found = osc_figures(table, vdd)
-        print(f"code {code} at {temp:g} C, {vdd:g} V: {found['freq_hz'] / 1e6:.4f} MHz", file=sys.stderr)
+        found = osc_figures(table, vdd, periods)
+        print(f"code {code} at {temp:g} C, {vdd:g} V, {periods} periods: {found['freq_hz'] / 1e6:.4f} MHz",
+              file=sys.stderr)
         return found
 
     def simulate(self, template, folder, temp, vdd, params, raw_name):
@@ -90,19 +93,95 @@ class Setting:
         return raw.read(folder / raw_name)
 
 
-def osc_figures(table, vdd):
-    found = post.osc(table, vdd)
+def osc_figures(table, vdd, periods=PERIODS):
+    found = post.osc(table, vdd, periods)
     return {"freq_hz": found["freq_mhz"] * 1e6, "duty": found["duty_pct"] / 100.0, "idd": found["idd_ua"] * 1e-6}
 
 
-def predicted_code(setting):
-    """Code nearest the target from codes 0 and 63 at 27 C, 1.2 V; the period is linear in the code."""
-    low = 1.0 / setting.frequency(0, TRIM_TEMP, TRIM_VDD)["freq_hz"]
-    high = 1.0 / setting.frequency(CODES - 1, TRIM_TEMP, TRIM_VDD)["freq_hz"]
+def predicted_code(low_hz, high_hz):
+    """Code nearest the target on the line through codes 0 and 63; the period is linear in the code."""
+    low = 1.0 / low_hz
+    high = 1.0 / high_hz
     if not high > low:
         raise deck.DeckError(f"period does not grow with the code ({low:.4g} s at 0, {high:.4g} s at 63)")
     exact = (CODES - 1) * (1.0 / TARGET_HZ - low) / (high - low)
     return min(max(round(exact), 0), CODES - 1)
+
+
+def search(measure):
+    """Trim code nearest 16 MHz, with measure(code, periods) giving the frequency in Hz.
+
+    Returns the code taken and the frequencies of the codes run for three
+    periods. A code whose neighbour is nearer 16 MHz is never taken: the
+    search walks on until the best code has both neighbours run, or one run
+    and the other beyond a bracket of 16 MHz.
+    """
+    pick = predicted_code(measure(0, LINE_PERIODS), measure(CODES - 1, LINE_PERIODS))
+    tried = {}
+
+    def run(code):
+        if 0 <= code < CODES and code not in tried:
+            tried[code] = measure(code, SEARCH_PERIODS)
+
+    def nearest():
+        return min(tried, key=lambda code: (abs(tried[code] - TARGET_HZ), code))
+
+    # a fast pick needs more resistance, so its error points to the next code up
+    run(pick)
+    step = 1 if tried[pick] > TARGET_HZ else -1
+    run(pick + step)
+    if pick + step not in tried or not brackets(tried[pick], tried[pick + step]):
+        run(pick - step)
+
+    best = nearest()
+    for _ in range(CODES):
+        if best == pick:
+            break
+        pick = best
+        run(pick - 1)
+        run(pick + 1)
+        best = nearest()
+    falling(tried)
+    return best, tried
+
+
+def brackets(first_hz, second_hz):
+    return (first_hz - TARGET_HZ) * (second_hz - TARGET_HZ) <= 0
+
+
+def falling(tried):
+    codes = sorted(tried)
+    for lower, upper in zip(codes, codes[1:]):
+        if not tried[upper] < tried[lower]:
+            raise deck.DeckError(f"frequency does not fall with the code ({tried[lower] / 1e6:.4f} MHz at "
+                                 f"{lower}, {tried[upper] / 1e6:.4f} MHz at {upper})")
+
+
+def full_search(measure, centre, reach=2):
+    """Code nearest 16 MHz among full runs from centre - reach to centre + reach, widened past an edge."""
+    tried = {}
+    low, high = max(centre - reach, 0), min(centre + reach, CODES - 1)
+    for code in range(low, high + 1):
+        tried[code] = measure(code, PERIODS)
+    for _ in range(CODES):
+        best = min(tried, key=lambda code: (abs(tried[code] - TARGET_HZ), code))
+        if best == low and low > 0:
+            low -= 1
+            tried[low] = measure(low, PERIODS)
+        elif best == high and high < CODES - 1:
+            high += 1
+            tried[high] = measure(high, PERIODS)
+        else:
+            break
+    falling(tried)
+    return best, tried
+
+
+def trimmed_code(setting):
+    def measure(code, periods):
+        return setting.frequency(code, TRIM_TEMP, TRIM_VDD, periods)["freq_hz"]
+
+    return search(measure)
 
 
 def error_pct(freq_hz):
@@ -110,39 +189,37 @@ def error_pct(freq_hz):
 
 
 def trim(setting):
-    pick = predicted_code(setting)
-    tried = {}
-    for code in (pick - 1, pick, pick + 1):
-        if 0 <= code < CODES:
-            tried[code] = setting.frequency(code, TRIM_TEMP, TRIM_VDD)["freq_hz"]
-    best = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
-
-    # a neighbour that beats the pick means the line was off by more than a
-    # step: walk on until the error grows, so the best code always has both
-    # of its neighbours tried
-    for _ in range(CODES):
-        if best - 1 in tried and best + 1 in tried or not 0 < best < CODES - 1:
-            break
-        code = best + 1 if best - 1 in tried else best - 1
-        tried[code] = setting.frequency(code, TRIM_TEMP, TRIM_VDD)["freq_hz"]
-        best = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
-    untrimmed = setting.frequency(28, TRIM_TEMP, TRIM_VDD)["freq_hz"]
-    return {"code": best, "freq_untrimmed_mhz": untrimmed / 1e6,
-            "freq_mhz": tried[best] / 1e6, "err_pct": error_pct(tried[best])}
+    code, tried = trimmed_code(setting)
+    untrimmed = setting.frequency(28, TRIM_TEMP, TRIM_VDD, LINE_PERIODS)["freq_hz"]
+    return {"code": code, "freq_untrimmed_mhz": untrimmed / 1e6,
+            "freq_mhz": tried[code] / 1e6, "err_pct": error_pct(tried[code])}
 
 
 def span(setting):
-    code = predicted_code(setting)
+    code, _ = trimmed_code(setting)
     freq = setting.frequency(code, setting.temp, setting.vdd)["freq_hz"]
     return {"code": code, "err_pct": error_pct(freq)}
 
 
 def push(setting):
-    code = predicted_code(setting)
+    code, _ = trimmed_code(setting)
     low = setting.frequency(code, setting.temp, 1.08)["freq_hz"]
     high = setting.frequency(code, setting.temp, 1.32)["freq_hz"]
     pushing = 100.0 * (high - low) / (0.5 * (high + low)) / (1.32 - 1.08)
     return {"code": code, "pushing_pct_per_v": pushing}
+
+
+def trim_check(setting):
+    """The search's code against the code of full runs around it, both at 27 C and 1.2 V."""
+    code, tried = trimmed_code(setting)
+
+    def measure(code, periods):
+        return setting.frequency(code, TRIM_TEMP, TRIM_VDD, periods)["freq_hz"]
+
+    full_code, full = full_search(measure, code)
+    return {"code_search": code, "freq_search_mhz": tried[code] / 1e6,
+            "code_full": full_code, "freq_full_mhz": full[full_code] / 1e6,
+            "runs_search": len(tried) + 2}
 
 
 def oscillate(setting):
@@ -157,7 +234,8 @@ def start(setting):
     return post.startup(table, setting.vdd)
 
 
-BENCHES = {"osc": oscillate, "startup": start, "trim": trim, "range": span, "push": push}
+BENCHES = {"osc": oscillate, "startup": start, "trim": trim, "range": span, "push": push,
+           "trim-check": trim_check}
 
 
 def main(argv=None):

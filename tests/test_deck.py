@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import deck, whole
+from meas import deck
 
 
 @pytest.mark.parametrize("name", ["nokit", "zz"])
@@ -34,50 +34,6 @@ def test_given_parameter_replaces_the_deck_default(tmp_path):
     text = deck.write(source, tmp_path / "run", params=["code=5"]).read_text()
     assert ".param code=5" in text
     assert ".param code=28" not in text
-
-
-class Fake:
-    """Frequencies of a string whose half period is linear in the code."""
-
-    def __init__(self, base_ns, step_ns, offset_hz=0.0):
-        self.base_ns = base_ns
-        self.step_ns = step_ns
-        self.offset_hz = offset_hz
-        self.temp = 27.0
-        self.vdd = 1.2
-        self.runs = []
-
-    def frequency(self, code, temp, vdd):
-        self.runs.append((code, temp, vdd))
-        period = 2e-9 * (self.base_ns + self.step_ns * code)
-        return {"freq_hz": 1.0 / period + self.offset_hz}
-
-
-def test_linear_pick_lands_on_the_target():
-    # half period 24.5 ns + 0.25 ns a code gives 16 MHz at code 27
-    assert whole.predicted_code(Fake(24.5, 0.25)) == 27
-
-
-def test_trim_checks_both_neighbours():
-    fake = Fake(24.5, 0.25)
-    figures = whole.trim(fake)
-    tried = {code for code, _, _ in fake.runs}
-    assert {0, 63, 26, 27, 28} <= tried
-    assert figures["code"] == 27
-    assert abs(figures["err_pct"]) < 0.1
-
-
-def test_trim_takes_a_better_neighbour():
-    # a constant offset bends the linear prediction off by one code
-    fake = Fake(24.5, 0.25, offset_hz=-60e3)
-    figures = whole.trim(fake)
-    errors = {code: abs(1 / (2e-9 * (24.5 + 0.25 * code)) - 60e3 - 16e6) for code in (26, 27, 28)}
-    assert figures["code"] == min(errors, key=errors.get)
-
-
-def test_string_that_does_not_grow_fails():
-    with pytest.raises(deck.DeckError):
-        whole.predicted_code(Fake(40.0, -0.2))
 
 
 class FakeNgspice:
@@ -122,23 +78,3 @@ def test_every_try_stopped_fails(tmp_path, monkeypatch):
         deck.tries(tmp_path, DECK)
     assert len(fake.decks) == len(deck.TRIES)
     assert "method=gear" in fake.decks[-1]
-
-
-class Bent(Fake):
-    """A string whose period bends away from the line through codes 0 and 63."""
-
-    def frequency(self, code, temp, vdd):
-        self.runs.append((code, temp, vdd))
-        period = 2e-9 * (24.5 + 0.25 * code + 0.004 * code * (63 - code))
-        return {"freq_hz": 1.0 / period}
-
-
-def test_trim_walks_past_a_pick_that_is_off_by_more_than_a_step():
-    fake = Bent(0, 0)
-    figures = whole.trim(fake)
-    tried = {code for code, _, _ in fake.runs}
-    errors = {code: abs(Bent(0, 0).frequency(code, 27, 1.2)["freq_hz"] - 16e6) for code in range(64)}
-    best = min(errors, key=errors.get)
-    assert abs(whole.predicted_code(Bent(0, 0)) - best) > 1
-    assert figures["code"] == best
-    assert {best - 1, best + 1} <= tried

@@ -90,10 +90,26 @@ def test_post_startup_first_edge(tmp_path):
     assert figures["t_first_edge_ns"] == pytest.approx(300.0, abs=0.5)
 
 
-def test_post_startup_without_edge_fails(tmp_path):
+def test_post_startup_without_edge_has_no_value(tmp_path):
     time = np.linspace(0, 1e-6, 1001)
     enable = np.where(time > 100e-9, 1.2, 0.0)
     data = raw_cases.binary(["time", "v(clk)", "v(en)"], [time, np.zeros_like(time), enable])
+    write(tmp_path, "startup.raw", data)
+    assert np.isnan(post.startup(raw.read(tmp_path / "startup.raw"), 1.2)["t_first_edge_ns"])
+
+
+def test_post_startup_edge_before_enable_is_not_counted(tmp_path):
+    time = np.linspace(0, 1e-6, 10001)
+    enable = np.where(time > 500e-9, 1.2, 0.0)
+    clk = np.where((time > 200e-9) & (time < 230e-9), 1.2, 0.0)
+    data = raw_cases.binary(["time", "v(clk)", "v(en)"], [time, clk, enable])
+    write(tmp_path, "startup.raw", data)
+    assert np.isnan(post.startup(raw.read(tmp_path / "startup.raw"), 1.2)["t_first_edge_ns"])
+
+
+def test_post_startup_without_enable_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 1001)
+    data = raw_cases.binary(["time", "v(clk)", "v(en)"], [time, np.zeros_like(time), np.zeros_like(time)])
     write(tmp_path, "startup.raw", data)
     with pytest.raises(wave.WaveError):
         post.startup(raw.read(tmp_path / "startup.raw"), 1.2)
