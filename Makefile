@@ -13,7 +13,7 @@ check_corner = $(PYTHON) -m meas.deck --check --corner $(1)
 deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) --run $(4)
 
 .PHONY: all rtl string typ point trim trim-check mc test logic pytest signoff review \
-	mirror-compliance latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
+	mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
 	budget layout model datasheet clean
 
@@ -79,11 +79,20 @@ signoff: rtl
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # own benches for the design review, recorded in doc/design_review.rst
-review: mirror-compliance latch-delay ramp-start latch-powerup en-low power-ramp vref-loss duty-ends
+review: mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup en-low power-ramp vref-loss duty-ends
 
 mirror-compliance:
 	$(call deck,benches/blocks/mirror_compliance.sp,ss_cold,,$(REVIEW)/mirror_compliance-ss_cold)
 	$(call deck,benches/blocks/mirror_compliance.sp,tt,--temp -40 --vdd 1.08,$(REVIEW)/mirror_compliance-tt_cold)
+
+# whole circuit over whole periods, at code 28 and at the code that the trim
+# search takes at each corner (3 at ss_cold, 25 at tt)
+mirror-headroom: rtl
+	status=0; for point in "ss_cold 3" "ss_cold 28" "tt 25 --temp -40 --vdd 1.08" "tt 28 --temp -40 --vdd 1.08"; do \
+	  set -- $$point; corner=$$1; code=$$2; shift 2; run=$(REVIEW)/mirror_headroom-$$corner$${1:+_cold}-$$code; \
+	  $(PYTHON) -m meas.deck benches/mirror_headroom.sp --corner $$corner --param code=$$code "$$@" --run $$run \
+	    && $(PYTHON) -m meas.post headroom $$run || status=1; \
+	done; exit $$status
 
 # the bench powers one latch at 1.08 V and one at 1.32 V itself
 latch-delay:

@@ -112,9 +112,10 @@ def search(measure):
     """Trim code nearest 16 MHz, with measure(code, periods) giving the frequency in Hz.
 
     Returns the code taken and the frequencies of the codes run for three
-    periods. A code whose neighbour is nearer 16 MHz is never taken: the
-    search walks on until the best code has both neighbours run, or one run
-    and the other beyond a bracket of 16 MHz.
+    periods. Whenever a neighbour beats the pick, the search moves to it and
+    runs its other neighbour, so a code reached by a move has both neighbours
+    run, and the line's own code is taken only at an end of the string or
+    with 16 MHz bracketed by it and a neighbour.
     """
     pick = predicted_code(measure(0, LINE_PERIODS), measure(CODES - 1, LINE_PERIODS))
     tried = {}
@@ -177,11 +178,15 @@ def full_search(measure, centre, reach=2):
     return best, tried
 
 
-def trimmed_code(setting):
+def at_trim_point(setting):
     def measure(code, periods):
         return setting.frequency(code, TRIM_TEMP, TRIM_VDD, periods)["freq_hz"]
 
-    return search(measure)
+    return measure
+
+
+def trimmed_code(setting):
+    return search(at_trim_point(setting))
 
 
 def error_pct(freq_hz):
@@ -212,11 +217,7 @@ def push(setting):
 def trim_check(setting):
     """The search's code against the code of full runs around it, both at 27 C and 1.2 V."""
     code, tried = trimmed_code(setting)
-
-    def measure(code, periods):
-        return setting.frequency(code, TRIM_TEMP, TRIM_VDD, periods)["freq_hz"]
-
-    full_code, full = full_search(measure, code)
+    full_code, full = full_search(at_trim_point(setting), code)
     return {"code_search": code, "freq_search_mhz": tried[code] / 1e6,
             "code_full": full_code, "freq_full_mhz": full[full_code] / 1e6,
             "runs_search": len(tried) + 2}

@@ -31,9 +31,13 @@ that was kept. Figures name the bench and corner that showed them; all are schem
 - **Sink leakage while disabled.** With EN low the mirror drew 614 nA at ff_hot, about 250 nA in each long
   2 um sink with its gate at VSS. Fix: a short ENI-gated switch in series with each sink (47.5 nA).
 - **Reference-side loop gain unreadable.** Double injection on the reference side, which is also closed
-  through PB by its diode connection, gave |T| near 1 at 180 degrees over a decade. Fix: the reference side
-  is judged by a current-step transient (overshoot 8 to 11 %, settles cleanly) and `lg_rcasc` breaks output
-  A only.
+  through PB by its diode connection, gave |T| near 1 at 180 degrees over a decade, and the side was
+  judged for a while by a current-step transient (overshoot 8 to 11 %). Fix: `lg_rcasc` opens the reference
+  side at its cascode gate, between its gain stage and the cascode, with the diode connection closed. The
+  gate carries no dc current and is off the PB path, so the cascode loop is read alone: 72.5 to 81.8
+  degrees and 31.8 to 35.1 dB over tt, ss_cold and ff_hot, against 73.2 to 78.3 degrees on output A. A
+  break at the cascode drain instead reads the diode loop and the cascode loop together (DC gain 84 to
+  101 dB from the ideal bench sink, 57.6 to 59.6 degrees), in line with the overshoot of the step.
 
 ## Comparator, latch and buffer
 
@@ -69,6 +73,13 @@ that was kept. Figures name the bench and corner that showed them; all are schem
 - **ngspice control language.** A `let` made before an `ac` run is lost for `echo $&` after it, `$var.node`
   inside `foreach` reads as one variable name, and after a `dc` run the transient vectors are out of scope.
   Fix: figures are echoed before the next analysis, and the meas lines are written out in full.
+
+- **Range and pushing off the trimmed code.** `range` and `push` took their code from the line through
+  codes 0 and 63 without running its neighbours, and at ss_cold used code 4 (-1.29 % at -40 °C, 1.08 V)
+  where the trim search takes code 3. Fix: `trim`, `range` and `push` share one search (codes 0 and 63 for
+  two periods, then the line's code and its neighbours for three). `make trim-check` runs it against full
+  four-period runs of the codes around it, and both took code 25 at tt (15.9888 MHz), 3 at ss_cold
+  (16.077 MHz) and 53 at ff_hot (15.975 MHz), at 27 °C and 1.2 V.
 
 - **Parameters inside `.control`.** `{vdd}` and `{stop}` are not substituted inside `.control`, and the
   first `osc` run stopped with "TSTOP is invalid". Fix: `.csparam` passes the stop time, and supplies are
