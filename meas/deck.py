@@ -96,8 +96,31 @@ def spiceinit(run):
     (Path(run) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + "\n".join(init) + "\n")
 
 
-def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=()):
-    point = corner(corner_name)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+
+def with_process(point, process):
+    """The corner with its MOS section replaced, for the skewed processes sf and fs."""
+    if process is None:
+        return point
+    if process not in PROCESSES:
+        raise DeckError(f"unknown process '{process}'; the processes are {', '.join(PROCESSES)}")
+    return dict(point, name=f"{point['name']}-{process}", process=process)
+
+
+def with_passives(point, passives):
+    """The corner with both resistor and capacitor sections at one passive corner."""
+    if passives is None:
+        return point
+    if passives not in PASSIVES:
+        raise DeckError(f"unknown passive corner '{passives}'; the passive corners are {', '.join(PASSIVES)}")
+    return dict(point, name=f"{point['name']}-res_cap_{passives}", res=passives, cap=passives)
+
+
+def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=(), process=None,
+          passives=None):
+    point = with_passives(with_process(corner(corner_name), process), passives)
     vdd = point["vdd"] if vdd is None else vdd
     temp = point["temp"] if temp is None else temp
     text = Path(deck).read_text()
@@ -111,7 +134,7 @@ def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=()
         name = param.partition("=")[0].strip()
         body = re.sub(rf"(?im)^\.param\s+{re.escape(name)}\s*=.*$", "", body)
     out = run / "run.sp"
-    out.write_text(f"{title}\n* {corner_name}, {vdd} V, {temp} C\n"
+    out.write_text(f"{title}\n* {point['name']}, {vdd} V, {temp} C\n"
                    + header(point, temp, vdd, seed) + cells + extra + absolute_includes(body))
     spiceinit(run)
     return out
@@ -178,8 +201,9 @@ def tries(folder, text, timeout=3600):
     raise DeckError(f"ngspice failed ({reason}); see {folder}/{name}.log")
 
 
-def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=(), timeout=3600):
-    path = write(deck, run_dir, corner_name, vdd, temp, seed, params)
+def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=(), timeout=3600,
+        process=None, passives=None):
+    path = write(deck, run_dir, corner_name, vdd, temp, seed, params, process, passives)
     try:
         output = tries(path.parent, path.read_text(), timeout)
     except DeckError as error:
@@ -195,19 +219,22 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--process", help="MOS process in place of the corner's own (tt, ss, ff, sf, fs)")
+    parser.add_argument("--passives", help="resistor and capacitor corner in place of the corner's own (typ, bcs, wcs)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, more .params")
     parser.add_argument("--run", help="run folder (default build/run/DECK-CORNER)")
     args = parser.parse_args(argv)
     if args.check or not args.deck:
         try:
-            corner(args.corner)
+            with_passives(with_process(corner(args.corner), args.process), args.passives)
         except DeckError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         return 0
     run_dir = args.run or ROOT / "build" / "run" / f"{Path(args.deck).stem}-{args.corner}"
     try:
-        found = run(args.deck, run_dir, args.corner, args.vdd, args.temp, args.seed, args.param)
+        found = run(args.deck, run_dir, args.corner, args.vdd, args.temp, args.seed, args.param,
+                    process=args.process, passives=args.passives)
     except DeckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -78,3 +78,17 @@ def test_every_try_stopped_fails(tmp_path, monkeypatch):
         deck.tries(tmp_path, DECK)
     assert len(fake.decks) == len(deck.TRIES)
     assert "method=gear" in fake.decks[-1]
+
+
+def test_passive_crossing_keeps_the_corner_devices(tmp_path):
+    text = deck.write("benches/osc.sp", tmp_path / "run", "tt", passives="wcs").read_text()
+    assert "mos_tt" in text and "res_wcs" in text and "cap_wcs" in text
+    text = deck.write("benches/osc.sp", tmp_path / "run2", "ss_cold", passives="bcs").read_text()
+    assert "mos_ss" in text and "res_bcs" in text and "cap_bcs" in text
+
+
+def test_unknown_passive_corner_stops_before_writing(tmp_path, capsys):
+    run_dir = tmp_path / "run"
+    assert deck.main(["benches/osc.sp", "--corner", "tt", "--passives", "nominal", "--run", str(run_dir)]) == 1
+    assert "unknown passive corner 'nominal'" in capsys.readouterr().err
+    assert not run_dir.exists()
