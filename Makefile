@@ -113,11 +113,25 @@ latch-powerup:
 	$(call deck,benches/blocks/latch_powerup.sp,ss_cold,,$(REVIEW)/latch_powerup-ss_cold)
 	$(call deck,benches/blocks/latch_powerup.sp,ff_hot,,$(REVIEW)/latch_powerup-ff_hot)
 
-en-low: rtl
-	status=0; for corner in ff_hot ss_cold; do for q in 0 1; do for seta in 0 1; do for setb in 0 1; do \
-	  $(PYTHON) -m meas.deck benches/review/en_low.sp --corner $$corner --param qstart=$$q \
-	    --param seta=$$seta --param setb=$$setb --run $(REVIEW)/en_low-$$corner-$$q$$seta$$setb || status=1; \
-	done; done; done; done; exit $$status
+# each case is a target of its own, so that make -j runs several at once
+EN_LOW_CORNERS := tt ff_hot ss_cold
+EN_LOW_STATES := 000 001 010 011 100 101 110 111
+en_low_run = $(REVIEW)/en_low-$(1)-$(2)
+en_low_state = $(lastword $(subst -, ,$(1)))
+en_low_bit = $(word $(1),$(subst 0,0 ,$(subst 1,1 ,$(call en_low_state,$(2)))))
+
+en-low: $(foreach corner,$(EN_LOW_CORNERS),$(foreach state,$(EN_LOW_STATES),$(call en_low_run,$(corner),$(state))/figures.txt))
+	$(PYTHON) -m meas.review en_low --limit-ua 1 $(foreach state,$(EN_LOW_STATES),$(call en_low_run,tt,$(state)))
+	$(PYTHON) -m meas.review en_low $(foreach state,$(EN_LOW_STATES),$(call en_low_run,ff_hot,$(state)))
+	$(PYTHON) -m meas.review en_low $(foreach state,$(EN_LOW_STATES),$(call en_low_run,ss_cold,$(state)))
+
+# the state is Q, then comparator A's output, then comparator B's
+$(REVIEW)/en_low-%/figures.txt: rtl
+	rm -rf $(@D) && mkdir -p $(@D)
+	$(PYTHON) -m meas.deck benches/review/en_low.sp --corner $(patsubst %-$(call en_low_state,$*),%,$*) \
+	  --param qstart=$(call en_low_bit,1,$*) --param seta=$(call en_low_bit,2,$*) \
+	  --param setb=$(call en_low_bit,3,$*) --run $(@D) > $@.part
+	mv $@.part $@
 
 power-ramp: rtl
 	status=0; for corner in ss_cold ff_hot; do for rise in 10u 1m; do \

@@ -21,6 +21,10 @@ xcut TAIL ENI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * disabled: the gain output would float with its sink cut, so it is pulled
 * to VDD and the cascode is held off
 xgainup GAIN ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the tail sits between the off sink and the cut switch, and at ss_cold its
+* femtoamp leakage left the disabled operating point unsolved, so it is held
+* at VDD as well (15 nA more at ff_hot, through the cut switch)
+xtailup TAIL ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * X would float between two off devices, so it is held at VDD too
 xmainup X ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -1,8 +1,10 @@
 """Figures of the whole-circuit review runs that signoff does not hold.
 
     python3 -m meas.review en_fall RUN_DIR   CLK around a falling EN edge
+    python3 -m meas.review en_low [--limit-ua I] RUN_DIR...   worst of the EN-low cases
 
-The deck writes BENCH.raw in RUN_DIR with the vectors clk, en and vdd.
+The en_fall deck writes BENCH.raw in RUN_DIR with the vectors clk, en and vdd.
+Each en_low case keeps the figures that its deck printed in RUN_DIR/figures.txt.
 """
 
 import sys
@@ -55,10 +57,62 @@ def en_fall(time, clk, en, vdd):
     }
 
 
+EN_LOW_FIGURES = ("idd_off_ua", "clk_low_max_v", "q_before_v", "t_first_edge_ns")
+
+
+def en_low(cases):
+    """Worst figures over the EN-low cases, given each case's printed figures."""
+    if not cases:
+        raise wave.WaveError("no EN-low case")
+    for name, found in cases.items():
+        missing = [figure for figure in EN_LOW_FIGURES if figure not in found]
+        if missing:
+            raise wave.WaveError(f"{name}: no {', '.join(missing)}")
+    def column(figure):
+        return np.array([found[figure] for found in cases.values()])
+    return {
+        "cases": float(len(cases)),
+        "idd_off_max_ua": float(np.max(column("idd_off_ua"))),
+        "clk_low_max_v": float(np.max(column("clk_low_max_v"))),
+        "q_before_max_v": float(np.max(column("q_before_v"))),
+        "t_first_edge_min_ns": float(np.min(column("t_first_edge_ns"))),
+        "t_first_edge_max_ns": float(np.max(column("t_first_edge_ns"))),
+    }
+
+
+def en_low_main(argv):
+    limit = None
+    if argv[:1] == ["--limit-ua"]:
+        if len(argv) < 2:
+            print("error: en_low: --limit-ua needs a value", file=sys.stderr)
+            return 2
+        limit = float(argv[1])
+        argv = argv[2:]
+    cases = {}
+    repeated = 0
+    try:
+        for folder in map(Path, argv):
+            cases[folder.name] = deck.figures((folder / "figures.txt").read_text())
+            repeated += (folder / "run1.sp").exists()
+        found = en_low(cases)
+    except (wave.WaveError, OSError) as error:
+        print(f"error: en_low: {error}", file=sys.stderr)
+        return 1
+    found["repeated_runs"] = float(repeated)
+    deck.print_figures(found)
+    if limit is not None and not found["idd_off_max_ua"] <= limit:
+        print(f"idd_off_max_ua above {limit:g} uA", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["en_low"]:
+        return en_low_main(argv[1:])
     if len(argv) != 2 or argv[0] != "en_fall":
-        print("usage: python3 -m meas.review en_fall RUN_DIR", file=sys.stderr)
+        print("usage: python3 -m meas.review en_fall RUN_DIR | en_low [--limit-ua I] RUN_DIR...",
+              file=sys.stderr)
         return 2
     try:
         table = raw.read(Path(argv[1]) / "en_fall.raw")

@@ -51,3 +51,39 @@ def test_en_that_never_falls_fails():
 def test_missing_raw_fails(tmp_path, capsys):
     assert review.main(["en_fall", str(tmp_path)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def en_low_case(idd, clk, edge):
+    return {"idd_off_ua": idd, "clk_low_max_v": clk, "q_before_v": 1e-6, "t_first_edge_ns": edge}
+
+
+def test_en_low_takes_the_worst_in_either_order():
+    first = en_low_case(0.5, 2e-5, 68.0)
+    second = en_low_case(3.9, 1e-6, 141.0)
+    for cases in ({"a": first, "b": second}, {"b": second, "a": first}):
+        found = review.en_low(cases)
+        assert found["cases"] == 2
+        assert found["idd_off_max_ua"] == 3.9
+        assert found["clk_low_max_v"] == 2e-5
+        assert found["t_first_edge_min_ns"] == 68.0
+        assert found["t_first_edge_max_ns"] == 141.0
+
+
+def test_en_low_case_without_a_figure_fails():
+    case = en_low_case(0.5, 2e-5, 68.0)
+    del case["idd_off_ua"]
+    with pytest.raises(wave.WaveError):
+        review.en_low({"a": case})
+
+
+def test_en_low_limit_and_missing_figures(tmp_path, capsys):
+    folder = tmp_path / "en_low-tt-000"
+    folder.mkdir()
+    (folder / "figures.txt").write_text(
+        "clk_low_max_v = 1e-08\nidd_off_ua = 1.5\nq_before_v = 1e-08\nt_first_edge_ns = 90.2\n")
+    assert review.main(["en_low", str(folder)]) == 0
+    assert "idd_off_max_ua = 1.5" in capsys.readouterr().out
+    assert review.main(["en_low", "--limit-ua", "1", str(folder)]) == 1
+    (folder / "figures.txt").write_text("idd_off_ua = 0.2\ngarbled\n")
+    assert review.main(["en_low", str(folder)]) == 1
+    assert review.main(["en_low", str(tmp_path / "missing")]) == 1

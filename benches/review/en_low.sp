@@ -4,9 +4,15 @@ agrin-tick held disabled for 10 us, the latch and the comparator outputs started
 .include ip/agrin_tick.spice
 
 .param code=28
+
 .param seta=0
 .param setb=0
 .param qstart=0
+
+* The first Newton pass from zero ends in NaN at ss_cold, and with the .ic
+* clamps the gmin and source stepping that follow then fail, which leaves a
+* transient operating point. Starting at gmin stepping solves every case.
+.options noopiter
 
 vdd vdd 0 {vdd}
 vref vref_source 0 0.3
@@ -43,7 +49,9 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 .control
 save v(clk) v(en) v(vdd) i(vdd) v(xdut.q) v(xdut.set) v(xdut.rst)
-tran 1n 11u
+* the first edge comes within 150 ns of EN at every corner, and a longer run
+* only adds comparator edges, where ngspice can stop
+tran 1n 10.3u
 write en_low.raw v(clk) v(en) v(vdd) i(vdd) v(xdut.q)
 let vdd_v = v(vdd)[0]
 * the latch may start set; its forced reset takes a few ns
