@@ -4,6 +4,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 CORNER ?= tt
 VDD ?=
 TEMP ?=
+JOBS ?= 4
 RUN := build/run
 REVIEW := build/review
 CTRL_PORTS := en clk nocur trim coarse fine ready eni enib
@@ -14,7 +15,7 @@ deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) --run $(4)
 
 .PHONY: all rtl string typ point trim trim-check mc test logic pytest signoff review \
 	mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
-	en-fall push-terms \
+	en-fall push-terms crossings vref-impedance \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
 	budget layout model datasheet clean
 
@@ -63,7 +64,7 @@ trim-check:
 mc:
 	$(call check_corner,$(CORNER))
 	$(MAKE) --no-print-directory rtl
-	$(PYTHON) -m meas.mc --corner $(CORNER) --run $(RUN)/mc-$(CORNER)
+	$(PYTHON) -m meas.mc --corner $(CORNER) --jobs $(JOBS) --run $(RUN)/mc-$(CORNER)
 
 # tests and sign-off, as CI runs them
 test: rtl string pytest signoff
@@ -82,7 +83,7 @@ signoff: rtl
 
 # own benches for the design review, recorded in doc/design_review.rst
 review: mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup en-low power-ramp vref-loss \
-	duty-ends en-fall
+	duty-ends en-fall vref-impedance
 
 mirror-compliance:
 	$(call deck,benches/blocks/mirror_compliance.sp,ss_cold,,$(REVIEW)/mirror_compliance-ss_cold)
@@ -143,6 +144,18 @@ vref-loss: rtl
 	$(call deck,benches/review/vref_loss.sp,tt,,$(REVIEW)/vref_loss-tt)
 	$(PYTHON) -m meas.post vref_loss $(REVIEW)/vref_loss-tt
 
+# the period at code 28 against VREF's source resistance, each at tt and ss_cold
+VREF_SOURCES := 1k 10k 50k
+vref-impedance: $(foreach corner,tt ss_cold,$(foreach rsrc,$(VREF_SOURCES),$(REVIEW)/vref_impedance-$(corner)-$(rsrc)/figures.txt))
+	$(PYTHON) -m meas.review vref_impedance $(foreach rsrc,10k 1k 50k,$(REVIEW)/vref_impedance-tt-$(rsrc))
+	$(PYTHON) -m meas.review vref_impedance $(foreach rsrc,10k 1k 50k,$(REVIEW)/vref_impedance-ss_cold-$(rsrc))
+
+$(REVIEW)/vref_impedance-%/figures.txt: rtl
+	rm -rf $(@D) && mkdir -p $(@D)
+	$(PYTHON) -m meas.whole osc --corner $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
+	  --param rsrc=$(lastword $(subst -, ,$*)) --run $(@D) > $@.part
+	mv $@.part $@
+
 # EN falling at ten phases of one period at tt (code 28, period near 64 ns)
 en-fall: rtl
 	status=0; for phase in 0 1 2 3 4 5 6 7 8 9; do \
@@ -154,6 +167,37 @@ duty-ends: rtl
 	status=0; for corner in ss_cold ff_hot; do for code in 0 63; do \
 	  $(PYTHON) -m meas.whole osc --corner $$corner --code $$code --run $(REVIEW)/duty-$$corner-$$code || status=1; \
 	done; done; exit $$status
+
+# each block's bench, the loop benches and the trimmed whole circuit at the
+# crossings of the corners (slow and cold at both supply ends, fast and hot at
+# 1.08 V, passives at bcs and wcs against typical transistors)
+CROSS := build/crossings
+CROSS_BENCHES := vtoi_dc rstring_tc startup_kick mirror_compliance ramp_start comp_delay latch_delay \
+	latch_powerup outbuf_edge lg_vtoi lg_rcasc osc
+CROSSINGS := ss_cold ss_cold-1v32 ff_hot-1v08 tt-res_cap_bcs tt-res_cap_wcs
+crossing_ss_cold := --corner ss_cold
+crossing_ss_cold-1v32 := --corner ss_cold --vdd 1.32
+crossing_ff_hot-1v08 := --corner ff_hot --vdd 1.08
+crossing_tt-res_cap_bcs := --corner tt --passives bcs
+crossing_tt-res_cap_wcs := --corner tt --passives wcs
+cross_bench = $(firstword $(subst -, ,$(1)))
+cross_point = $(patsubst $(call cross_bench,$(1))-%,%,$(1))
+cross_deck = $(firstword $(wildcard benches/blocks/$(1).sp benches/$(1).sp))
+
+crossings: $(foreach bench,$(CROSS_BENCHES),$(foreach point,$(CROSSINGS),$(CROSS)/$(bench)-$(point)/figures.txt))
+	@for bench in $(CROSS_BENCHES); do for point in $(CROSSINGS); do \
+	  echo "$$bench at $$point:"; sed 's/^/  /' $(CROSS)/$$bench-$$point/figures.txt; \
+	done; done
+
+# the whole circuit runs at the code that the trim search takes at the
+# crossing's own process and passives
+$(CROSS)/%/figures.txt: rtl
+	rm -rf $(@D) && mkdir -p $(@D)
+	$(if $(filter osc,$(call cross_bench,$*)), \
+	  $(PYTHON) -m meas.whole trimmed $(crossing_$(call cross_point,$*)) --run $(@D), \
+	  $(PYTHON) -m meas.deck $(call cross_deck,$(call cross_bench,$*)) $(crossing_$(call cross_point,$*)) --run $(@D)) \
+	  > $@.part
+	mv $@.part $@
 
 # supply pushing terms of the timing loop at both corners and temperature ends
 PUSH := build/push

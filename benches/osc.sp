@@ -5,12 +5,13 @@ agrin-tick whole circuit, free running at one trim code
 
 .param code=28
 .param stop=420n
+.param rsrc=10k
 .csparam tstop={stop}
 
 * supply and reference through their source impedances
 vdd vdd 0 {vdd}
 vref vref_source 0 0.3
-rvref vref_source vref 10k
+rvref vref_source vref {rsrc}
 
 * EN held high and the static trim pins, each through 1 kOhm
 ven en_source 0 {vdd}

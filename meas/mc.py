@@ -3,10 +3,12 @@
     python3 -m meas.mc [--corner C] [--jobs N]
 
 Each seed runs benches/osc.sp in a folder of its own with one ngspice
-thread. Prints each seed's frequency and duty cycle, then the worst duty.
+thread. Prints each seed's frequency and duty cycle, the spread of both
+over the seeds, then the worst duty against the duty_mismatch limits.
 """
 
 import argparse
+import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +16,20 @@ from pathlib import Path
 from meas import deck, raw, wave, whole
 
 SEEDS = range(1, 17)
+DUTY_MIN, DUTY_MAX = 45.0, 55.0
+
+
+def spread(name, values):
+    """Mean, sample sigma, minimum and maximum of a figure over the seeds."""
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise wave.WaveError(f"{name}: {len(values)} seeds, at least 2 needed")
+    return {
+        f"{name}_mean": statistics.fmean(values),
+        f"{name}_sigma": statistics.stdev(values),
+        f"{name}_min": min(values),
+        f"{name}_max": max(values),
+    }
 
 
 def one(corner_name, seed, run_root):
@@ -37,8 +53,13 @@ def main(argv=None):
         return 1
     for seed, found in results.items():
         print(f"seed {seed:2d}: {found['freq_mhz']:.4f} MHz, duty {found['duty_pct']:.2f} %")
+    for name in ("freq_mhz", "duty_pct"):
+        deck.print_figures(spread(name, [found[name] for found in results.values()]))
     duty = wave.worst([found["duty_pct"] for found in results.values()], 50.0)
     print(f"duty_worst_pct = {duty:.4g}")
+    if not DUTY_MIN <= duty <= DUTY_MAX:
+        print(f"duty outside {DUTY_MIN:g} to {DUTY_MAX:g} %", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -2,9 +2,11 @@
 
     python3 -m meas.review en_fall RUN_DIR   CLK around a falling EN edge
     python3 -m meas.review en_low [--limit-ua I] RUN_DIR...   worst of the EN-low cases
+    python3 -m meas.review vref_impedance REFERENCE_DIR RUN_DIR...   frequency against VREF's source
 
 The en_fall deck writes BENCH.raw in RUN_DIR with the vectors clk, en and vdd.
-Each en_low case keeps the figures that its deck printed in RUN_DIR/figures.txt.
+Each en_low case and each vref_impedance run keeps the figures that it printed
+in RUN_DIR/figures.txt.
 """
 
 import sys
@@ -106,10 +108,39 @@ def en_low_main(argv):
     return 0
 
 
+def frequency_change(reference_mhz, freq_mhz):
+    """Change of each run's frequency against the reference run, in percent."""
+    if not reference_mhz > 0:
+        raise wave.WaveError(f"reference frequency {reference_mhz:g} MHz")
+    return {name: 100.0 * (value / reference_mhz - 1.0) for name, value in freq_mhz.items()}
+
+
+def vref_impedance_main(argv):
+    if len(argv) < 2:
+        print("usage: python3 -m meas.review vref_impedance REFERENCE_DIR RUN_DIR...", file=sys.stderr)
+        return 2
+    try:
+        freq = {}
+        for folder in map(Path, argv):
+            found = deck.figures((folder / "figures.txt").read_text())
+            if "freq_mhz" not in found:
+                raise wave.WaveError(f"{folder}: no freq_mhz")
+            freq[folder.name] = found["freq_mhz"]
+        change = frequency_change(freq[Path(argv[0]).name], freq)
+    except (wave.WaveError, OSError) as error:
+        print(f"error: vref_impedance: {error}", file=sys.stderr)
+        return 1
+    for name in freq:
+        print(f"{name}: {freq[name]:.4f} MHz, {change[name]:+.3f} % against {Path(argv[0]).name}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["en_low"]:
         return en_low_main(argv[1:])
+    if argv[:1] == ["vref_impedance"]:
+        return vref_impedance_main(argv[1:])
     if len(argv) != 2 or argv[0] != "en_fall":
         print("usage: python3 -m meas.review en_fall RUN_DIR | en_low [--limit-ua I] RUN_DIR...",
               file=sys.stderr)

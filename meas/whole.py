@@ -1,6 +1,7 @@
 """Whole-circuit runs: oscillation, start-up, the trim search, the range and the pushing.
 
-    python3 -m meas.whole osc|startup|trim|range|push|trim-check [--corner C] [--temp T] [--vdd V] [--seed N] [--run DIR]
+    python3 -m meas.whole osc|startup|trim|range|push|trim-check|trimmed [--corner C] [--temp T] [--vdd V]
+        [--seed N] [--process P] [--passives R] [--param NAME=VALUE] [--run DIR]
 
 Under signoff the corner, the point and the run folder come from the
 SIGNOFF_* variables, and the models and cells from $SIGNOFF_HEADER and
@@ -39,6 +40,7 @@ class Setting:
         self.temp = temp
         self.vdd = vdd
         self.code = 28
+        self.params = {}
         self.done = {}
 
     @classmethod
@@ -52,8 +54,8 @@ class Setting:
                    float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
 
     @classmethod
-    def local(cls, corner_name, temp, vdd, seed, run_dir):
-        point = deck.corner(corner_name)
+    def local(cls, corner_name, temp, vdd, seed, run_dir, process=None, passives=None):
+        point = deck.with_passives(deck.with_process(deck.corner(corner_name), process), passives)
         temp = point["temp"] if temp is None else temp
         vdd = point["vdd"] if vdd is None else vdd
         header = deck.header(point, temp, vdd, seed)
@@ -73,7 +75,8 @@ class Setting:
         period = 62.5e-9 * (0.785 + 0.0081 * code) / 1.012 * 1.3
         stop = 120e-9 + (periods + 1.5) * period
         folder = self.run_dir / f"code{code}_{temp:g}C_{vdd:g}V_{periods}p"
-        table = self.simulate(TEMPLATE, folder, temp, vdd, {"code": code, "stop": f"{stop:.4g}"}, "osc.raw")
+        params = dict(self.params, code=code, stop=f"{stop:.4g}")
+        table = self.simulate(TEMPLATE, folder, temp, vdd, params, "osc.raw")
         found = osc_figures(table, vdd, periods)
         print(f"code {code} at {temp:g} C, {vdd:g} V, {periods} periods: {found['freq_hz'] / 1e6:.4f} MHz",
               file=sys.stderr)
@@ -229,6 +232,14 @@ def oscillate(setting):
     return {"freq_mhz": found["freq_hz"] / 1e6, "duty_pct": 100.0 * found["duty"], "idd_ua": 1e6 * found["idd"]}
 
 
+def trimmed(setting):
+    """The whole circuit at the code of the 27 C trim search, run at the corner's own point."""
+    code, _ = trimmed_code(setting)
+    found = setting.frequency(code, setting.temp, setting.vdd)
+    return {"code": code, "err_pct": error_pct(found["freq_hz"]), "freq_mhz": found["freq_hz"] / 1e6,
+            "duty_pct": 100.0 * found["duty"], "idd_ua": 1e6 * found["idd"]}
+
+
 def start(setting):
     """First full-swing CLK edge after EN rises, from the disabled state."""
     table = setting.simulate(STARTUP, setting.run_dir / "startup", setting.temp, setting.vdd, {}, "startup.raw")
@@ -236,7 +247,7 @@ def start(setting):
 
 
 BENCHES = {"osc": oscillate, "startup": start, "trim": trim, "range": span, "push": push,
-           "trim-check": trim_check}
+           "trim-check": trim_check, "trimmed": trimmed}
 
 
 def main(argv=None):
@@ -247,6 +258,9 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seed", type=int)
     parser.add_argument("--code", type=int, default=28, help="trim code of an osc run")
+    parser.add_argument("--process", help="MOS process in place of the corner's own (tt, ss, ff, sf, fs)")
+    parser.add_argument("--passives", help="resistor and capacitor corner in place of the corner's own (typ, bcs, wcs)")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, a .param of the osc deck")
     parser.add_argument("--run", help="run folder (default build/run/BENCH-CORNER)")
     args = parser.parse_args(argv)
     try:
@@ -254,8 +268,14 @@ def main(argv=None):
             setting = Setting.from_signoff()
         else:
             run_dir = args.run or ROOT / "build" / "run" / f"{args.bench}-{args.corner}"
-            setting = Setting.local(args.corner, args.temp, args.vdd, args.seed, run_dir)
+            setting = Setting.local(args.corner, args.temp, args.vdd, args.seed, run_dir,
+                                    args.process, args.passives)
         setting.code = args.code
+        for param in args.param:
+            name, equals, value = param.partition("=")
+            if not equals or not name.strip():
+                raise deck.DeckError(f"--param wants NAME=VALUE, not '{param}'")
+            setting.params[name.strip()] = value.strip()
         figures = BENCHES[args.bench](setting)
     except (deck.DeckError, raw.RawError, wave.WaveError, OSError) as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)

@@ -87,3 +87,24 @@ def test_en_low_limit_and_missing_figures(tmp_path, capsys):
     (folder / "figures.txt").write_text("idd_off_ua = 0.2\ngarbled\n")
     assert review.main(["en_low", str(folder)]) == 1
     assert review.main(["en_low", str(tmp_path / "missing")]) == 1
+
+
+def test_frequency_change_signs():
+    change = review.frequency_change(16.0, {"1k": 16.08, "10k": 16.0, "50k": 15.92})
+    assert change["1k"] == pytest.approx(0.5)
+    assert change["10k"] == 0.0
+    assert change["50k"] == pytest.approx(-0.5)
+
+
+def test_vref_impedance_runs(tmp_path, capsys):
+    folders = []
+    for name, freq in (("tt-10k", 16.0), ("tt-50k", 15.84)):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "figures.txt").write_text(f"freq_mhz = {freq}\nduty_pct = 50\n")
+        folders.append(str(folder))
+    assert review.main(["vref_impedance", *folders]) == 0
+    assert "-1.000 % against tt-10k" in capsys.readouterr().out
+    (tmp_path / "tt-50k" / "figures.txt").write_text("duty_pct = 50\n")
+    assert review.main(["vref_impedance", *folders]) == 1
+    assert review.main(["vref_impedance", folders[0], str(tmp_path / "missing")]) == 1
