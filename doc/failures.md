@@ -132,6 +132,20 @@ V-to-I converter and the reference's kickback above their 0.01 ns.
   in `signoff/pending`.
 - **Disabled current at ff_hot.** With EN low the whole circuit draws 3.79 uA at ff_hot (`en_low`),
   mostly the off wide PMOS tails of the comparators and the latch, against 1 uA. Not fixed yet; listed.
+  With the tail hold below, `make en-low` gives 3.92 uA at ff_hot and 0.041 uA at tt, against 1 uA at tt.
+- **Disabled operating point unsolved at ss_cold.** Two `en_low` runs at ss_cold (latch reset,
+  comparator A output low) stopped in ngspice's transient operating point at every try, and the other
+  ss_cold runs reached their start only through that fallback. The tail node of each mirror side sits
+  between the long sink, whose gate is at VSS, and the cut switch, whose gate is ENI, so at -40 C only
+  femtoamps of leakage set it. Without the bench's initial conditions the disabled circuit had no
+  operating point with `rshunt=1e12`, and it had one with a 1 GOhm resistor on that node alone or with
+  `rshunt=1e11`. Fix: a 0.3 um PMOS holds each tail at VDD while ENI is low, as X and the gain output
+  already are (15 nA more at ff_hot, through the cut switch). A second cause lies in the bench. The first
+  Newton pass from zero ends with NaN on every node at ss_cold, and with the `.ic` clamps on the latch
+  and the comparator outputs the gmin and source stepping that follow fail as well, while gmin stepping
+  alone converges. Fix: `en_low` sets `noopiter`, so its operating point starts at gmin stepping. All
+  24 runs of `make en-low` (tt, ff_hot, ss_cold) now reach a DC operating point by gmin stepping and
+  run at the first try.
 
 ## Benches and simulation
 
@@ -190,3 +204,9 @@ V-to-I converter and the reference's kickback above their 0.01 ns.
   at 30.2 ns. The stop follows the trapezoidal step control across a comparator edge taken with a step
   near the ceiling, not one device. Not fixed: the integration options belong to the sign-off
   configuration.
+- **The comparator-edge stop again.** `en_low` at ff_hot with Q low and comparator B's output started
+  at VDD stopped at 10.415 us, 415 ns after EN, as comparator B tripped (timestep 1.25e-21 s, ngspice
+  named VREF), and ran at the second try. VREF is the first node of the deck that is not a source, and
+  the same run's first Newton pass at the operating point left NaN on every node, so a device model
+  returning NaN at a switching edge is the likelier trigger than the node named. The bench needs only
+  the first edge after EN, which comes within 150 ns at every corner, so it now ends 300 ns after EN.
