@@ -94,6 +94,10 @@ MIRROR = "xdut.xcore.xmirror"
 SIDES = {"ref": ("xref", "gref"), "a": ("xouta", "ga"), "b": ("xoutb", "gb")}
 
 
+# the plan's limit on the mirror device's VSD, over the whole period at ss_cold
+VSD_LIMIT = 0.40
+
+
 def headroom(table, vdd):
     """Mirror headroom over the last whole periods of a free-running whole circuit.
 
@@ -130,6 +134,7 @@ def headroom(table, vdd):
     figures["cascode_gate_min_v"] = wave.worst_low(figures[f"cascode_gate_{key}_min_v"] for key in SIDES)
     figures["sink_vds_min_v"] = wave.worst_low(figures[f"sink_vds_{key}_min_v"] for key in SIDES)
     figures["period_ns"] = 1e9 / found["freq_hz"]
+    figures["vsd_margin_mv"] = 1e3 * (VSD_LIMIT - vsd)
     return figures
 
 

@@ -45,6 +45,8 @@ def test_headroom_worst_of_the_sides(tmp_path, swap):
     # sink VDS is the gate node less TAIL: 0.20 - 0.04 on output A, 0.22 - 0.08 on output B
     assert figures["sink_vds_min_v"] == pytest.approx(0.14, abs=1e-6)
     assert figures["period_ns"] == pytest.approx(80.0, rel=1e-3)
+    # 0.405 V against the 0.40 V limit is 5 mV over
+    assert figures["vsd_margin_mv"] == pytest.approx(-5.0, abs=1e-3)
 
 
 def test_headroom_peak_is_placed_in_the_high_half(tmp_path):
