@@ -77,8 +77,9 @@ Findings
      - serious
      - EN low pulls each comparator output low with an NMOS, holds the set input inactive, and the latch
        is reset-dominant.
-     - ``make en-low``: CLK stays low and the first edge rises from Q = 0 in every run that finished.
-       Supply current while disabled 3.79 µA at ff_hot against 1 µA: **missed**. See below.
+     - ``make en-low``: in all 24 runs (tt, ff_hot, ss_cold) CLK stays below 27 µV and the first edge
+       rises from Q = 0. Supply current while disabled 0.041 µA at tt (at most 1 µA, met) and 3.92 µA
+       at ff_hot (recorded, R21). See below.
    * - R8
      - The string's temperature drift is twice its allocation at ff_hot.
      - serious
@@ -98,7 +99,9 @@ Findings
      - minor
      - VREF filtered on the IP, with a separate RC for the comparators.
      - Filters are in ``ip/agrin_tick.spice``. ``comp_delay``: kick on the filtered reference 0.63 mV at
-       the crossing (tt). The sweep of the period against 1, 10 and 50 kΩ is not written yet.
+       the crossing (tt). ``make vref-impedance`` (``osc`` at code 28): against 10 kΩ the frequency moves
+       by less than 0.001 % at 1 kΩ and by +0.001 % at 50 kΩ at tt (15.3636 MHz), and by +0.001 % and
+       +0.003 % at ss_cold (12.6705 MHz). Met.
    * - R11
      - Comparator input headroom at ss_cold.
      - minor
@@ -108,8 +111,10 @@ Findings
      - EN falling while CLK is high sends a runt.
      - minor
      - EN falling takes effect at the next CLK fall, at once with no clock.
-     - Logic: ``tests/rtl/osc_ctrl_tb.sv`` checks both cases (passes). The whole-circuit sweep over ten
-       phases is not written yet.
+     - Logic: ``tests/rtl/osc_ctrl_tb.sv`` checks both cases (passes). ``make en-fall`` (tt, code 28,
+       EN falling 400 to 457 ns in steps of 6.4 ns, period 65.1 ns): no runt in any phase, shortest high
+       time 32.37 ns. Where EN falls with CLK high, CLK ends its high phase and stops 4.2 to 30.2 ns later;
+       where it falls with CLK low, no further edge comes. Met.
    * - R13
      - Pushing and duty at code 28 are not where the part runs at ss and ff.
      - minor
@@ -137,7 +142,8 @@ Runs of the whole circuit
 These own runs are not part of CI.
 
 All ran with ``python3 -m meas.deck`` or ``python3 -m meas.whole`` on the schematic at commit 4316999 or
-the same netlists. Where a run stopped at a switching edge and was repeated (see ``doc/failures.md``),
+the same netlists, except the EN-low, mismatch and mirror-headroom rows and the crossings, which ran on
+the netlists of commit b995f9f. Where a run stopped at a switching edge and was repeated (see ``doc/failures.md``),
 the try that ran is named.
 
 .. list-table::
@@ -165,14 +171,31 @@ the try that ran is named.
      - tt
      - READY fell 510 ns after VREF was lost. CLK still ran, more slowly, while the filtered VREF decayed.
    * - ``en_low``, 10 µs, Q and each comparator output started at each rail
+     - tt
+     - All 8 ran at the first try. CLK at most 26 µV from 100 ns on, Q at most 3.2 µV before EN rises,
+       the first edge 98.1 to 98.2 ns after EN. Supply current 0.041 µA.
+   * - ``en_low``, as above
      - ff_hot
-     - All 8 ran (two at the third try). CLK at most 21 µV from 100 ns on, Q at most 18 µV before EN
-       rises, the first edge 67.5 to 67.6 ns after EN. Supply current 3.79 µA.
+     - All 8 ran at the first try. CLK at most 26 µV, Q at most 18 µV, the first edge 68.4 to 68.5 ns
+       after EN. Supply current 3.92 µA.
    * - ``en_low``, as above
      - ss_cold
-     - 6 of 8 ran (one at the second try, one at the fourth): CLK at most 0.4 µV, supply current 1.5 nA, the first edge
-       140.5 ns after EN. The two runs with Q and comparator A started low stopped in the transient
-       operating point at every try (listed in ``signoff/pending``).
+     - All 8 ran at the first try. CLK at most 13 µV, Q at most 0.3 µV, the first edge 141.3 to
+       141.5 ns after EN. Supply current 1.2 nA.
+   * - ``mc``, 16 seeds at code 28
+     - ss_cold
+     - 12.715 MHz mean, sigma 0.313 MHz, 12.156 to 13.306 MHz. Duty 49.74 % mean, sigma 1.03 %, 47.92 to
+       52.06 % (duty_mismatch 45 to 55 %, met). Four runs ran at the second try.
+   * - ``mc``, as above
+     - ff_hot
+     - 18.962 MHz mean, sigma 0.415 MHz, 18.285 to 19.803 MHz. Duty 49.85 % mean, sigma 1.07 %, 47.97 to
+       52.18 % (met). Three runs ran at the second try and one at the third.
+   * - ``mirror_headroom``, whole periods
+     - ss_cold
+     - VSD of the mirror device at most 0.4076 V at the trimmed code 2 (the reference side 0.4019 V) and
+       0.4034 V at code 28, against 0.40 V over the whole period: **missed** by 7.6 and 3.4 mV (R20). The
+       peak comes 4.1 to 4.4 ns after CLK rises, on the output that has just been switched into its
+       capacitor. Cascode gate at least 0.195 V, sink VDS at least 0.194 V.
    * - ``latch_powerup`` (block), VDD from 0 V in 1 µs with EN low
      - tt, ss_cold, ff_hot
      - Q and CLK end below 0.1 mV from either start state. A copy held at full supply with Q high is
@@ -184,3 +207,283 @@ the try that ran is named.
      - ss_cold, ff_hot
      - 16.42 and 10.11 MHz with 49.68 and 49.80 % duty at ss_cold; 24.91 and 14.98 MHz with 49.80 and
        49.88 % at ff_hot.
+
+Crossings of the corners
+------------------------
+
+``make crossings`` runs each block bench, both loop benches and the whole circuit at the code that the
+27 °C trim search takes at the same process and passives, at the crossings that the specification's
+ranges allow. ss_cold and the passives' crossings keep their corner's supply and temperature, and
+``latch_delay`` powers its latches at 1.08 and 1.32 V itself. Every figure is from the schematic, in the
+run folder ``build/crossings/BENCH-CROSSING``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 8 8 8 8 16
+
+   * - Bench
+     - Figure
+     - ss_cold
+     - ss, -40 °C, 1.32 V
+     - ff, 125 °C, 1.08 V
+     - tt, passives bcs
+     - tt, passives wcs
+     - Target
+   * - ``vtoi_dc``
+     - current error, %
+     - -0.255
+     - -0.254
+     - -0.196
+     - -0.227
+     - -0.226
+     -
+   * - ``vtoi_dc``
+     - follower VDS, V
+     - 0.243
+     - 0.486
+     - 0.396
+     - 0.418
+     - 0.434
+     - at least 0.12
+   * - ``vtoi_dc``
+     - follower gate below VDD, V
+     - 0.389
+     - 0.644
+     - 0.620
+     - 0.613
+     - 0.622
+     - at least 0.12
+   * - ``rstring_tc``
+     - trim step, %
+     - 0.794
+     - 0.794
+     - 0.828
+     - 0.828
+     - 0.794
+     - near 0.81
+   * - ``rstring_tc``
+     - R(63)/Rn
+     - 1.29
+     - 1.29
+     - 1.31
+     - 1.31
+     - 1.29
+     - at least 1.28
+   * - ``startup_kick``
+     - kick after EN, ns
+     - 3.25
+     - 1.31
+     - 1.14
+     - 1.33
+     - 1.31
+     - at most 50
+   * - ``startup_kick``
+     - kick leakage, nA
+     - -0.00178
+     - -0.00166
+     - 0.204
+     - -0.0021
+     - -0.00201
+     - at most 1
+   * - ``mirror_compliance``
+     - cascode gate, V
+     - 0.207
+     - 0.442
+     - 0.630
+     - 0.495
+     - 0.495
+     - at least 0.15
+   * - ``mirror_compliance``
+     - VSD(M1), V
+     - 0.397
+     - 0.403
+     - 0.180
+     - 0.312
+     - 0.312
+     - at most 0.40
+   * - ``mirror_compliance``
+     - ratio error, %
+     - 0.00213
+     - 0.00214
+     - 0.062
+     - 0.00231
+     - 0.00231
+     - at most 0.1
+   * - ``mirror_compliance``
+     - cascode loop DC gain, dB
+     - 32.0
+     - 34.2
+     - 33.2
+     - 33.5
+     - 33.5
+     -
+   * - ``ramp_start``
+     - ramp start, mV
+     - 0.051
+     - 0.064
+     - 0.053
+     - 0.055
+     - 0.055
+     - below 0.5
+   * - ``ramp_start``
+     - switch injection, % of C·VREF
+     - 0.252
+     - 0.227
+     - 0.140
+     - 0.242
+     - 0.176
+     - at most 0.05
+   * - ``ramp_start``
+     - off-switch leakage, nA
+     - -0.000228
+     - -0.00613
+     - 4.77
+     - -0.00336
+     - -0.00336
+     - at most 5
+   * - ``comp_delay``
+     - comparator delay, ns
+     - 1.24
+     - 1.14
+     - 0.827
+     - 1.10
+     - 1.09
+     - at most 1.2 at tt
+   * - ``comp_delay``
+     - tail VSD at the crossing, V
+     - 0.211
+     - 0.447
+     - 0.388
+     - 0.400
+     - 0.400
+     -
+   * - ``latch_delay``
+     - SET to ramp release at 1.08 V, ns
+     - 0.250
+     - 0.250
+     - 0.165
+     - 0.200
+     - 0.202
+     - at most 0.15
+   * - ``latch_delay``
+     - its change to 1.32 V, ps
+     - 101
+     - 101
+     - 46.7
+     - 69.1
+     - 69.5
+     - at most 40
+   * - ``latch_powerup``
+     - CLK peak on the ramp, Q high, V
+     - 0.102
+     - 0.639
+     - 4.92e-05
+     - 1.35e-05
+     - 1.35e-05
+     -
+   * - ``latch_powerup``
+     - forced reset at full supply, ns
+     - 1.28
+     - 0.766
+     - 0.770
+     - 0.799
+     - 0.799
+     -
+   * - ``outbuf_edge``
+     - CLK rise, ns
+     - 0.100
+     - 0.065
+     - 0.075
+     - 0.072
+     - 0.072
+     - at most 1
+   * - ``outbuf_edge``
+     - CLK fall, ns
+     - 0.093
+     - 0.060
+     - 0.073
+     - 0.065
+     - 0.065
+     - at most 1
+   * - ``lg_vtoi``
+     - V-to-I phase margin, degrees
+     - 91.3
+     - 92.0
+     - 83.5
+     - 86.8
+     - 89.0
+     - at least 55 (locked)
+   * - ``lg_vtoi``
+     - V-to-I crossover, MHz
+     - 4.06
+     - 4.51
+     - 4.39
+     - 5.27
+     - 3.76
+     - 3 to 6
+   * - ``lg_rcasc``
+     - cascode phase margin, degrees
+     - 78.3
+     - 75.9
+     - 74.2
+     - 73.8
+     - 76.6
+     - at least 55 (locked)
+   * - ``lg_rcasc``
+     - cascode loop DC gain, dB
+     - 31.8
+     - 34.0
+     - 33.2
+     - 33.4
+     - 33.4
+     -
+   * - ``osc``
+     - trim code
+     - 2
+     - 2
+     - 50
+     - 50
+     - 2
+     -
+   * - ``osc``
+     - error after trim, %
+     - -0.721
+     - -0.424
+     - 0.242
+     - -0.086
+     - 0.298
+     - within ±3 (locked)
+   * - ``osc``
+     - duty, %
+     - 49.5
+     - 49.7
+     - 49.7
+     - 49.7
+     - 49.7
+     - 45 to 55 (locked)
+   * - ``osc``
+     - supply current, µA
+     - 201
+     - 209
+     - 182
+     - 177
+     - 210
+     -
+
+Every locked row holds at every crossing, and the trimmed error stays within -0.72 to +0.30 %. These
+figures miss the plan's block targets:
+
+- VSD(M1) reaches 0.4028 V at ss, -40 °C, 1.32 V, against 0.40 V. The limit protects the output's
+  headroom at 1.08 V, and at 1.32 V the output has 0.24 V more, so it is listed and the mirror is
+  unchanged.
+- The latch and driver delay, its change over the supply and the switch injection miss at every
+  crossing as they do at the corners (R2, R3).
+- The comparator's 1.24 ns at ss_cold is above the 1.2 ns that the plan sets at typical, and its
+  change over the supply is the pushing term of ``doc/failures.md``.
+
+On the 1 µs supply ramp of ``latch_powerup`` the copy started with Q high holds CLK at the supply
+until the forced reset takes over at about 0.61 V at ss, -40 °C, on either ramp. The figure counts from
+0.6 V, so it reads 0.10 V on the ramp to 1.08 V and 0.64 V on the faster ramp to 1.32 V. Two
+whole-circuit runs were repeated: ss_cold at code 2 ran at the second try, and ff_hot at 1.08 V,
+125 °C, code 50 at the third.
+
