@@ -39,6 +39,15 @@ that was kept. Figures name the bench and corner that showed them; all are schem
   break at the cascode drain instead reads the diode loop and the cascode loop together (DC gain 84 to
   101 dB from the ideal bench sink, 57.6 to 59.6 degrees), in line with the overshoot of the step.
 
+- **Mirror VSD over the period at ss_cold.** `mirror_headroom` at ss_cold gives a peak VSD of 0.4076 V
+  on the mirror output at the trimmed code 2 and 0.4034 V at code 28, 4.1 to 4.4 ns after CLK rises,
+  against 0.40 V over the whole period. The output that has just been switched from the dump node into
+  its empty capacitor steps down, and the cascode loop, crossing near 21 MHz, takes several
+  nanoseconds to pull X back, on top of a DC VSD of 0.397 V that leaves 3 mV. At ss, -40 C, 1.32 V the
+  DC VSD alone is 0.4028 V (`mirror_compliance`), because the gain stage's VSG grows with its sink
+  current. Not fixed: a lower VSD needs a wider gain stage or less sink current, which moves the
+  cascode loop's second pole and every whole-circuit figure. Listed.
+
 ## Comparator, latch and buffer
 
 - **Port and net merged.** ngspice merges node names that differ only in case, so the port Q and an
@@ -210,3 +219,10 @@ V-to-I converter and the reference's kickback above their 0.01 ns.
   the same run's first Newton pass at the operating point left NaN on every node, so a device model
   returning NaN at a switching edge is the likelier trigger than the node named. The bench needs only
   the first edge after EN, which comes within 150 ns at every corner, so it now ends 300 ns after EN.
+- **Repeats in the mismatch and crossing runs.** Of 16 `mc` seeds at ss_cold, four stopped at the first
+  try (at 121 to 559 ns, timestep 1.25e-21 s, ngspice named VREF or EN) and ran at the second. At
+  ff_hot three ran at the second try and one at the third. In `make crossings` the trimmed run at
+  ss_cold (code 2, -40 C, 1.08 V) ran at the second try and the one at ff, 125 C, 1.08 V (code 50) at
+  the third, and `mirror_headroom` at ss_cold, code 2, at the second. The same stop at a switching
+  edge, so the comparator-edge stop is not yet removed.
+
