@@ -6,7 +6,7 @@ VDD ?=
 TEMP ?=
 RUN := build/run
 REVIEW := build/review
-CTRL_PORTS := en clk nocur trim coarse fine ready eni enib
+CTRL_PORTS := en clk nocur por_n trim coarse fine ready eni enib
 
 point_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 check_corner = $(PYTHON) -m meas.deck --check --corner $(1)
@@ -15,7 +15,7 @@ deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) --run $(4)
 .PHONY: all rtl string typ point trim mc test logic pytest signoff review \
 	mirror-compliance latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
-	budget layout model datasheet clean
+	por budget layout model datasheet clean
 
 all: rtl
 
@@ -101,11 +101,17 @@ en-low: rtl
 	    --param seta=$$seta --param setb=$$setb --run $(REVIEW)/en_low-$$corner-$$q$$seta$$setb || status=1; \
 	done; done; done; done; exit $$status
 
+# VREF cases: 0 present, 1 at 0 V, 2 a quarter of VDD, 3 arriving 2 us after the ramp.
+# RISES=1m adds the 1 ms ramps, which take hours with the 1 ns step ceiling.
+RISES ?= 10u
+VREF_CASES ?= 0 1 2 3
+
 power-ramp: rtl
-	status=0; for corner in ss_cold ff_hot; do for rise in 10u 1m; do \
-	  $(call deck,benches/review/power_ramp.sp,$$corner,--param rise=$$rise,$(REVIEW)/power_ramp-$$corner-$$rise) \
-	    && $(PYTHON) -m meas.post power_ramp $(REVIEW)/power_ramp-$$corner-$$rise || status=1; \
-	done; done; exit $$status
+	status=0; for corner in ss_cold ff_hot; do for rise in $(RISES); do for case in $(VREF_CASES); do \
+	  folder=$(REVIEW)/power_ramp-$$corner-$$rise-vref$$case; \
+	  $(call deck,benches/review/power_ramp.sp,$$corner,--param rise=$$rise --param vrefcase=$$case,$$folder) \
+	    && $(PYTHON) -m meas.post power_ramp $$folder || status=1; \
+	done; done; done; exit $$status
 
 vref-loss: rtl
 	$(call deck,benches/review/vref_loss.sp,tt,,$(REVIEW)/vref_loss-tt)
@@ -121,6 +127,20 @@ comp-delay outbuf-edge vtoi-dc startup-kick rstring-tc:
 	for corner in tt ss_cold ff_hot; do \
 	  $(call deck,benches/blocks/$(subst -,_,$@).sp,$$corner,,$(RUN)/$@-$$corner) || exit 1; \
 	done
+
+# power-on clear: each corner at both temperature ends with each VREF case,
+# two runs at a time
+POR_POINTS := ss_cold:ss:1.08:-40 ss_cold:ss:1.08:125 ff_hot:ff:1.32:-40 ff_hot:ff:1.32:125 \
+	tt:sf:1.2:-40 tt:sf:1.2:125 tt:fs:1.2:-40 tt:fs:1.2:125 tt:tt:1.2:27
+POR_CASES := 0 1 2 3
+
+por:
+	@for point in $(POR_POINTS); do for case in $(POR_CASES); do echo "$$point $$case"; done; done | \
+	  xargs -P 2 -L 1 sh -c 'set -- $$(echo $$0 | tr : " ") $$1; \
+	    folder=$(REVIEW)/por-$$2-$$4-vref$$5; \
+	    $(PYTHON) -m meas.deck benches/blocks/por.sp --corner $$1 --process $$2 --vdd $$3 --temp $$4 \
+	      --param vrefcase=$$5 --run $$folder > $$folder.txt 2>&1; status=$$?; \
+	    echo "== $$2 $$3 V $$4 C vref case $$5"; cat $$folder.txt; exit $$status'
 
 # later parts of the specification
 budget layout model datasheet:

@@ -18,12 +18,19 @@ xcore VDD VSS IIN PB VREFC ENI ENIB CHGA RSTA CHGB RSTB SET RST core
 * latch, clock output, control
 xlatch VDD VSS SET RST ENI Q CHGA RSTA CHGB RSTB srlatch
 xbuffer VDD VSS Q CLK outbuf
-xcontrol VDD VSS EN CLK NOCUR T0 T1 T2 T3 T4 T5 C0 C1 C2 C3 C4 C5 C6 C7
+xcontrol VDD VSS EN CLK NOCUR PORB T0 T1 T2 T3 T4 T5 C0 C1 C2 C3 C4 C5 C6 C7
 + F0 F1 F2 F3 F4 F5 F6 F7 READY ENI ENIB osc_ctrl
+
+* power-on clear, biased by the internal enable so that a falling EN still
+* waits for the CLK fall
+xpor VDD VSS ENI VREFA PORB READY por
 
 * wire estimate: bias and enable lines across the macro, about 150 um each
 cw_pb PB VSS 20f
 cw_eni ENI VSS 20f
 cw_enib ENIB VSS 20f
 cw_q Q VSS 5f
+* the clear and the filtered VREF run about 80 um to the power-on clear
+cw_porb PORB VSS 10f
+cw_vrefpor VREFA VSS 10f
 .ends agrin_tick

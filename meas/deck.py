@@ -96,8 +96,20 @@ def spiceinit(run):
     (Path(run) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + "\n".join(init) + "\n")
 
 
-def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=()):
-    point = corner(corner_name)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+def with_process(point, process):
+    """The corner with its MOS section replaced, for the skewed processes sf and fs."""
+    if process is None:
+        return point
+    if process not in PROCESSES:
+        raise DeckError(f"unknown process '{process}'; the processes are {', '.join(PROCESSES)}")
+    return dict(point, name=f"{point['name']}-{process}", process=process)
+
+
+def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=(), process=None):
+    point = with_process(corner(corner_name), process)
     vdd = point["vdd"] if vdd is None else vdd
     temp = point["temp"] if temp is None else temp
     text = Path(deck).read_text()
@@ -111,7 +123,7 @@ def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=()
         name = param.partition("=")[0].strip()
         body = re.sub(rf"(?im)^\.param\s+{re.escape(name)}\s*=.*$", "", body)
     out = run / "run.sp"
-    out.write_text(f"{title}\n* {corner_name}, {vdd} V, {temp} C\n"
+    out.write_text(f"{title}\n* {point['name']}, {vdd} V, {temp} C\n"
                    + header(point, temp, vdd, seed) + cells + extra + absolute_includes(body))
     spiceinit(run)
     return out
@@ -178,8 +190,9 @@ def tries(folder, text, timeout=3600):
     raise DeckError(f"ngspice failed ({reason}); see {folder}/{name}.log")
 
 
-def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=(), timeout=3600):
-    path = write(deck, run_dir, corner_name, vdd, temp, seed, params)
+def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=(), timeout=3600,
+        process=None):
+    path = write(deck, run_dir, corner_name, vdd, temp, seed, params, process)
     try:
         output = tries(path.parent, path.read_text(), timeout)
     except DeckError as error:
@@ -195,19 +208,21 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--process", help="MOS process in place of the corner's own (tt, ss, ff, sf, fs)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, more .params")
     parser.add_argument("--run", help="run folder (default build/run/DECK-CORNER)")
     args = parser.parse_args(argv)
     if args.check or not args.deck:
         try:
-            corner(args.corner)
+            with_process(corner(args.corner), args.process)
         except DeckError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         return 0
     run_dir = args.run or ROOT / "build" / "run" / f"{Path(args.deck).stem}-{args.corner}"
     try:
-        found = run(args.deck, run_dir, args.corner, args.vdd, args.temp, args.seed, args.param)
+        found = run(args.deck, run_dir, args.corner, args.vdd, args.temp, args.seed, args.param,
+                    process=args.process)
     except DeckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

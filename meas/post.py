@@ -2,7 +2,7 @@
 
     python3 -m meas.post osc [RUN_DIR]      freq_mhz, duty_pct, idd_ua
     python3 -m meas.post startup [RUN_DIR]  t_first_edge_ns
-    python3 -m meas.post power_ramp [RUN_DIR]  READY against the CLK edges on a supply ramp
+    python3 -m meas.post power_ramp [RUN_DIR]  READY against the CLK edges on a supply ramp (READY may stay low)
     python3 -m meas.post vref_loss [RUN_DIR]   READY and CLK after VREF is lost at 2 us
 
 RUN_DIR defaults to $SIGNOFF_DIR. The deck writes BENCH.raw there with the
@@ -61,10 +61,11 @@ def power_ramp(table, vdd):
     supply = raw.trace(table, "v(vdd)")
     clk = half_rail_edges(time, raw.trace(table, "v(clk)"), supply, +1)
     ready = half_rail_edges(time, raw.trace(table, "v(ready)"), supply, +1)
-    if len(ready) == 0:
-        raise wave.WaveError("READY never rises")
-    return {"clk_edges_before_ready": float(np.sum(clk < ready[0])),
-            "t_ready_us": ready[0] * 1e6,
+    # READY that never rises counts every edge of the run and is reported as such
+    ready_at = ready[0] if len(ready) else np.inf
+    return {"clk_edges_before_ready": float(np.sum(clk < ready_at)),
+            "ready_rose": float(len(ready) > 0),
+            "t_ready_us": ready_at * 1e6 if len(ready) else float("nan"),
             "t_first_clk_us": clk[0] * 1e6 if len(clk) else float("nan")}
 
 

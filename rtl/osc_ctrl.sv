@@ -2,6 +2,7 @@ module osc_ctrl (
     input  logic       en,
     input  logic       clk,
     input  logic       nocur,
+    input  logic       por_n,
     input  logic [5:0] trim,
     output logic [7:0] coarse,
     output logic [7:0] fine,
@@ -22,10 +23,10 @@ module osc_ctrl (
     assign coarse = 8'b1 << trim[5:3];
     assign fine = 8'b1 << trim[2:0];
 
-    // EN low or no current clears everything that counts
-    assign clear_n = en & ~nocur;
+    // EN low, no current or a low supply clears everything that counts
+    assign clear_n = en & ~nocur & por_n;
 
-    assign clear_n_hold = ~nocur;
+    assign clear_n_hold = ~nocur & por_n;
 
     // hold is set at each rising CLK edge while EN is high, so a fall of EN
     // while CLK is high keeps the oscillator on until CLK falls (no runt).

@@ -142,3 +142,17 @@ def test_trim_walks_past_a_pick_that_is_off_by_more_than_a_step():
     assert abs(whole.predicted_code(Bent(0, 0)) - best) > 1
     assert figures["code"] == best
     assert {best - 1, best + 1} <= tried
+
+
+def test_skewed_process_keeps_typical_passives(tmp_path):
+    text = deck.write("benches/osc.sp", tmp_path / "run", "tt", vdd=1.08, temp=125, process="sf").read_text()
+    assert "mos_sf" in text and "mos_tt" not in text
+    assert "res_typ" in text and "cap_typ" in text
+    assert ".temp 125" in text and ".param vdd=1.08" in text
+
+
+def test_unknown_process_stops_before_writing(tmp_path, capsys):
+    run_dir = tmp_path / "run"
+    assert deck.main(["benches/osc.sp", "--corner", "tt", "--process", "sx", "--run", str(run_dir)]) == 1
+    assert "unknown process 'sx'" in capsys.readouterr().err
+    assert not run_dir.exists()

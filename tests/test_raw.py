@@ -97,3 +97,33 @@ def test_post_startup_without_edge_fails(tmp_path):
     write(tmp_path, "startup.raw", data)
     with pytest.raises(wave.WaveError):
         post.startup(raw.read(tmp_path / "startup.raw"), 1.2)
+
+
+def ramp_table(ready_edge):
+    """A 10 us supply ramp, a 16 MHz clock from 12 us and READY rising at ready_edge (or never)."""
+    time = np.linspace(0, 16e-6, 160001)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.2
+    clk = np.where((time > 12e-6) & ((time - 12e-6) % 62.5e-9 < 31.25e-9), supply, 0.0)
+    ready = np.where(time > ready_edge, supply, 0.0)
+    return {"time": time, "v(vdd)": supply, "v(clk)": clk, "v(ready)": ready}
+
+
+def test_power_ramp_counts_edges_before_ready():
+    figures = post.power_ramp(ramp_table(12e-6 + 17 * 62.5e-9 - 10e-9), 1.2)
+    assert figures["clk_edges_before_ready"] == 17
+    assert figures["ready_rose"] == 1
+    assert figures["t_ready_us"] == pytest.approx(13.05, abs=0.01)
+
+
+def test_power_ramp_with_ready_low_counts_every_edge():
+    figures = post.power_ramp(ramp_table(np.inf), 1.2)
+    assert figures["ready_rose"] == 0
+    assert figures["clk_edges_before_ready"] == 64
+    assert np.isnan(figures["t_ready_us"])
+
+
+def test_power_ramp_without_ready_fails():
+    table = ramp_table(np.inf)
+    del table["v(ready)"]
+    with pytest.raises(raw.RawError):
+        post.power_ramp(table, 1.2)

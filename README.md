@@ -78,7 +78,7 @@ noise. The figures of the design-review benches are in `doc/design_review.rst`.
 | VREF | input | 0.3 V reference, filtered on the IP. The testbenches drive it from 10 kΩ |
 | T5 to T0 | input | trim code, static |
 | CLK | output | full-swing clock into 50 fF and one kit cell input |
-| READY | output | rises on the 16th CLK cycle after EN. Cleared while EN is low or while no current flows |
+| READY | output | rises on the 16th CLK cycle after EN. Cleared while EN is low, while no current flows, and while the power-on clear is asserted |
 
 ## Blocks
 
@@ -98,6 +98,7 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 | comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
 | latch | `ip/srlatch.spice` | reset-dominant latch held reset while disabled, one make-before-break driver pair a capacitor |
 | buffer | `ip/outbuf.spice` | two inverters |
+| power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good above 0.92 V) and VREF against a lower tap (VREF present), a self-biased detector below them, a NOR of the three, and a clamp on READY |
 | control | `rtl/osc_ctrl.sv` | string decoders, the enable that waits for the CLK fall, two-flop synchroniser, READY counter |
 | levels | `ip/core.spice`, `ip/agrin_tick.spice` | the core and the whole IP |
 
@@ -110,8 +111,10 @@ On a fresh machine with the tools below:
 
 More targets: `make point CORNER=ss VDD=1.08 TEMP=-40`, `make trim CORNER=ff`, `make mc` (16 fixed
 mismatch seeds), and the design-review benches (`make review`, or each of `mirror-compliance`,
-`latch-delay`, `ramp-start`, `latch-powerup`, `en-low`, `power-ramp`, `vref-loss`, `duty-ends`). A corner
-is one of tt, ss_cold and ff_hot, or its process name. `make budget`, `make layout`, `make model` and
+`latch-delay`, `ramp-start`, `latch-powerup`, `en-low`, `power-ramp`, `vref-loss`, `duty-ends`), and
+`make por` for the power-on clear. A corner is one of tt, ss_cold and ff_hot, or its process name.
+`python3 -m meas.deck DECK --corner tt --process sf --temp -40 --vdd 1.2` runs the skewed processes (sf
+and fs) with typical resistors and capacitors. `make budget`, `make layout`, `make model` and
 `make datasheet` are not built yet and say so.
 
 The project needs ngspice with the kit's OSDI models, Yosys with `read_slang`, Icarus Verilog, Python 3

@@ -47,13 +47,36 @@ that was kept. Figures name the bench and corner that showed them; all are schem
   half the current of the gain device at balance, so the comparator trips early (static threshold
   -5.5 mV at tt, delay 1.09 ns).
 
+## Power-on clear
+
+- **Bias switch starved at ss_cold.** The first bias placed a PMOS switch between the bias diode and its
+  resistor. Its gate sat at VSS and its source at VDD - VSG, near 0.57 V at ss_cold, -40 °C, so the switch
+  was barely on and the coarse detector did not release until 1.07 V (block sweep, ss_cold). Fix: the
+  switch is a header that supplies the diode and every copy from a switched rail.
+- **Disabled block biased itself.** With ENI low the comparator outputs were pulled to VDD, and the
+  second-stage sources (gate at pbias, source at the switched rail) carried that back onto the rail, so
+  the bias ran and the block drew 317 nA at tt with ENI low. Fix: the disabled outputs are pulled to VSS.
+- **Release too slow after EN.** With the divider switched at its top, the sense tap rose from 0 V with
+  the divider's own RC, and the clear was released 357 ns after EN at ss_cold, -40 °C (`por`). Fix: the
+  switch moved to the bottom, so the taps come down from VDD (230 ns).
+- **Coarse detector released at 0.4 V.** A detector whose pull-down was a long NMOS with its gate at EN
+  passed the inverter threshold at 0.4 V at tt, and the first bias drew 3.5 uA, because the long devices
+  carry far more than estimated (570 nA at l = 40 um). Fix: rhigh for both, sized from a characterisation
+  run.
+- **Detector without hysteresis.** With VREF rising in proportion to VDD only the detector releases the
+  clear, and it fell back 3 mV above where it rose at sf, -40 °C (`por`). Fix: a quarter Ib more into the
+  detector while the clear is released (99.7 mV of hysteresis there).
+- **Timestep too small in the block bench.** The `por` bench with a 1 us step ceiling stopped at the
+  release in the dip at sf, -40 °C with VREF late, at every try. The ceiling of the 11.4 ms run was too
+  coarse for the release edge, whose positive feedback runs through the divider. Fix: a 0.2 us ceiling.
+
 ## Whole circuit
 
 - **READY before CLK on a fast supply ramp.** On a 10 us supply ramp with EN tied high at ss_cold, READY
   rose at about 0.5 V of supply before any CLK edge (`power_ramp`). The counter powers up near its end
   count, and the start-up block's no-current flag is not a valid logic level at that supply, so it never
-  clears the counter. Not fixed yet: it needs a power-on clear, a new block to be reviewed first. Listed
-  in `signoff/pending`.
+  clears the counter. Fix: the power-on clear `por`, whose release needs a supply near 0.92 V, VREF
+  present and a bias detector of its own.
 - **Disabled current at ff_hot.** With EN low the whole circuit draws 3.79 uA at ff_hot (`en_low`),
   mostly the off wide PMOS tails of the comparators and the latch, against 1 uA. Not fixed yet; listed.
 
