@@ -97,6 +97,7 @@ def spiceinit(run):
 
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
 
 
 def with_process(point, process):
@@ -108,8 +109,18 @@ def with_process(point, process):
     return dict(point, name=f"{point['name']}-{process}", process=process)
 
 
-def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=(), process=None):
-    point = with_process(corner(corner_name), process)
+def with_passives(point, passives):
+    """The corner with both resistor and capacitor sections at one passive corner."""
+    if passives is None:
+        return point
+    if passives not in PASSIVES:
+        raise DeckError(f"unknown passive corner '{passives}'; the passive corners are {', '.join(PASSIVES)}")
+    return dict(point, name=f"{point['name']}-res_cap_{passives}", res=passives, cap=passives)
+
+
+def write(deck, run, corner_name="tt", vdd=None, temp=None, seed=None, params=(), process=None,
+          passives=None):
+    point = with_passives(with_process(corner(corner_name), process), passives)
     vdd = point["vdd"] if vdd is None else vdd
     temp = point["temp"] if temp is None else temp
     text = Path(deck).read_text()
@@ -191,8 +202,8 @@ def tries(folder, text, timeout=3600):
 
 
 def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=(), timeout=3600,
-        process=None):
-    path = write(deck, run_dir, corner_name, vdd, temp, seed, params, process)
+        process=None, passives=None):
+    path = write(deck, run_dir, corner_name, vdd, temp, seed, params, process, passives)
     try:
         output = tries(path.parent, path.read_text(), timeout)
     except DeckError as error:
@@ -209,12 +220,13 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int)
     parser.add_argument("--process", help="MOS process in place of the corner's own (tt, ss, ff, sf, fs)")
+    parser.add_argument("--passives", help="resistor and capacitor corner in place of the corner's own (typ, bcs, wcs)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, more .params")
     parser.add_argument("--run", help="run folder (default build/run/DECK-CORNER)")
     args = parser.parse_args(argv)
     if args.check or not args.deck:
         try:
-            with_process(corner(args.corner), args.process)
+            with_passives(with_process(corner(args.corner), args.process), args.passives)
         except DeckError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
@@ -222,7 +234,7 @@ def main(argv=None):
     run_dir = args.run or ROOT / "build" / "run" / f"{Path(args.deck).stem}-{args.corner}"
     try:
         found = run(args.deck, run_dir, args.corner, args.vdd, args.temp, args.seed, args.param,
-                    process=args.process)
+                    process=args.process, passives=args.passives)
     except DeckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
