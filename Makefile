@@ -168,7 +168,7 @@ comp-delay outbuf-edge vtoi-dc startup-kick rstring-tc:
 	done
 
 # power-on clear: each corner at both temperature ends with each VREF case,
-# two runs at a time
+# two runs at a time, then the table of all of them
 POR_POINTS := ss_cold:ss:1.08:-40 ss_cold:ss:1.08:125 ff_hot:ff:1.32:-40 ff_hot:ff:1.32:125 \
 	tt:sf:1.2:-40 tt:sf:1.2:125 tt:fs:1.2:-40 tt:fs:1.2:125 tt:tt:1.2:27
 POR_CASES := 0 1 2 3
@@ -176,10 +176,10 @@ POR_CASES := 0 1 2 3
 por:
 	@for point in $(POR_POINTS); do for case in $(POR_CASES); do echo "$$point $$case"; done; done | \
 	  xargs -P 2 -L 1 sh -c 'set -- $$(echo $$0 | tr : " ") $$1; \
-	    folder=$(REVIEW)/por-$$2-$$4-vref$$5; \
+	    folder=$(REVIEW)/por-$$2-$$4-vref$$5; rm -rf $$folder; mkdir -p $$folder; \
 	    $(PYTHON) -m meas.deck benches/blocks/por.sp --corner $$1 --process $$2 --vdd $$3 --temp $$4 \
-	      --param vrefcase=$$5 --run $$folder > $$folder.txt 2>&1; status=$$?; \
-	    echo "== $$2 $$3 V $$4 C vref case $$5"; cat $$folder.txt; exit $$status'
+	      --param vrefcase=$$5 --run $$folder > $$folder/figures.txt 2>&1 || true'
+	$(PYTHON) -m meas.por $(REVIEW)
 
 # later parts of the specification
 budget layout model datasheet:

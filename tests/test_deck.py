@@ -91,6 +91,8 @@ def test_unknown_process_stops_before_writing(tmp_path, capsys):
     run_dir = tmp_path / "run"
     assert deck.main(["benches/osc.sp", "--corner", "tt", "--process", "sx", "--run", str(run_dir)]) == 1
     assert "unknown process 'sx'" in capsys.readouterr().err
+
+
 def test_passive_crossing_keeps_the_corner_devices(tmp_path):
     text = deck.write("benches/osc.sp", tmp_path / "run", "tt", passives="wcs").read_text()
     assert "mos_tt" in text and "res_wcs" in text and "cap_wcs" in text

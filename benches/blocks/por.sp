@@ -1,5 +1,4 @@
 power-on clear on supply ramps of 10 us, 1 ms and 10 ms, a dip to 0.7 V, and an EN edge at full supply
-.include ip/por.spice
 
 * 0: VREF present, 1: VREF at 0 V, 2: VREF at a quarter of VDD, 3: VREF after each supply ramp
 .param vrefcase=0
@@ -10,11 +9,15 @@ power-on clear on supply ramps of 10 us, 1 ms and 10 ms, a dip to 0.7 V, and an 
 vdd vdd 0 pwl(0 0 10u {vdd} 30u {vdd} 40u 0 60u 0 1.06m {vdd} 1.08m {vdd} 1.18m 0.7 1.2m 0.7
 + 1.3m {vdd} 1.32m {vdd} 1.33m 0 1.35m 0 11.35m {vdd} 11.44m {vdd})
 
+* the kit cells of the bench follow the supply from a source of their own, so
+* that i(vdd) is the block's current alone
+ecells cells 0 vdd 0 1
+
 * EN tied to the supply through 1 kOhm, then low for 20 us and a 1 ns edge
 ven en_source 0 pwl(0 0 10u {vdd} 30u {vdd} 40u 0 60u 0 1.06m {vdd} 1.08m {vdd} 1.18m 0.7 1.2m 0.7
 + 1.3m {vdd} 1.32m {vdd} 1.33m 0 1.35m 0 11.35m {vdd} 11.4m {vdd} 11.400001m 0 11.42m 0 11.420001m {vdd})
 ren en_source en 1k
-xenable eni en vdd 0 sg13g2_buf_1
+xenable eni en cells 0 sg13g2_buf_1
 
 * reference cases, each through 10 kOhm and the IP's filter
 vpresent present 0 0.3
@@ -31,10 +34,12 @@ xcvrefa vrefa 0 cap_cmim w=36.5u l=36.5u
 xdut vdd 0 eni vrefa porb ready por
 
 * loads: the control logic's input cell, READY into one kit cell, and the wires
-xload load 0 porb vdd 0 sg13g2_nor2b_1
+xload load 0 porb cells 0 sg13g2_nor2b_1
 cw_porb porb 0 10f
-xreadyload ready_load ready vdd 0 sg13g2_inv_1
+xreadyload ready_load ready cells 0 sg13g2_inv_1
 cw_ready ready 0 10f
+* the logic's NOR2 drives READY, low until 16 CLK edges after the release
+xreadydrive ready cells cells cells 0 sg13g2_nor2_1
 
 .control
 save v(vdd) v(porb) v(eni) i(vdd)

@@ -10,6 +10,8 @@ agrin-tick supply ramp with EN tied high, READY against the first CLK edges
 .csparam tstop={rise + 6u}
 * a step of a two-thousandth of the ramp while idle; edges shorten it
 .csparam tstep={rise / 2000}
+* the run stops once READY is past half the supply, also at 1.32 V
+.csparam ready_stop={0.75 * vdd}
 
 * supply ramp from 0 V; EN tied to the supply through 1 kOhm
 vdd vdd 0 pwl(0 0 {rise} {vdd})
@@ -36,7 +38,7 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 .control
 save v(clk) v(ready) v(vdd) v(xdut.porb)
-stop when v(ready) > 0.6
+stop when v(ready) > $&ready_stop
 tran $&tstep $&tstop
 write power_ramp.raw v(clk) v(ready) v(vdd) v(xdut.porb)
 let vdd_v = v(vdd)[length(v(vdd)) - 1]
