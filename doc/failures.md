@@ -145,6 +145,16 @@ V-to-I converter and the reference's kickback above their 0.01 ns.
 - **Timestep too small in the block bench.** The `por` bench with a 1 us step ceiling stopped at the
   release in the dip at sf, -40 °C with VREF late, at every try. The ceiling of the 11.4 ms run was too
   coarse for the release edge, whose positive feedback runs through the divider. Fix: a 0.2 us ceiling.
+- **Timestep too small at the release, again.** With the 0.2 us ceiling, one or two of the 36 `por`
+  runs of each full set still stopped at the first try, always at a release on the 1 ms or 10 ms ramp:
+  sf, -40 °C with VREF present (at every try in one set), fs, 125 °C with VREF at a quarter of VDD, and
+  sf, 125 °C with VREF present (three tries). From the first rejected step on, ngspice reports NaN node
+  voltages, so the step does not recover at any smaller size. The device that returns the NaN is not
+  found yet. Any change of the step history (one saved node more, one load less, ideal resistors in
+  place of the rhigh pieces) moves or removes the stop, so single changes prove nothing. Two suspects
+  were ruled out, because the stops went on with each of them driven: READY, which floated in the bench
+  once the clamp released it (now driven by the logic's NOR2), and the source of the detector's extra
+  current, which floated while the clear was asserted (now held at det). Not fixed yet; listed.
 
 ## Whole circuit
 
