@@ -69,9 +69,9 @@ Findings
      - READY is not cleared at power-up with EN high, and stays high when CLK stops.
      - serious
      - The start-up block's no-current flag clears the synchroniser and the counter asynchronously.
-     - Logic: ``tests/rtl/osc_ctrl_tb.sv`` checks READY cleared by the no-current flag (passes).
-       ``make vref-loss``: READY falls (met). ``make power-ramp``: met at ff_hot, **missed** at
-       ss_cold, where READY rose before any CLK edge. See below.
+     - Logic: ``tests/rtl/osc_ctrl_tb.sv`` checks READY cleared by the no-current flag and by the
+       power-on clear, from unknown flops too (passes). ``make vref-loss``: READY falls (met).
+       ``make power-ramp`` with the power-on clear: met at ss_cold and ff_hot. See below.
    * - R7
      - EN low leaves the latch inputs floating, so CLK drifts and the first edge may come from a race.
      - serious
@@ -147,20 +147,32 @@ the try that ran is named.
    * - Run
      - Corner
      - Result
-   * - ``power_ramp``, 10 µs, EN tied high
-     - ff_hot
-     - First CLK edge at 3.84 µs (VDD near 0.51 V), READY at 5.47 µs after exactly 16 CLK edges. Met.
-   * - ``power_ramp``, 10 µs, EN tied high
-     - ss_cold
-     - READY crossed half the supply at 4.75 µs (VDD near 0.51 V) before any CLK edge. The first edge came
-       at 7.10 µs. **Missed**: the counter powered up near its end count, and the no-current flag did
-       not clear it at that supply. A power-on clear is needed, which changes the architecture and
-       must be reviewed first.
+   * - ``power_ramp``, 10 µs, EN tied high, VREF present
+     - ss_cold, ff_hot
+     - READY after 35 CLK edges at 10.24 µs at ss_cold (third try), after 65 at 8.05 µs at ff_hot.
+       The first CLK edges came at 6.20 and 3.84 µs, before the clear was released. Met (netlists of
+       commit fb5279d). Before the power-on clear, READY rose at 4.75 µs at ss_cold before any edge.
+   * - ``power_ramp``, 10 µs, EN tied high, VREF at 0 V, at a quarter of VDD, and 2 µs late
+     - ss_cold, ff_hot
+     - READY never rises before 16 CLK edges. With VREF at 0 V there is no clock and READY stays low.
+       With VREF at a quarter of VDD READY follows 25 edges at ss_cold. **Missed**: with VREF late at
+       both corners, and at a quarter of VDD at ff_hot, CLK never starts once the current comes up, so
+       READY stays low and the part does not run (``doc/failures.md``).
    * - ``power_ramp``, 1 ms, EN tied high
      - ss_cold, ff_hot
      - Not finished. Without repeats both runs stopped with "timestep too small", at 0.33 ms (ff_hot) and
        0.61 ms (ss_cold), before READY rose. With repeats, each first try was still running after about
        50 minutes and was stopped.
+   * - ``por`` (block), ramps of 10 µs, 1 ms and 10 ms, a dip from 1.2 to 0.7 V, an EN edge
+     - ss_cold, ff_hot, sf and fs at -40 and 125 °C, tt
+     - With VREF present the clear is released at 0.921 to 0.932 V on the slow ramps and at 0.954 to
+       0.970 V on the 10 µs ramp, asserted again at 0.876 to 0.892 V in the dip, so the hysteresis is
+       42.0 to 49.2 mV. It is a valid low from 0.05 V up, from 0.158 V at sf, 125 °C and from 0.300 V at
+       ss_cold, -40 °C with VREF at a quarter of VDD. It is never released with VREF at 0 V, released when
+       VREF arrives, and released by the detector at 0.527 to 0.839 V with VREF at a quarter of VDD. It
+       settles 113 to 272 ns after EN. The block draws 0.779 µA with EN high and 0.43 nA with EN low at
+       tt (1.75 µA and 33.4 nA at ff_hot, 125 °C). Met (``make por``, netlists of commit fb5279d), except
+       that one run of the 36 stopped at its first try (``doc/failures.md``).
    * - ``vref_loss``, VREF to 0 V at 2 µs
      - tt
      - READY fell 510 ns after VREF was lost. CLK still ran, more slowly, while the filtered VREF decayed.

@@ -154,7 +154,9 @@ V-to-I converter and the reference's kickback above their 0.01 ns.
   place of the rhigh pieces) moves or removes the stop, so single changes prove nothing. Two suspects
   were ruled out, because the stops went on with each of them driven: READY, which floated in the bench
   once the clamp released it (now driven by the logic's NOR2), and the source of the detector's extra
-  current, which floated while the clear was asserted (now held at det). Not fixed yet; listed.
+  current, which floated while the clear was asserted (now held at det). The stops look like those of
+  the whole circuit at a comparator edge (below): a regenerative edge entered with a step at the
+  ceiling. Not fixed yet; listed.
 
 ## Whole circuit
 
@@ -162,7 +164,15 @@ V-to-I converter and the reference's kickback above their 0.01 ns.
   rose at about 0.5 V of supply before any CLK edge (`power_ramp`). The counter powers up near its end
   count, and the start-up block's no-current flag is not a valid logic level at that supply, so it never
   clears the counter. Fix: the power-on clear `por`, whose release needs a supply near 0.92 V, VREF
-  present and a bias detector of its own.
+  present and a bias detector of its own. READY now follows 35 CLK edges at ss_cold and 65 at ff_hot.
+- **No clock when VREF comes after the supply.** With EN tied high and VREF arriving 2 us after a 10 us
+  supply ramp at ss_cold, the current comes up (NOCUR low, PB at 0.557 V) and the clear is released,
+  but CLK never starts, 14 us after VREF (`power_ramp` with VREF late, run to 26 us). At ff_hot CLK does
+  not start within the run either, with VREF late or rising as a quarter of VDD. The timing core powers up with the internal
+  enable already high and no current, and nothing restarts it once current flows. READY stays low, so
+  the failure is visible, but the part does not run. Not fixed yet; listed. Holding the internal
+  enable low until the clear is released would give the core an enable edge, but the clear is biased
+  from that enable, so it needs a change of the plan.
 - **Disabled current at ff_hot.** With EN low the whole circuit draws 3.79 uA at ff_hot (`en_low`),
   mostly the off wide PMOS tails of the comparators and the latch, against 1 uA. Not fixed yet; listed.
 
