@@ -80,6 +80,19 @@ def test_every_try_stopped_fails(tmp_path, monkeypatch):
     assert "method=gear" in fake.decks[-1]
 
 
+def test_skewed_process_keeps_typical_passives(tmp_path):
+    text = deck.write("benches/osc.sp", tmp_path / "run", "tt", vdd=1.08, temp=125, process="sf").read_text()
+    assert "mos_sf" in text and "mos_tt" not in text
+    assert "res_typ" in text and "cap_typ" in text
+    assert ".temp 125" in text and ".param vdd=1.08" in text
+
+
+def test_unknown_process_stops_before_writing(tmp_path, capsys):
+    run_dir = tmp_path / "run"
+    assert deck.main(["benches/osc.sp", "--corner", "tt", "--process", "sx", "--run", str(run_dir)]) == 1
+    assert "unknown process 'sx'" in capsys.readouterr().err
+
+
 def test_passive_crossing_keeps_the_corner_devices(tmp_path):
     text = deck.write("benches/osc.sp", tmp_path / "run", "tt", passives="wcs").read_text()
     assert "mos_tt" in text and "res_wcs" in text and "cap_wcs" in text

@@ -132,13 +132,56 @@ ff_hot, -40 C and 0.02 at ff_hot, 125 C. The whole circuit sees about 0.05 ns mo
 the sum of these terms in the first cut and about 0.08 ns more now, which leaves the mirror, the
 V-to-I converter and the reference's kickback above their 0.01 ns.
 
+## Power-on clear
+
+- **Bias switch starved at ss_cold.** The first bias placed a PMOS switch between the bias diode and its
+  resistor. Its gate sat at VSS and its source at VDD - VSG, near 0.57 V at ss_cold, -40 °C, so the switch
+  was barely on and the coarse detector did not release until 1.07 V (block sweep, ss_cold). Fix: the
+  switch is a header that supplies the diode and every copy from a switched rail.
+- **Disabled block biased itself.** With ENI low the comparator outputs were pulled to VDD, and the
+  second-stage sources (gate at pbias, source at the switched rail) carried that back onto the rail, so
+  the bias ran and the block drew 317 nA at tt with ENI low. Fix: the disabled outputs are pulled to VSS.
+- **Release too slow after EN.** With the divider switched at its top, the sense tap rose from 0 V with
+  the divider's own RC, and the clear was released 357 ns after EN at ss_cold, -40 °C (`por`). Fix: the
+  switch moved to the bottom, so the taps come down from VDD (230 ns).
+- **Coarse detector released at 0.4 V.** A detector whose pull-down was a long NMOS with its gate at EN
+  passed the inverter threshold at 0.4 V at tt, and the first bias drew 3.5 uA, because the long devices
+  carry far more than estimated (570 nA at l = 40 um). Fix: rhigh for both, sized from a characterisation
+  run.
+- **Detector without hysteresis.** With VREF rising in proportion to VDD only the detector releases the
+  clear, and it fell back 3 mV above where it rose at sf, -40 °C (`por`). Fix: a quarter Ib more into the
+  detector while the clear is released (99.7 mV of hysteresis there).
+- **Timestep too small in the block bench.** The `por` bench with a 1 us step ceiling stopped at the
+  release in the dip at sf, -40 °C with VREF late, at every try. The ceiling of the 11.4 ms run was too
+  coarse for the release edge, whose positive feedback runs through the divider. Fix: a 0.2 us ceiling.
+- **Timestep too small at the release, again.** With the 0.2 us ceiling, one or two of the 36 `por`
+  runs of each full set still stopped at the first try, always at a release on the 1 ms or 10 ms ramp:
+  sf, -40 °C with VREF present (at every try in one set), fs, 125 °C with VREF at a quarter of VDD, and
+  sf, 125 °C with VREF present (three tries). From the first rejected step on, ngspice reports NaN node
+  voltages, so the step does not recover at any smaller size. The device that returns the NaN is not
+  found yet. Any change of the step history (one saved node more, one load less, ideal resistors in
+  place of the rhigh pieces) moves or removes the stop, so single changes prove nothing. Two suspects
+  were ruled out, because the stops went on with each of them driven: READY, which floated in the bench
+  once the clamp released it (now driven by the logic's NOR2), and the source of the detector's extra
+  current, which floated while the clear was asserted (now held at det). The stops look like those of
+  the whole circuit at a comparator edge (below): a regenerative edge entered with a step at the
+  ceiling. Not fixed yet; listed.
+
 ## Whole circuit
 
 - **READY before CLK on a fast supply ramp.** On a 10 us supply ramp with EN tied high at ss_cold, READY
   rose at about 0.5 V of supply before any CLK edge (`power_ramp`). The counter powers up near its end
   count, and the start-up block's no-current flag is not a valid logic level at that supply, so it never
-  clears the counter. Not fixed yet: it needs a power-on clear, a new block to be reviewed first. Listed
-  in `signoff/pending`.
+  clears the counter. Fix: the power-on clear `por`, whose release needs a supply near 0.92 V, VREF
+  present and a bias detector of its own. READY now follows 35 CLK edges at ss_cold and 65 at ff_hot.
+- **No clock when VREF comes after the supply.** With EN tied high and VREF arriving 2 us after a 10 us
+  supply ramp at ss_cold, the current comes up (NOCUR low, PB at 0.557 V) and the clear is released,
+  but CLK never starts, 14 us after VREF (`power_ramp` with VREF late, run to 26 us). At ff_hot CLK does
+  not start within the run either, with VREF late or rising as a quarter of VDD. The timing core powers up with the internal
+  enable already high and no current, and nothing restarts it once current flows. READY stays low, so
+  the failure is visible, but the part does not run. Not fixed yet; listed. Holding the internal
+  enable low until the clear is released would give the core an enable edge, but the clear is biased
+  from that enable, so it needs a change of the plan.
 - **Disabled current at ff_hot.** With EN low the whole circuit draws 3.79 uA at ff_hot (`en_low`),
   mostly the off wide PMOS tails of the comparators and the latch, against 1 uA. Not fixed yet; listed.
   With the tail hold below, `make en-low` gives 3.92 uA at ff_hot and 0.041 uA at tt, against 1 uA at tt.
