@@ -34,7 +34,7 @@ xclkload clk_load clk vdd 0 sg13g2_inv_1
 xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 * latch reset, both ramps empty
-.ic v(xdut.q)=0 v(xdut.xcore.rampa)=0 v(xdut.xcore.rampb)=0
+.ic v(xdut.xlatch.state)=0 v(xdut.xlatch.stateb)={vdd} v(xdut.q)=0 v(xdut.xcore.rampa)=0 v(xdut.xcore.rampb)=0
 
 .control
 save v(clk) v(en) v(vdd)
