@@ -9,9 +9,9 @@ xmain X PB VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=3
 xcasc OUT GATE X X sg13_lv_pmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
 
 * gain stage; its VSG sets VSD of xmain, so it is wide and in weak inversion
-* if 0.45, gm/id 29, vdsat 0.11
+* if 0.3, gm/id 30, vdsat 0.11
 xgain GAIN X VDD VDD sg13_lv_pmos w=64u l=1u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
-* if 1.8, gm/id 24, vdsat 0.12
+* if 1.1, gm/id 26, vdsat 0.11
 xsink GAIN NB TAIL VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
 * the long sink leaks about 250 nA at ff, 125 C with its gate at VSS, so a
