@@ -25,11 +25,11 @@ Findings
      - serious
      - Symmetric regulated cascode: every side, the reference included, has its own common-source gain
        stage in weak inversion, so VSD(M1) = VSD(M2). Cascodes are wide, each in its own n-well.
-     - ``make mirror-compliance``. ss_cold: cascode gate 0.207 V (at least 0.15), sink VDS 0.206 V,
-       VSD(M1) 0.397 V (at most 0.40), VSD(M2) - VSD(M1) 0.15 mV, loop DC gain 32.0 dB, ratio error
-       0.002 % over 0 to 0.4 V. tt at -40 °C, 1.08 V: 0.296 V, 0.14 mV, 32.9 dB. ``lg_rcasc``: 75.3, 78.3
-       and 73.2 degrees with 33.5, 31.9 and 34.9 dB at tt, ss_cold, ff_hot. Met. The margin on VSD(M1)
-       at ss_cold is 3 mV.
+     - ``make mirror-compliance``. ss_cold: cascode gate 0.228 V (at least 0.15), sink VDS 0.227 V,
+       VSD(M1) 0.377 V (at most 0.40), VSD(M2) - VSD(M1) 0.14 mV, loop DC gain 31.7 dB, ratio error
+       0.002 % over 0 to 0.4 V. tt at -40 °C, 1.08 V: 0.315 V, 0.13 mV, 32.8 dB. ``lg_rcasc``: 81.6, 83.6
+       and 78.6 degrees with 33.3, 31.5 and 34.4 dB at tt, ss_cold, ff_hot. Met. The margin on VSD(M1)
+       at ss_cold is 22 mV.
    * - R2
      - Latch and switch-driver delay moves with the supply enough to break the pushing budget alone.
      - serious
@@ -192,10 +192,11 @@ the try that ran is named.
        52.18 % (met). Three runs ran at the second try and one at the third.
    * - ``mirror_headroom``, whole periods
      - ss_cold
-     - VSD of the mirror device at most 0.4076 V at the trimmed code 2 (the reference side 0.4019 V) and
-       0.4034 V at code 28, against 0.40 V over the whole period: **missed** by 7.6 and 3.4 mV (R20). The
-       peak comes 4.1 to 4.4 ns after CLK rises, on the output that has just been switched into its
-       capacitor. Cascode gate at least 0.195 V, sink VDS at least 0.194 V.
+     - VSD of the mirror device at most 0.3881 V at the trimmed code 2 (the reference side 0.3816 V) and
+       0.3817 V at code 28, against 0.40 V over the whole period: met by 11.9 and 18.3 mV (R20). At
+       code 2 the peak comes 3.3 ns after CLK falls, at code 28 5.4 ns after CLK rises, each on an output
+       that has just stepped down. Cascode gate at least 0.214 V, sink VDS at least 0.213 V. At ss,
+       -40 °C, 1.32 V the peak at code 2 is 0.3925 V. The run at code 2 at 1.08 V ran at the second try.
    * - ``latch_powerup`` (block), VDD from 0 V in 1 µs with EN low
      - tt, ss_cold, ff_hot
      - Q and CLK end below 0.1 mV from either start state. A copy held at full supply with Q high is
@@ -215,7 +216,9 @@ Crossings of the corners
 27 °C trim search takes at the same process and passives, at the crossings that the specification's
 ranges allow. ss_cold and the passives' crossings keep their corner's supply and temperature, and
 ``latch_delay`` powers its latches at 1.08 and 1.32 V itself. Every figure is from the schematic, in the
-run folder ``build/crossings/BENCH-CROSSING``.
+run folder ``build/crossings/BENCH-CROSSING``. The ``mirror_compliance`` and ``lg_rcasc`` rows were run
+again after the mirror's gain-stage sink current was lowered, and the ``osc`` rows are from the run
+before that change.
 
 .. list-table::
    :header-rows: 1
@@ -287,35 +290,35 @@ run folder ``build/crossings/BENCH-CROSSING``.
      - at most 1
    * - ``mirror_compliance``
      - cascode gate, V
-     - 0.207
-     - 0.442
-     - 0.630
-     - 0.495
-     - 0.495
+     - 0.228
+     - 0.462
+     - 0.659
+     - 0.519
+     - 0.519
      - at least 0.15
    * - ``mirror_compliance``
      - VSD(M1), V
-     - 0.397
-     - 0.403
-     - 0.180
-     - 0.312
-     - 0.312
+     - 0.377
+     - 0.383
+     - 0.152
+     - 0.288
+     - 0.288
      - at most 0.40
    * - ``mirror_compliance``
      - ratio error, %
-     - 0.00213
-     - 0.00214
-     - 0.062
-     - 0.00231
-     - 0.00231
+     - 0.00215
+     - 0.00212
+     - 0.058
+     - 0.00240
+     - 0.00240
      - at most 0.1
    * - ``mirror_compliance``
      - cascode loop DC gain, dB
-     - 32.0
-     - 34.2
-     - 33.2
-     - 33.5
-     - 33.5
+     - 31.7
+     - 34.1
+     - 32.6
+     - 33.3
+     - 33.3
      -
    * - ``ramp_start``
      - ramp start, mV
@@ -423,19 +426,19 @@ run folder ``build/crossings/BENCH-CROSSING``.
      - 3 to 6
    * - ``lg_rcasc``
      - cascode phase margin, degrees
-     - 78.3
-     - 75.9
-     - 74.2
-     - 73.8
-     - 76.6
+     - 83.6
+     - 82.1
+     - 79.1
+     - 80.7
+     - 82.4
      - at least 55 (locked)
    * - ``lg_rcasc``
      - cascode loop DC gain, dB
-     - 31.8
-     - 34.0
-     - 33.2
-     - 33.4
-     - 33.4
+     - 31.5
+     - 33.9
+     - 32.5
+     - 33.3
+     - 33.3
      -
    * - ``osc``
      - trim code
@@ -473,9 +476,6 @@ run folder ``build/crossings/BENCH-CROSSING``.
 Every locked row holds at every crossing, and the trimmed error stays within -0.72 to +0.30 %. These
 figures miss the plan's block targets:
 
-- VSD(M1) reaches 0.4028 V at ss, -40 °C, 1.32 V, against 0.40 V. The limit protects the output's
-  headroom at 1.08 V, and at 1.32 V the output has 0.24 V more, so it is listed and the mirror is
-  unchanged.
 - The latch and driver delay, its change over the supply and the switch injection miss at every
   crossing as they do at the corners (R2, R3).
 - The comparator's 1.24 ns at ss_cold is above the 1.2 ns that the plan sets at typical, and its

@@ -39,14 +39,31 @@ that was kept. Figures name the bench and corner that showed them; all are schem
   break at the cascode drain instead reads the diode loop and the cascode loop together (DC gain 84 to
   101 dB from the ideal bench sink, 57.6 to 59.6 degrees), in line with the overshoot of the step.
 
-- **Mirror VSD over the period at ss_cold.** `mirror_headroom` at ss_cold gives a peak VSD of 0.4076 V
-  on the mirror output at the trimmed code 2 and 0.4034 V at code 28, 4.1 to 4.4 ns after CLK rises,
-  against 0.40 V over the whole period. The output that has just been switched from the dump node into
-  its empty capacitor steps down, and the cascode loop, crossing near 21 MHz, takes several
-  nanoseconds to pull X back, on top of a DC VSD of 0.397 V that leaves 3 mV. At ss, -40 C, 1.32 V the
-  DC VSD alone is 0.4028 V (`mirror_compliance`), because the gain stage's VSG grows with its sink
-  current. Not fixed: a lower VSD needs a wider gain stage or less sink current, which moves the
-  cascode loop's second pole and every whole-circuit figure. Listed.
+- **Mirror VSD over the period at ss_cold.** `mirror_headroom` at ss_cold gave a peak VSD of 0.4076 V
+  on the mirror output at the trimmed code 2 and 0.4034 V at code 28, against 0.40 V over the whole
+  period, and at ss, -40 C, 1.32 V the DC VSD alone was 0.4028 V (`mirror_compliance`). VSD of the
+  mirror device is the VSG of the gain stage, which sits at gm/id near 38 at ss_cold (26.6 mV per
+  e-fold of current) and carried 1.45 uA there, and its sink current grows with VDD because the sink
+  leaves its triode edge. At code 2 the DC level with the output on the dump node was already
+  0.4004 V, and each switching edge adds 7 to 11 mV. The output that steps down drags its cascode gate
+  down through the cascode's gate-drain overlap, X follows as a source follower, and the loop takes
+  several nanoseconds to restore it. Three attempts, all on the sink bias:
+  - Sink bias device 1.2 um in place of 2.4 um (half the current). DC VSD 0.3815 V at ss_cold and
+    0.3872 V at 1.32 V; whole period 0.3919 V at code 2 and 0.3863 V at code 28, and 0.3963 V and
+    0.3920 V at ss, -40 C, 1.32 V (`mirror_headroom`); `lg_rcasc` at ss_cold 82.8 degrees at 12.4 MHz;
+    first edge after EN 156.2 ns against 140.9 ns before (`startup`, ss_cold, -40 C). Dropped for the
+    third, because 3.7 mV was left at 1.32 V.
+  - The same with the compensation capacitor cut from 14 to 10.5 um square, to bring the crossing back
+    to 19.5 MHz. The edge kick on the cascode gate grew with the smaller capacitor, and the peak rose to
+    0.3956 V at code 2 (0.63 ns after CLK rises). Dropped: the capacitor is kept at 14 um.
+  - Sink bias device 1.0 um (0.76 uA at tt, 0.69 uA at ss_cold). Kept, with the figures below.
+
+  With the kept change, `mirror_headroom` at ss_cold gives 0.3881 V at code 2 (3.3 ns after CLK falls,
+  the reference side 0.3816 V) and 0.3817 V at code 28, and 0.3925 V at code 2 at ss, -40 C, 1.32 V.
+  `mirror_compliance` at ss_cold gives VSD 0.3775 V, cascode gate 0.228 V, ratio error 0.0022 % and
+  loop DC gain 31.7 dB, and at 1.32 V a VSD of 0.3831 V. `lg_rcasc` gives 81.6, 83.6 and 78.6 degrees at
+  tt, ss_cold and ff_hot, crossing at 12.4, 10.7 and 14.5 MHz. The run at code 2 at ss_cold ran at the
+  second try, the stop at a switching edge listed below.
 
 ## Comparator, latch and buffer
 
