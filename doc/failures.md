@@ -62,8 +62,10 @@ that was kept. Figures name the bench and corner that showed them; all are schem
   the reference side 0.3816 V) and 0.3817 V at code 28, and 0.3925 V at code 2 at ss, -40 C, 1.32 V.
   `mirror_compliance` at ss_cold gives VSD 0.3775 V, cascode gate 0.228 V, ratio error 0.0022 % and
   loop DC gain 31.7 dB, and at 1.32 V a VSD of 0.3831 V. `lg_rcasc` gives 81.6, 83.6 and 78.6 degrees at
-  tt, ss_cold and ff_hot, crossing at 12.4, 10.7 and 14.5 MHz. The run at code 2 at ss_cold ran at the
-  second try, the stop at a switching edge listed below.
+  tt, ss_cold and ff_hot, crossing at 12.4, 10.7 and 14.5 MHz. `osc` at ss_cold, code 28, gives
+  12.6615 MHz (12.6705 MHz before, -0.07 %) and 49.64 % duty, and the first edge after EN comes at
+  161.3 ns (`startup`, ss_cold, -40 C). The run at code 2 at ss_cold ran at the second try, the stop at
+  a switching edge listed below.
 
 ## Comparator, latch and buffer
 
