@@ -16,8 +16,8 @@ UNITS = GROUPS * FINE
 
 # base resistor: rppd segments plus one rhigh for a near-zero TC at 27 C
 BASE_SEGMENTS = 8
-BASE_RPPD = {"w": 2.0, "l": 10.18}
-BASE_RHIGH = {"w": 4.0, "l": 1.98}
+BASE_RPPD = {"w": 2.0, "l": 9.615}
+BASE_RHIGH = {"w": 4.0, "l": 1.845}
 
 # unit: wide enough that the rppd heads (-950 ppm/K) cancel the body TC
 UNIT_RPPD = {"w": 4.0, "l": 1.565}

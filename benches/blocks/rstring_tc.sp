@@ -75,9 +75,9 @@ foreach name r0 r28 r63 rppd rhigh
   echo "{$name}_cold_pct = $&cold_pct"
   echo "{$name}_hot_pct = $&hot_pct"
 end
-let step_pct = (r63_room - r0_room) / 63 / (r0_room / 0.785) * 100
-let rn_kohm = r0_room / 0.785 / 1e3
-let span = r63_room / (r0_room / 0.785)
+let step_pct = (r63_room - r0_room) / 63 / (r0_room / 0.742) * 100
+let rn_kohm = r0_room / 0.742 / 1e3
+let span = r63_room / (r0_room / 0.742)
 echo "rn_kohm = $&rn_kohm"
 echo "step_pct = $&step_pct"
 echo "r63_over_rn = $&span"
