@@ -16,17 +16,12 @@ xdump DUMP VSS VSS rppd w=0.5u l=11u b=0
 * reset switch, minimum length on purpose: longer channels have a lower threshold and leak more
 xreset RAMP RST VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* supply compensation, 9 fF, bottom plate on RST through about 22 kOhm
-* RST falls by VDD at release and the reset switch turns off first, so the
-* ramp starts lower by 9 fF/2 pF of VDD. Over 1.08 to 1.32 V that lengthens
-* each half period by about 0.11 ns at every corner, against the loop delays,
-* which shorten as VDD rises. At 1.2 V the 5.4 mV step takes back most of the
-* mirror output's charge shared into the ramp. No MOS device is used here,
-* because one with drain and source on one node stops ngspice.
-* The resistor spreads the coupled charge over about 0.2 ns. Fed straight from
-* the line, the picosecond current edge set off a current ringing in the
-* 55 mOhm series resistance of both cap_cmim that trapezoidal integration
-* never damps, and ngspice stopped at the next comparator edge.
-xpushr RST PUSH VSS rhigh w=0.5u l=7.3u b=0
-xpush RAMP PUSH cap_cmim w=2.4u l=2.4u
+* supply compensation, 9 fF, bottom plate on RST
+* RST falls by VDD at release, far faster than the reset switch can drain the
+* ramp, so the ramp starts lower by 9 fF/2 pF of VDD. Over 1.08 to 1.32 V that
+* lengthens each half period by about 0.11 ns at every corner, against the
+* loop delays, which shorten as VDD rises. At 1.2 V the 5.4 mV step takes back
+* most of the mirror output's charge shared into the ramp. No MOS device is
+* used here, because one with drain and source on one node stops ngspice.
+xpush RAMP RST cap_cmim w=2.4u l=2.4u
 .ends tcap

@@ -36,10 +36,8 @@ cw_chgc chgc 0 6f
 cw_rstc rstc 0 6f
 
 * the supply compensation alone: a copy of the coupling capacitor of tcap
-* and its resistor (keep their sizes equal) from a line driven as RST onto a
-* bare 2 pF
-xpushrd rstd pushd 0 rhigh w=0.5u l=7.3u b=0
-xpushd rampd pushd cap_cmim w=2.4u l=2.4u
+* (keep its size equal) from a line driven as RST onto a bare 2 pF
+xpushd rampd rstd cap_cmim w=2.4u l=2.4u
 xcapd rampd 0 cap_cmim w=36.5u l=36.5u
 xdrvrd rstd qb vdd 0 sg13g2_inv_1
 cw_rstd rstd 0 6f
