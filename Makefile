@@ -89,9 +89,9 @@ mirror-compliance:
 	$(call deck,benches/blocks/mirror_compliance.sp,tt,--temp -40 --vdd 1.08,$(REVIEW)/mirror_compliance-tt_cold)
 
 # whole circuit over whole periods, at code 28 and at the code that the trim
-# search takes at each corner (3 at ss_cold, 25 at tt)
+# search takes at each corner (7 at ss_cold, 28 at tt)
 mirror-headroom: rtl
-	status=0; for point in "ss_cold 3" "ss_cold 28" "tt 25 --temp -40 --vdd 1.08" "tt 28 --temp -40 --vdd 1.08"; do \
+	status=0; for point in "ss_cold 7" "ss_cold 28" "tt 28 --temp -40 --vdd 1.08"; do \
 	  set -- $$point; corner=$$1; code=$$2; shift 2; run=$(REVIEW)/mirror_headroom-$$corner$${1:+_cold}-$$code; \
 	  $(PYTHON) -m meas.deck benches/mirror_headroom.sp --corner $$corner --param code=$$code "$$@" --run $$run \
 	    && $(PYTHON) -m meas.post headroom $$run || status=1; \

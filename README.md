@@ -91,10 +91,10 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 | block | file | circuit |
 |---|---|---|
 | V-to-I | `ip/vtoi_amp.spice` | two-stage Miller op-amp, PMOS inputs in their own well, NMOS follower in weak inversion |
-| string | `ip/rstring.spice` | rppd with an rhigh share, R0 = 0.785·Rn and 64 steps of 0.81 %, Kelvin sensed |
+| string | `ip/rstring.spice` | rppd with an rhigh share, R0 = 0.742·Rn and 64 steps of 0.81 %, Kelvin sensed |
 | start-up | `ip/startup.spice` | kicks the follower gate while no current flows, raises the no-current flag |
 | mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs |
-| capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch with a half dummy |
+| capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch, 9 fF supply compensation from the reset line |
 | comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
 | latch | `ip/srlatch.spice` | reset-dominant latch held reset while disabled, one make-before-break driver pair a capacitor |
 | buffer | `ip/outbuf.spice` | two inverters |
