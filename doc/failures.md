@@ -117,11 +117,33 @@ the remedies were tried.
 | sum, first cut | 0.173 | 0.161 | 0.085 | 0.079 |
 | sum | 0.012 | 0.010 | -0.020 | -0.023 |
 
-The comparator's figures after the change include the heavier latch input. `push` then gave
-1.24 %/V at ss_cold, -40 C, 1.03 at ss_cold, 125 C, 0.75 at tt, -40 C, 0.40 at tt, 125 C, 0.34 at
-ff_hot, -40 C and 0.02 at ff_hot, 125 C. The whole circuit sees about 0.05 ns more at ss_cold than
-the sum of these terms in the first cut and about 0.08 ns more now, which leaves the mirror, the
-V-to-I converter and the reference's kickback above their 0.01 ns.
+The comparator's figures after the change include the heavier latch input. The whole circuit sees
+about 0.05 ns more at ss_cold than the sum of these terms in the first cut and about 0.08 ns more
+now, which leaves the mirror, the V-to-I converter and the reference's kickback above their 0.01 ns.
+
+- **Trimmed codes near the end of the string.** The compensation lowered every frequency by about
+  1.6 %, and the trim search took code 2 at ss_cold, 23 at tt and 50 at ff_hot (`trim`, 27 C, 1.2 V),
+  with 16 MHz between codes 1 and 2 at ss_cold. Fix: R0 is 5.3 units shorter, 10.90 kOhm against
+  11.53 kOhm at tt (`rstring_tc`). Its rppd segments and its rhigh piece are shortened together, so its
+  temperature coefficient stays at -12.9 ppm/K and R(28) still moves +0.26 % to -40 C and +0.36 % to
+  125 C at tt. The string now spans 0.742 to 1.252·Rn in steps of 0.81 %.
+
+The schematic runs of `range`, `push` and `trim` at each corner took code 28 at tt, 7 at ss_cold and
+56 at ff_hot, each bench the same code. One step is then 1.0 % of R at ss_cold and 0.8 % at ff_hot,
+with seven codes to spare at either end.
+
+| figure (schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trimmed code | 28 | 7 | 56 |
+| frequency after trim, 27 C, 1.2 V (`trim`) | 16.038 MHz | 16.049 MHz | 15.957 MHz |
+| code 28, 27 C, 1.2 V, untrimmed (`trim`) | 16.038 MHz | 13.293 MHz | 19.719 MHz |
+| pushing at -40 C (`push`) | 0.76 %/V | 1.25 %/V | 0.34 %/V |
+| pushing at 125 C (`push`) | 0.41 %/V | 1.05 %/V | 0.07 %/V |
+| error after trim, worst of six points (`range`) | +0.32 % | +0.58 % | -0.55 % |
+
+The worst error after trim is +0.58 % at ss_cold, 125 C, 1.32 V. `osc` at tt (function_typ) runs
+at 16.04 MHz. Pushing meets the design target of 1.5 %/V everywhere, with the least margin at
+ss_cold, -40 C.
 
 ## Whole circuit
 
@@ -187,6 +209,25 @@ V-to-I converter and the reference's kickback above their 0.01 ns.
   with the 1 ns and the 0.7 ns ceilings (ngspice named VREF). It ran at the third try. The same deck
   ran to its end with trtol=1, with xmu=0.45, with Gear, with either capacitor of `tcap` written as an
   ideal capacitor, or with the first-cut latch, while without the compensation capacitor it stopped
-  at 30.2 ns. The stop follows the trapezoidal step control across a comparator edge taken with a step
-  near the ceiling, not one device. Not fixed: the integration options belong to the sign-off
-  configuration.
+  at 30.2 ns.
+- **Current ringing on the ramp.** The trapezoidal method left an alternating current that never
+  decayed in both cap_cmim on RAMP, whose 55 mOhm series resistance puts a mode far below any step:
+  ±6.9 uA in the 2 pF and ±2.5 uA in the 9 fF of capacitor A between 125 and 150 ns of the stopped
+  deck, set off at each RST edge through the compensation capacitor. Fed through a 22 kOhm rhigh,
+  the compensation cut this to ±1.5 and ±0.11 uA, and the stopped deck ran. Yet with the re-centred
+  string 5 of 30 distinct whole-circuit runs of `range` and `push` still stopped, the same share as
+  without the resistor. Dropped.
+- **Stops follow the compensation capacitor.** Those 30 decks were run again with the compensation
+  changed and nothing else. They stopped in 5 of 30 with the 22 kOhm resistor, in 3 of 30 through
+  210 kOhm with a CHG-gated pull-down (a slow rise at the tripping edge and a fast fall at release),
+  in 2 of 30 with the plates swapped, and in 1 of the first 6, 7 and 9 with the direct capacitor,
+  with 210 kOhm and with an ideal 9 fF. Without the capacitor none of the 30 stopped. Every stop
+  comes as a comparator's second stage swings, after a step near the ceiling, and the retries shrink
+  the step to 1e-21 s without once converging, which points to a Newton iterate that does not recover
+  rather than to a step too long for the edge. With ngspice's debug output, the operating point
+  shows NaN node voltages in its first Newton iterations before gmin stepping recovers. A repeat of
+  the step gives no such output, because the warnings stop after ten. Not fixed. The schematic runs
+  of `range`, `push`, `trim` and `osc` at the three corners repeated 5 of 50 distinct simulations
+  (the trim search's code 56 at ff_hot, ff_hot at 125 C and 1.08 V, ss_cold at -40 C and 1.08 V, tt
+  at 125 C and 1.08 V, and one mismatch sample of `osc`), and every one ran at its second or third
+  try.
