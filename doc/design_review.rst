@@ -136,6 +136,125 @@ Findings
      - ``make latch-powerup`` (block) and ``make en-low`` (whole circuit, each latch state): Q and CLK
        stay low. Fixed.
 
+Findings on the first cut and on plan revision 3
+------------------------------------------------
+
+The first transistor-level cut was reviewed with its netlists, decks, a clean-clone CI run and waveforms
+of the whole circuit (R15 to R22), and plan revision 3 by hand calculation (R23 to R28). Every figure is
+from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` recorded in
+``doc/ci_time.md``, the others from the make target or ``signoff sim`` run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R15
+     - Supply pushing 2.93 %/V at ss_cold, -40 °C, 2.53 at ss_cold, 125 °C and 2.25 at tt, -40 °C.
+     - serious
+     - Each RST line waits for a light inverter copy of the latch state, with wider line drivers, and a
+       9 fF cap_cmim from RST onto the ramp starts it lower in proportion to VDD (signed compensation).
+       R0 is 5.3 units shorter, so the trimmed codes sit inside the string.
+     - ``make push-terms`` prints each term at ss_cold and ff_hot at both temperature ends (table in
+       ``doc/failures.md``): the sum fell from 0.173 to 0.012 ns at ss_cold, -40 °C. ``push`` (``signoff
+       sim`` on each corner): 1.25 and 1.05 %/V at ss_cold, 0.76 and 0.41 at tt, 0.34 and 0.07 at ff_hot
+       (-40 and 125 °C), within the 1.5 %/V design target. Met. The CI figures are in the README.
+   * - R16
+     - READY rises before CLK on a 10 µs supply ramp with EN tied high.
+     - serious
+     - The power-on clear ``ip/por.spice`` clears the READY counter and holds the latch reset.
+     - ``make por`` (ss_cold, ff_hot, sf, fs at -40 and 125 °C and tt, four VREF cases, ramps of 10 µs,
+       1 ms and 10 ms and a dip to 0.7 V): release 0.921 to 0.970 V, hysteresis 42.0 to 49.2 mV, clear
+       valid from 0.05 to 0.30 V, settled 113 to 272 ns after EN, 0.779 µA at tt. ``make power-ramp``:
+       see the runs below. One or two of the 36 block runs stop at a release at the first try
+       (``por_release_stops`` in ``signoff/pending``).
+   * - R17
+     - ``range`` and ``push`` did not use the trimmed code.
+     - serious
+     - ``trim``, ``range`` and ``push`` share one search (``meas.whole.search``).
+     - ``range``, ``push`` and ``trim`` took the same code at each corner (28, 7 and 56 at tt, ss_cold and
+       ff_hot, ``signoff sim``). ``make trim-check``: the search and a search of full runs around it
+       both take 28 at tt (16.0272 MHz), 7 at ss_cold (16.0423 MHz) and 55 at ff_hot (16.0518 and
+       16.0519 MHz) after the mirror change. ``tests/test_trim.py`` checks the search against made-up
+       strings. Met.
+   * - R18
+     - The reference side's regulated-cascode loop was not in ``pm_rcasc``.
+     - serious
+     - ``lg_rcasc`` breaks output A and the reference side, each at its own gain-stage output.
+     - ``lg_rcasc`` (``signoff sim``), worst of both sides: 81.6, 83.6 and 78.6° at 12.4, 10.7 and
+       14.5 MHz with 33.3, 31.5 and 34.4 dB at tt, ss_cold and ff_hot. Met.
+   * - R19
+     - Whole-circuit runs stop at switching edges.
+     - moderate
+     - The two devices of ``tcap`` with drain and source on one node are gone. The frequency benches set
+       the latch's own nodes at the start, so it never starts between its states. Each stopped run is
+       repeated with a smaller step ceiling or Gear, and CI prints the count.
+     - ``make en-low``: all 24 runs (tt, ff_hot, ss_cold) ran at the first try. The remaining stops come
+       at comparator edges at a rate of about one run in ten, and one ff_hot deck ran with ideal
+       resistors in place of the VREF filter's rhigh (``doc/failures.md``). **Open**: repeats remain,
+       counted in CI.
+   * - R20
+     - The mirror device's VSD passes 0.40 V during the period at ss_cold.
+     - minor
+     - Less current in the gain stages (``xbias`` of ``ip/mirror_bias.spice`` 1.0 µm).
+     - ``make mirror-headroom``: 0.3881 V at code 2 and 0.3817 V at code 28 at ss_cold, 0.3925 V at
+       ss, -40 °C, 1.32 V. Met.
+   * - R21
+     - Disabled current 3.8 µA at ff_hot.
+     - minor
+     - 1 µA holds at tt, the ff_hot figure is recorded.
+     - ``make en-low``: 0.041 µA at tt (met), 3.92 µA at ff_hot (recorded). The power-on clear adds
+       0.43 nA at tt and 33.4 nA at ff_hot with EN low (``make por``).
+   * - R22
+     - CI time grows with the trim search and the extracted core.
+     - minor
+     - The cheaper search, start-up runs stopped at 1.1 µs, and a timed CI run at the end of each issue.
+     - ``doc/ci_time.md``, and ``.ci/run`` prints its wall time and CPU-minutes at its end.
+   * - R23
+     - The power-on clear cannot see an absent or late VREF.
+     - serious
+     - A VREF-present comparison against a smaller divider tap and a coarse detector with its own
+       threshold. The clear is the default whenever the detector has no bias.
+     - ``make por``: with VREF at 0 V the clear is never released, with VREF late it is released when
+       VREF arrives, and with VREF at a quarter of VDD the detector releases it at 0.527 to 0.839 V.
+       Met.
+   * - R24
+     - Two planted faults stop failing once the core is drawn.
+     - serious
+     - R0 written 10 % high by ``ip/gen_rstring.py`` (fails ``spec:function_typ``) and the start-up
+       sense device on the wrong node (fails ``spec:startup``), both in blocks that stay schematic.
+     - ``[[fault]]`` entries in ``signoff/agrin_tick.toml``, judged by the faults check of the CI
+       ``signoff run``. The logic fault comes with the logic bench.
+   * - R25
+     - The CI table left out the extracted core's factor.
+     - serious
+     - The cheaper search and a timed whole run with a first extracted core before the layout lands.
+     - The search costs 4 run equivalents a point (``make trim-check``). The core is not drawn yet, so the
+       timed run with an extracted core is still to come (``layout_core`` in ``signoff/pending``).
+   * - R26
+     - The power-on detector alone could exceed the disabled-current budget.
+     - minor
+     - Its bias is off while EN is low, with its clear held, and it settles within 300 ns of EN.
+     - ``make por``: 0.43 nA at tt with EN low, settled 113 to 272 ns after EN. ``startup`` (``signoff
+       sim``): 140.6 and 112.7 ns at ss_cold, 79.0 and 67.3 ns at ff_hot. Met.
+   * - R27
+     - The pushing allocation summed to more than its design target.
+     - minor
+     - 0.04 ns each for the comparator and for the latch with drivers, 0.105 ns in all.
+     - ``make push-terms`` at ss_cold, -40 °C: comparator 0.099 ns and latch with drivers 0.099 ns,
+       against 0.04 ns each, but the signed compensation brings the sum to 0.012 ns. The whole circuit
+       meets 1.5 %/V (R15). The terms stand as measured. The extracted core is not drawn yet.
+   * - R28
+     - Trim quantisation at the slow corner exceeds its allocation.
+     - minor
+     - ±0.50 % allocated.
+     - With R0 shorter the trimmed code at ss_cold is 7, where one step is 1.0 % of R, so the
+       quantisation is at most ±0.50 %. ``trim`` at ss_cold: 16.049 MHz (+0.31 %). Met.
+
 Runs of the whole circuit
 -------------------------
 
