@@ -150,6 +150,8 @@ power-ramp: rtl
 vref-loss: rtl
 	$(call deck,benches/review/vref_loss.sp,tt,,$(REVIEW)/vref_loss-tt)
 	$(PYTHON) -m meas.post vref_loss $(REVIEW)/vref_loss-tt
+	$(call deck,benches/review/vref_return.sp,tt,,$(REVIEW)/vref_return-tt)
+	$(PYTHON) -m meas.post vref_return $(REVIEW)/vref_return-tt
 
 # the period at code 28 against VREF's source resistance, each at tt and ss_cold
 VREF_SOURCES := 1k 10k 50k

@@ -15,8 +15,8 @@ xstart VDD VSS PB FG ENI ENIB NOCUR startup
 * timing core
 xcore VDD VSS IIN PB VREFC ENI ENIB CHGA RSTA CHGB RSTB SET RST core
 
-* latch, clock output, control
-xlatch VDD VSS SET RST ENI Q CHGA RSTA CHGB RSTB srlatch
+* latch, held reset by the power-on clear, clock output, control
+xlatch VDD VSS SET RST ENI PORB Q CHGA RSTA CHGB RSTB srlatch
 xbuffer VDD VSS Q CLK outbuf
 xcontrol VDD VSS EN CLK NOCUR PORB T0 T1 T2 T3 T4 T5 C0 C1 C2 C3 C4 C5 C6 C7
 + F0 F1 F2 F3 F4 F5 F6 F7 READY ENI ENIB osc_ctrl

@@ -1,17 +1,25 @@
-.subckt srlatch VDD VSS SET RST ENI Q CHGA RSTA CHGB RSTB
+.subckt srlatch VDD VSS SET RST ENI PORB Q CHGA RSTA CHGB RSTB
 
-* enable complement
-xenn enb ENI VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xenp enb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* latch enable, ENI and the power-on clear
+* The latch is held reset until the clear releases, so that it starts from an
+* enable edge with a valid supply and VREF in every order of arrival. Run
+* with both inputs high and both ramps above VREF, the reset-dominant latch
+* leaves state and stateb low, charges both capacitors and never leaves it.
+xenn1 enb ENI net9 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xenn2 net9 PORB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xenp1 enb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xenp2 enb PORB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrunn run enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrunp run enb VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* set side, stateb = !(ENI (SET + state))
+* set side, stateb = !(run (SET + state))
 * 4u n 116 uA and 5u p 70 uA at VGS 0.6 V (if 29 and 22); the pull-down
 * starts the release of capacitor B, so it is the wider side
-* ENI low pulls stateb high, which holds the latch reset whatever its start state
-xqbn1 net1 ENI VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* run low pulls stateb high, which holds the latch reset whatever its start state
+xqbn1 net1 run VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xqbn2 stateb SET net1 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xqbn3 stateb state net1 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqbp1 stateb ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqbp1 stateb run VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqbp2 net2 SET VDD VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xqbp3 stateb state net2 VDD sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
@@ -49,7 +57,7 @@ xcbp1 CHGB stateb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 xcbp2 CHGB RSTB VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * capacitor A lines, the same pair on rstd and state, with CHGA forced low
-* while ENI is low. CHGA pull-up 8u p 112 uA, two in series, on the release path
+* while run is low. CHGA pull-up 8u p 112 uA, two in series, on the release path
 xran1 RSTA rstd net6 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xran2 net6 CHGA VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrap1 RSTA rstd VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u

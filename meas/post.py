@@ -4,6 +4,7 @@
     python3 -m meas.post startup [RUN_DIR]  t_first_edge_ns
     python3 -m meas.post power_ramp [RUN_DIR]  READY against the CLK edges on a supply ramp (READY may stay low)
     python3 -m meas.post vref_loss [RUN_DIR]   READY and CLK after VREF is lost at 2 us
+    python3 -m meas.post vref_return [RUN_DIR] the same, and CLK and READY after VREF is back at 4 us
     python3 -m meas.post headroom [RUN_DIR]    mirror VSD, cascode gates and sink VDS over whole periods
 
 RUN_DIR defaults to $SIGNOFF_DIR. The deck writes BENCH.raw there with the
@@ -91,6 +92,26 @@ def vref_loss(table, vdd):
             "clk_edges_after_loss": float(np.sum(clk > LOSS_AT + 0.5e-6))}
 
 
+RETURN_AT = 4e-6
+
+
+def vref_return(table, vdd):
+    """READY and CLK after VREF is lost at 2 us and comes back at 4 us (READY may stay low)."""
+    figures = vref_loss(table, vdd)
+    time = raw.trace(table, "time")
+    clk = wave.crossings(time, raw.trace(table, "v(clk)"), 0.5 * vdd, +1)
+    ready = wave.crossings(time, raw.trace(table, "v(ready)"), 0.5 * vdd, +1)
+    ready = ready[ready > RETURN_AT]
+    ready_at = ready[0] if len(ready) else np.inf
+    after = clk[clk > RETURN_AT]
+    figures["clk_edges_after_loss"] = float(np.sum((clk > LOSS_AT + 0.5e-6) & (clk < RETURN_AT)))
+    figures["t_first_clk_after_return_ns"] = (after[0] - RETURN_AT) * 1e9 if len(after) else float("nan")
+    figures["clk_edges_before_ready"] = float(np.sum(after < ready_at))
+    figures["ready_back"] = float(len(ready) > 0)
+    figures["t_ready_back_us"] = (ready_at - RETURN_AT) * 1e6 if len(ready) else float("nan")
+    return figures
+
+
 MIRROR = "xdut.xcore.xmirror"
 SIDES = {"ref": ("xref", "gref"), "a": ("xouta", "ga"), "b": ("xoutb", "gb")}
 
@@ -140,7 +161,7 @@ def headroom(table, vdd):
 
 
 BENCHES = {"osc": osc, "startup": startup, "power_ramp": power_ramp, "vref_loss": vref_loss,
-           "headroom": headroom}
+           "vref_return": vref_return, "headroom": headroom}
 
 
 def main(argv=None):

@@ -143,3 +143,30 @@ def test_power_ramp_without_ready_fails():
     del table["v(ready)"]
     with pytest.raises(raw.RawError):
         post.power_ramp(table, 1.2)
+
+
+def return_table(restart):
+    """VREF lost at 2 us and back at 4 us; CLK stops at the loss and restarts at restart (or never)."""
+    time = np.linspace(0, 7e-6, 70001)
+    supply = np.full_like(time, 1.2)
+    running = (time < 2.1e-6) | (time > restart)
+    clk = np.where(running & (time % 62.5e-9 < 31.25e-9), 1.2, 0.0)
+    back = restart + 16 * 62.5e-9
+    ready = np.where(((time > 1e-6) & (time < 2.2e-6)) | (time > back), 1.2, 0.0)
+    return {"time": time, "v(vdd)": supply, "v(clk)": clk, "v(ready)": ready}
+
+
+def test_vref_return_counts_edges_after_return():
+    figures = post.vref_return(return_table(4.24e-6), 1.2)
+    assert figures["t_ready_fall_ns"] == pytest.approx(200, abs=1)
+    assert figures["clk_edges_after_loss"] == 0
+    assert figures["ready_back"] == 1
+    assert figures["clk_edges_before_ready"] == 16
+    assert figures["t_first_clk_after_return_ns"] == pytest.approx(250, abs=1)
+
+
+def test_vref_return_without_restart_reports_no_ready():
+    figures = post.vref_return(return_table(np.inf), 1.2)
+    assert figures["ready_back"] == 0
+    assert np.isnan(figures["t_first_clk_after_return_ns"])
+    assert np.isnan(figures["t_ready_back_us"])

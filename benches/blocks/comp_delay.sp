@@ -27,7 +27,7 @@ cwramp inp 0 8f
 venib enib 0 0
 xcomp vddc 0 inp inn pb enib set comp
 xidle vdd 0 0 inn pb enib rst comp
-xlatch vdd 0 set rst vdd q chga rsta chgb rstb srlatch
+xlatch vdd 0 set rst vdd vdd q chga rsta chgb rstb srlatch
 cwset set 0 5f
 cwrst rst 0 5f
 

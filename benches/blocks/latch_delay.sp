@@ -13,7 +13,7 @@ cwire OUT VSS 5f
 .subckt bench VDD VSS INSET INRST
 xdset VDD VSS INSET set drive
 xdrst VDD VSS INRST rst drive
-xlatch VDD VSS set rst VDD q chga rsta chgb rstb srlatch
+xlatch VDD VSS set rst VDD VDD q chga rsta chgb rstb srlatch
 xbuf yq q VDD VSS sg13g2_inv_1
 cwq q VSS 5f
 * both capacitors with their switches, fed from the mirror's 20 uA

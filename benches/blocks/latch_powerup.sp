@@ -17,7 +17,7 @@ rref ref inn 10k
 * PB sits at VDD while EN is low; the ramps are held at 0 V
 xcompa VDDC VSS VSS INN VDDC ENIB set comp
 xcompb VDDC VSS VSS INN VDDC ENIB rst comp
-xlatch VDD VSS set rst ENI q chga rsta chgb rstb srlatch
+xlatch VDD VSS set rst ENI ENI q chga rsta chgb rstb srlatch
 xbuf VDD VSS q CLK outbuf
 cwq q VSS 5f
 cload CLK VSS 50f
