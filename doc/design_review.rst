@@ -155,15 +155,19 @@ the try that ran is named.
      - Result
    * - ``power_ramp``, 10 µs, EN tied high, VREF present
      - ss_cold, ff_hot
-     - READY after 35 CLK edges at 10.24 µs at ss_cold (third try), after 65 at 8.05 µs at ff_hot.
-       The first CLK edges came at 6.20 and 3.84 µs, before the clear was released. Met (netlists of
-       commit fb5279d). Before the power-on clear, READY rose at 4.75 µs at ss_cold before any edge.
+     - READY after 16 CLK edges at 10.21 µs at ss_cold and at 8.06 µs at ff_hot. The latch waits for the
+       clear, so the first CLK edges came at 9.03 and 7.27 µs. Met (schematic at commit 5977d77). Before
+       the latch waited for the clear, READY followed 35 and 65 edges from first edges at 6.20 and
+       3.84 µs, and before the power-on clear, READY rose at 4.75 µs at ss_cold before any edge.
    * - ``power_ramp``, 10 µs, EN tied high, VREF at 0 V, at a quarter of VDD, and 2 µs late
      - ss_cold, ff_hot
-     - READY never rises before 16 CLK edges. With VREF at 0 V there is no clock and READY stays low.
-       With VREF at a quarter of VDD READY follows 25 edges at ss_cold. **Missed**: with VREF late at
-       both corners, and at a quarter of VDD at ff_hot, CLK never starts once the current comes up, so
-       READY stays low and the part does not run (``doc/failures.md``).
+     - With VREF at 0 V there is no clock and READY stays low. With VREF late READY follows 16 edges, at
+       13.57 µs from a first edge at 12.41 µs at ss_cold and at 13.10 µs from 12.28 µs at ff_hot. With VREF
+       at a quarter of VDD READY follows 16 edges at 7.82 µs at ss_cold and at 5.14 µs at ff_hot (second
+       try), at a supply of 0.844 and 0.678 V, because the coarse detector releases the clear (schematic
+       at commit 5977d77). **Missed**: READY rises below the power-on threshold in that case. Before the
+       latch waited for the clear, CLK never started with VREF late or, at ff_hot, at a quarter of VDD
+       (``doc/failures.md``).
    * - ``power_ramp``, 1 ms, EN tied high
      - ss_cold, ff_hot
      - Not finished. Without repeats both runs stopped with "timestep too small", at 0.33 ms (ff_hot) and

@@ -49,9 +49,9 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 .control
 save v(clk) v(en) v(vdd) i(vdd) v(xdut.q) v(xdut.set) v(xdut.rst)
-* the first edge comes within 150 ns of EN at every corner, and a longer run
-* only adds comparator edges, where ngspice can stop
-tran 1n 10.3u
+* the first edge waits for the power-on clear, which settles within 300 ns of
+* EN, and a longer run only adds comparator edges, where ngspice can stop
+tran 1n 10.6u
 write en_low.raw v(clk) v(en) v(vdd) i(vdd) v(xdut.q)
 let vdd_v = v(vdd)[0]
 * the latch may start set; its forced reset takes a few ns

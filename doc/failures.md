@@ -175,13 +175,20 @@ V-to-I converter and the reference's kickback above their 0.01 ns.
   clears the counter. Fix: the power-on clear `por`, whose release needs a supply near 0.92 V, VREF
   present and a bias detector of its own. READY now follows 35 CLK edges at ss_cold and 65 at ff_hot.
 - **No clock when VREF comes after the supply.** With EN tied high and VREF arriving 2 us after a 10 us
-  supply ramp at ss_cold, the current comes up (NOCUR low, PB at 0.557 V) and the clear is released,
-  but CLK never starts, 14 us after VREF (`power_ramp` with VREF late, run to 26 us). At ff_hot CLK does
-  not start within the run either, with VREF late or rising as a quarter of VDD. The timing core powers up with the internal
-  enable already high and no current, and nothing restarts it once current flows. READY stays low, so
-  the failure is visible, but the part does not run. Not fixed yet; listed. Holding the internal
-  enable low until the clear is released would give the core an enable edge, but the clear is biased
-  from that enable, so it needs a change of the plan.
+  supply ramp, the current came up (NOCUR low, PB at 0.557 V at ss_cold) and the clear was released, but
+  CLK never started (`power_ramp` with VREF late at ss_cold and ff_hot, and with VREF at a quarter of
+  VDD at ff_hot). The internal enable follows the supply, so the latch ran from the start of the ramp
+  while VREF was still 0 V. Both ramps charged from the mirror outputs above the filtered VREF, to
+  0.669 V at ss_cold and 1.160 V at ff_hot, so both comparators held SET and RST high. The
+  reset-dominant latch then leaves state and stateb both low, which turns on both charge switches and
+  neither reset switch, and this state holds itself after VREF arrives. Fix: the latch is enabled by
+  ENI and PORB together, so it is held reset with both ramps empty until the power-on clear releases,
+  and it starts from an enable edge in every order of arrival. The clear keeps its bias from ENI. CLK
+  now starts only after the clear is released, also after an EN edge, and stops when VREF is lost.
+  With VREF late READY followed 16 CLK edges at ss_cold (first edge at 12.41 us, READY at 13.57 us)
+  and at ff_hot (12.28 us, 13.10 us). The ff_hot run with VREF at a quarter of VDD stopped once with "timestep too small"
+  at 6.888 us, at a latch edge as comparator B tripped, and ran at the second try (see the
+  comparator-edge stop below).
 - **Disabled current at ff_hot.** With EN low the whole circuit draws 3.79 uA at ff_hot (`en_low`),
   mostly the off wide PMOS tails of the comparators and the latch, against 1 uA. Not fixed yet; listed.
   With the tail hold below, `make en-low` gives 3.92 uA at ff_hot and 0.041 uA at tt, against 1 uA at tt.
