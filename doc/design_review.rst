@@ -186,6 +186,11 @@ the try that ran is named.
    * - ``vref_loss``, VREF to 0 V at 2 µs
      - tt
      - READY fell 510 ns after VREF was lost. CLK still ran, more slowly, while the filtered VREF decayed.
+   * - ``vref_return``, VREF to 0 V at 2 µs and back at 4 µs
+     - tt
+     - READY fell 207 ns after VREF was lost, and no CLK edge came from 0.5 µs after the loss until VREF
+       was back, because the clear holds the latch reset. The first edge came 347 ns after the return and
+       READY 1.33 µs after it, following 16 edges. Met (schematic at commit 5977d77).
    * - ``en_low``, 10 µs, Q and each comparator output started at each rail
      - tt
      - All 8 ran at the first try. CLK at most 26 µV from 100 ns on, Q at most 3.2 µV before EN rises,

@@ -188,7 +188,8 @@ V-to-I converter and the reference's kickback above their 0.01 ns.
   With VREF late READY followed 16 CLK edges at ss_cold (first edge at 12.41 us, READY at 13.57 us)
   and at ff_hot (12.28 us, 13.10 us). The ff_hot run with VREF at a quarter of VDD stopped once with "timestep too small"
   at 6.888 us, at a latch edge as comparator B tripped, and ran at the second try (see the
-  comparator-edge stop below).
+  comparator-edge stop below). With VREF lost at 2 us and back at 4 us at tt (`vref_return`), CLK stops,
+  restarts 347 ns after the return, and READY follows 16 edges.
 - **Disabled current at ff_hot.** With EN low the whole circuit draws 3.79 uA at ff_hot (`en_low`),
   mostly the off wide PMOS tails of the comparators and the latch, against 1 uA. Not fixed yet; listed.
   With the tail hold below, `make en-low` gives 3.92 uA at ff_hot and 0.041 uA at tt, against 1 uA at tt.
