@@ -185,7 +185,9 @@ the try that ran is named.
        that one run of the 36 stopped at its first try (``doc/failures.md``).
    * - ``vref_loss``, VREF to 0 V at 2 µs
      - tt
-     - READY fell 510 ns after VREF was lost. CLK still ran, more slowly, while the filtered VREF decayed.
+     - READY fell 207 ns after VREF was lost, and CLK stopped with the clear (schematic at commit
+       5977d77). Before the latch waited for the clear, READY fell after 510 ns and CLK still ran, more
+       slowly, while the filtered VREF decayed.
    * - ``vref_return``, VREF to 0 V at 2 µs and back at 4 µs
      - tt
      - READY fell 207 ns after VREF was lost, and no CLK edge came from 0.5 µs after the loss until VREF
