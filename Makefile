@@ -15,7 +15,7 @@ deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) --run $(4)
 
 .PHONY: all rtl string typ point trim trim-check mc test logic pytest signoff review \
 	mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
-	en-fall push-terms crossings vref-impedance \
+	en-fall push-terms both-inputs crossings vref-impedance \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
 	por budget layout model datasheet clean
 
@@ -83,7 +83,7 @@ signoff: rtl
 
 # own benches for the design review, recorded in doc/design_review.rst
 review: mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup en-low power-ramp vref-loss \
-	duty-ends en-fall vref-impedance
+	duty-ends en-fall both-inputs vref-impedance
 
 mirror-compliance:
 	$(call deck,benches/blocks/mirror_compliance.sp,ss_cold,,$(REVIEW)/mirror_compliance-ss_cold)
@@ -146,6 +146,13 @@ power-ramp: rtl
 	  $(call deck,benches/review/power_ramp.sp,$$corner,--param rise=$$rise --param vrefcase=$$case,$$folder) \
 	    && $(PYTHON) -m meas.post power_ramp $$folder || status=1; \
 	done; done; done; exit $$status
+
+# the latch must leave the state with both comparator outputs active
+both-inputs: rtl
+	status=0; for corner in tt ss_cold ff_hot; do \
+	  $(call deck,benches/review/both_inputs.sp,$$corner,,$(REVIEW)/both_inputs-$$corner) \
+	    && $(PYTHON) -m meas.post osc $(REVIEW)/both_inputs-$$corner || status=1; \
+	done; exit $$status
 
 vref-loss: rtl
 	$(call deck,benches/review/vref_loss.sp,tt,,$(REVIEW)/vref_loss-tt)

@@ -4,15 +4,20 @@
 * The latch is held reset until the clear releases, so that it starts from an
 * enable edge with a valid supply and VREF in every order of arrival. Run
 * with both inputs high and both ramps above VREF, the reset-dominant latch
-* leaves state and stateb low, charges both capacitors and never leaves it.
+* would leave state and stateb low and charge both capacitors.
 xenn1 enb ENI net9 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xenn2 net9 PORB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xenp1 enb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xenp2 enb PORB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrunn run enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrunp run enb VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* run also falls while RST is high, so that reset wins outright: with both
+* inputs high stateb rises and capacitor B is reset, which releases RST.
+* Off the release path, so minimum devices.
+xrunn1 run enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrunn2 run RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrunp1 net10 enb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrunp2 run RST net10 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* set side, stateb = !(run (SET + state))
+* set side, stateb = !(run (SET + state)), run = ENI PORB !RST
 * 4u n 116 uA and 5u p 70 uA at VGS 0.6 V (if 29 and 22); the pull-down
 * starts the release of capacitor B, so it is the wider side
 * run low pulls stateb high, which holds the latch reset whatever its start state

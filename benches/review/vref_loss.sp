@@ -32,6 +32,10 @@ cclk clk 0 50f
 xclkload clk_load clk vdd 0 sg13g2_inv_1
 xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
+* the first Newton pass from zero fails at ss_cold with the latch clamped, and
+* gmin stepping alone solves it
+.options noopiter
+
 * latch reset, both ramps empty
 .ic v(xdut.xlatch.state)=0 v(xdut.xlatch.stateb)={vdd} v(xdut.q)=0 v(xdut.xcore.rampa)=0 v(xdut.xcore.rampb)=0
 

@@ -1,0 +1,53 @@
+agrin-tick whole circuit started with both ramps above VREF and both comparator outputs active
+.include ip/mirror.spice
+.include ip/core.spice
+.include ip/agrin_tick.spice
+
+.param code=28
+.param stop=420n
+.param rsrc=10k
+.csparam tstop={stop}
+
+* supply and reference through their source impedances
+vdd vdd 0 {vdd}
+vref vref_source 0 0.3
+rvref vref_source vref {rsrc}
+
+* EN held high and the static trim pins, each through 1 kOhm
+ven en_source 0 {vdd}
+ren en_source en 1k
+vt5 t5_source 0 {vdd*floor(code/32)}
+vt4 t4_source 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt3 t3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 t2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0_source 0 {vdd*(code-2*floor(code/2))}
+rt5 t5_source t5 1k
+rt4 t4_source t4 1k
+rt3 t3_source t3 1k
+rt2 t2_source t2 1k
+rt1 t1_source t1 1k
+rt0 t0_source t0 1k
+
+xdut vdd 0 en vref t5 t4 t3 t2 t1 t0 clk ready agrin_tick
+
+* CLK load: 50 fF and one kit cell input; READY into one kit cell
+cclk clk 0 50f
+xclkload clk_load clk vdd 0 sg13g2_inv_1
+xreadyload ready_load ready vdd 0 sg13g2_inv_1
+
+* the first Newton pass from zero fails at ss_cold with these clamps, and gmin
+* stepping alone solves it
+.options noopiter
+
+* both ramps charged past VREF and the latch between its states, as after a loss of VREF
+.ic v(xdut.xlatch.state)=0 v(xdut.xlatch.stateb)=0 v(xdut.q)=0 v(xdut.xcore.rampa)=0.45 v(xdut.xcore.rampb)=0.45
+
+.control
+save v(clk) v(vdd) i(vdd)
+tran 1n $&tstop
+write osc.raw v(clk) v(vdd) i(vdd)
+let vdd_v = v(vdd)[0]
+echo "vdd_v = $&vdd_v"
+.endc
+.end

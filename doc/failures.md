@@ -69,6 +69,13 @@ that was kept. Figures name the bench and corner that showed them; all are schem
 
 ## Comparator, latch and buffer
 
+- **Both comparator outputs active.** With both ramps above VREF, SET and RST both high left state and
+  stateb both low in the first cut's latch, which turns on both charge switches and neither reset
+  switch, and nothing left that state. It held after a late VREF on a supply ramp (`power_ramp`) and
+  from a start with both ramps at 0.45 V (`both_inputs`, tt: no CLK edge). Fix: the set side's enable
+  `run` also falls while RST is high, so reset wins outright and capacitor B is reset, which releases
+  RST. `both_inputs` at tt then runs at 16.039 MHz with 49.72 % duty. The latch is also held reset
+  until the power-on clear releases (see "No clock when VREF comes after the supply").
 - **Port and net merged.** ngspice merges node names that differ only in case, so the port Q and an
   internal net q of the latch became one node with two drivers. Fix: the internal nodes are state and
   stateb.
