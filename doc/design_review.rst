@@ -312,6 +312,12 @@ the try that ran is named.
      - READY fell 207 ns after VREF was lost, and no CLK edge came from 0.5 µs after the loss until VREF
        was back, because the clear holds the latch reset. The first edge came 347 ns after the return and
        READY 1.33 µs after it, following 16 edges. Met (schematic at commit 5977d77).
+   * - ``both_inputs``, both ramps started at 0.45 V with the latch between its states
+     - tt, ss_cold, ff_hot
+     - Both comparator outputs start active. CLK runs at 16.039, 13.239 and 19.723 MHz at code 28 with
+       49.72, 49.67 and 49.77 % duty (``make both-inputs``, schematic at commit d6e580f). Met. The first
+       cut's latch gave no CLK edge from the same start at tt, because with both inputs high it charged
+       both capacitors and never left that state.
    * - ``en_low``, 10 µs, Q and each comparator output started at each rail
      - tt
      - All 8 ran at the first try. CLK at most 26 µV from 100 ns on, Q at most 3.2 µV before EN rises,

@@ -155,7 +155,7 @@ def figures(text):
 
 
 # step ceiling and integration method of each try
-TRIES = (("1n", "trap"), ("0.7n", "trap"), ("0.5n", "trap"), ("1n", "gear"))
+TRIES = (("1n", "trap"), ("0.7n", "trap"), ("0.5n", "trap"), ("1n", "gear"), ("0.5n", "gear"))
 
 
 def tries(folder, text, timeout=3600):

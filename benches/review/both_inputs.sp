@@ -36,12 +36,13 @@ cclk clk 0 50f
 xclkload clk_load clk vdd 0 sg13g2_inv_1
 xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
-* the first Newton pass from zero fails at ss_cold with these clamps, and gmin
-* stepping alone solves it
+* The power-on clear's hysteresis loop leaves the operating point without a
+* solution at ss_cold, so its output is held released while it is found, and
+* gmin stepping starts at once.
 .options noopiter
 
 * both ramps charged past VREF and the latch between its states, as after a loss of VREF
-.ic v(xdut.xlatch.state)=0 v(xdut.xlatch.stateb)=0 v(xdut.q)=0 v(xdut.xcore.rampa)=0.45 v(xdut.xcore.rampb)=0.45
+.ic v(xdut.porb)={vdd} v(xdut.xlatch.state)=0 v(xdut.xlatch.stateb)=0 v(xdut.q)=0 v(xdut.xcore.rampa)=0.45 v(xdut.xcore.rampb)=0.45
 
 .control
 save v(clk) v(vdd) i(vdd)

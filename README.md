@@ -96,7 +96,7 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 | mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs |
 | capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch, 9 fF supply compensation from the reset line |
 | comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
-| latch | `ip/srlatch.spice` | reset-dominant latch held reset while disabled, one make-before-break driver pair a capacitor |
+| latch | `ip/srlatch.spice` | reset-dominant latch, held reset while disabled or while the power-on clear is asserted, reset winning when both comparator outputs are active, one make-before-break driver pair a capacitor |
 | buffer | `ip/outbuf.spice` | two inverters |
 | power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good above 0.92 V) and VREF against a lower tap (VREF present), a self-biased detector below them, a NOR of the three, and a clamp on READY |
 | control | `rtl/osc_ctrl.sv` | string decoders, the enable that waits for the CLK fall, two-flop synchroniser, READY counter |
@@ -111,8 +111,10 @@ On a fresh machine with the tools below:
 
 More targets: `make point CORNER=ss VDD=1.08 TEMP=-40`, `make trim CORNER=ff`, `make mc` (16 fixed
 mismatch seeds), and the design-review benches (`make review`, or each of `mirror-compliance`,
-`latch-delay`, `ramp-start`, `latch-powerup`, `en-low`, `power-ramp`, `vref-loss`, `duty-ends`), and
-`make por` for the power-on clear. A corner is one of tt, ss_cold and ff_hot, or its process name.
+`mirror-headroom`, `latch-delay`, `ramp-start`, `latch-powerup`, `en-low`, `power-ramp`, `vref-loss`,
+`duty-ends`, `en-fall`, `both-inputs`, `vref-impedance`), `make push-terms` (each term of the supply
+pushing), `make trim-check CORNER=C` (the trim search against full runs), `make crossings` (the blocks at
+the crossings of the corners) and `make por` for the power-on clear. A corner is one of tt, ss_cold and ff_hot, or its process name.
 `python3 -m meas.deck DECK --corner tt --process sf --temp -40 --vdd 1.2` runs the skewed processes (sf
 and fs) with typical resistors and capacitors. `make budget`, `make layout`, `make model` and
 `make datasheet` are not built yet and say so.

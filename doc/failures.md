@@ -345,13 +345,22 @@ ss_cold, -40 C.
   edge, so the comparator-edge stop is not yet removed.
 - **Latch started between its states.** The frequency benches set only Q with `.ic`, so the operating
   point left the latch's own nodes at 0.52 V (state) and 0.55 V (stateb) at ss_cold, both ramps charged
-  together, both comparators tripped at once and the latch never resolved. With Gear the crossing run
-  at ss_cold, code 2 gave one CLK edge in 474 ns, and with the trapezoidal method it stopped at 220 ns
-  (ngspice named VREF) and ran at the second try only because the integration noise broke the tie. Fix:
-  `osc`, `mirror_headroom`, `en_fall` and `vref_loss` set state and stateb as well. The same deck then ran
-  at its first try with either method (15.8850 and 15.8852 MHz), and so did the repeated ff_hot mismatch
-  seed 1 and the crossing at ff, 125 °C, 1.08 V. Seed 6 at ff_hot still stopped at 104.8 ns. It ran at the
-  first try with Gear (18.9544 MHz against 18.9539 MHz from the repeated run) and with ideal resistors in
-  place of the two rhigh of the VREF filter, which carry almost no current. The remaining stops are
-  therefore laid to the kit's r3_cmc resistor model near zero current, which every kit resistor shares.
-  The repeat stays as the fallback and CI counts it.
+  together, both comparators tripped at once and the first-cut latch never resolved. With Gear the
+  crossing run at ss_cold, code 2 gave one CLK edge in 474 ns, and with the trapezoidal method it stopped
+  at 220 ns (ngspice named VREF) and ran at the second try only because the integration noise broke the
+  tie. Setting state and stateb by `.ic` as well made that deck run at its first try with either method
+  (15.8850 and 15.8852 MHz), and so did the repeated ff_hot mismatch seed 1 and the crossing at ff,
+  125 °C, 1.08 V. Seed 6 at ff_hot still stopped at 104.8 ns. It ran at the first try with Gear
+  (18.9544 MHz against 18.9539 MHz from the repeated run) and with ideal resistors in place of the two
+  rhigh of the VREF filter, which carry almost no current, so the remaining stops are laid to the kit's
+  r3_cmc resistor model near zero current, which every kit resistor shares. The repeat stays as the
+  fallback and CI counts it. Fix: the latch is now reset-dominant with both inputs active (see
+  "Both comparator outputs active"), so it leaves such a start by itself.
+- **Operating point unsolved with the power-on clear.** Once the power-on clear was wired in, the
+  operating point of `osc` at ss_cold failed at code 0 and, with state and stateb clamped, at code 28
+  (gmin and source stepping failed, then the transient operating point). With ideal PORB tied to VDD in
+  place of the block it converged. Nodesets on the clear's output and its internal logic nodes solved
+  code 0 but not code 28. Fix: the whole-circuit benches that start with EN high hold PORB released
+  with `.ic` while the operating point is found and start at gmin stepping (`noopiter`), and state and
+  stateb are left free. Codes 0, 7, 28 and 63 at ss_cold, code 0 at ff_hot and code 28 at tt then
+  converged at once.
