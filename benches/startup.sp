@@ -34,6 +34,11 @@ cclk clk 0 50f
 xclkload clk_load clk vdd 0 sg13g2_inv_1
 xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
+* the disabled circuit's first Newton pass from zero fails at ss_cold, -40 C,
+* and the gmin and source stepping after it then fail too; gmin stepping from
+* the start solves it
+.options noopiter
+
 .control
 save v(clk) v(en) v(vdd)
 tran 1n 1.1u

@@ -195,8 +195,9 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
        repeated with a smaller step ceiling or Gear, and CI prints the count.
      - ``make en-low``: all 24 runs (tt, ff_hot, ss_cold) ran at the first try. The remaining stops come
        at comparator edges at a rate of about one run in ten, and one ff_hot deck ran with ideal
-       resistors in place of the VREF filter's rhigh (``doc/failures.md``). **Open**: repeats remain,
-       counted in CI.
+       resistors in place of the VREF filter's rhigh (``doc/failures.md``). The benches that start with
+       EN high hold the power-on clear released while the operating point is found, which it otherwise
+       lacks at ss_cold. **Open**: repeats remain, counted in CI (five tries, the last two with Gear).
    * - R20
      - The mirror device's VSD passes 0.40 V during the period at ss_cold.
      - minor

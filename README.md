@@ -77,7 +77,7 @@ noise. The figures of the design-review benches are in `doc/design_review.rst`.
 | EN | input | high to run. Low gives zero current, CLK low and READY low. A falling EN takes effect at the next CLK fall |
 | VREF | input | 0.3 V reference, filtered on the IP. The testbenches drive it from 10 kΩ |
 | T5 to T0 | input | trim code, static |
-| CLK | output | full-swing clock into 50 fF and one kit cell input |
+| CLK | output | full-swing clock into 50 fF and one kit cell input. It starts once the power-on clear releases (supply above about 0.92 V with VREF present) and stops while the clear is asserted |
 | READY | output | rises on the 16th CLK cycle after EN. Cleared while EN is low, while no current flows, and while the power-on clear is asserted |
 
 ## Blocks
