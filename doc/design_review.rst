@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation, hunting three kinds of
 fault: ordinary operation, limits and mode changes, and the budgets. Each finding below was fixed in the
 plan, and each is covered by a test or a run. A second reading of the plan added case P1. Status is that of
-the first transistor-level cut. Every figure is from the schematic and names the bench and corner that
+the first transistor-level cut, unless a row names a later run. Every figure is from the schematic and names the bench and corner that
 made it. Own benches run from the make target named in the last column.
 
 Findings
@@ -162,7 +162,7 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
      - ``make push-terms`` prints each term at ss_cold and ff_hot at both temperature ends (table in
        ``doc/failures.md``): the sum fell from 0.173 to 0.012 ns at ss_cold, -40 °C. ``push`` (``signoff
        sim`` on each corner): 1.25 and 1.05 %/V at ss_cold, 0.76 and 0.41 at tt, 0.34 and 0.07 at ff_hot
-       (-40 and 125 °C), within the 1.5 %/V design target. Met. The CI figures are in the README.
+       (-40 and 125 °C), within the 1.5 %/V design target. CI at commit e01e95c: +0.09 to +1.24 %/V. Met.
    * - R16
      - READY rises before CLK on a 10 µs supply ramp with EN tied high.
      - serious
@@ -176,8 +176,8 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
      - ``range`` and ``push`` did not use the trimmed code.
      - serious
      - ``trim``, ``range`` and ``push`` share one search (``meas.whole.search``).
-     - ``range``, ``push`` and ``trim`` took the same code at each corner (28, 7 and 56 at tt, ss_cold and
-       ff_hot, ``signoff sim``). ``make trim-check``: the search and a search of full runs around it
+     - ``range``, ``push`` and ``trim`` took the same code at each corner, 28, 7 and 55 at tt, ss_cold and
+       ff_hot in CI at commit e01e95c (56 at ff_hot in ``signoff sim`` runs before the mirror change). ``make trim-check``: the search and a search of full runs around it
        both take 28 at tt (16.0272 MHz), 7 at ss_cold (16.0423 MHz) and 55 at ff_hot (16.0518 and
        16.0519 MHz) after the mirror change. ``tests/test_trim.py`` checks the search against made-up
        strings. Met.
@@ -197,7 +197,8 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
        at comparator edges at a rate of about one run in ten, and one ff_hot deck ran with ideal
        resistors in place of the VREF filter's rhigh (``doc/failures.md``). The benches that start with
        EN high hold the power-on clear released while the operating point is found, which it otherwise
-       lacks at ss_cold. **Open**: repeats remain, counted in CI (five tries, the last two with Gear).
+       lacks at ss_cold. **Open**: repeats remain, counted in CI (five tries, the last two with Gear), 3 of 172
+       run folders in the CI run at commit e01e95c.
    * - R20
      - The mirror device's VSD passes 0.40 V during the period at ss_cold.
      - minor
@@ -214,7 +215,9 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
      - CI time grows with the trim search and the extracted core.
      - minor
      - The cheaper search, start-up runs stopped at 1.1 µs, and a timed CI run at the end of each issue.
-     - ``doc/ci_time.md``, and ``.ci/run`` prints its wall time and CPU-minutes at its end.
+     - ``.ci/run`` prints its wall time and CPU-minutes at its end: 17 min 24 s and 117.2 CPU-minutes on
+       8 cores on a clean clone at commit e01e95c (``doc/ci_time.md``), within the aim so far. The
+       extracted core, the model and the logic flow are still to be added.
    * - R23
      - The power-on clear cannot see an absent or late VREF.
      - serious
@@ -228,8 +231,9 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
      - serious
      - R0 written 10 % high by ``ip/gen_rstring.py`` (fails ``spec:function_typ``) and the start-up
        sense device on the wrong node (fails ``spec:startup``), both in blocks that stay schematic.
-     - ``[[fault]]`` entries in ``signoff/agrin_tick.toml``, judged by the faults check of the CI
-       ``signoff run``. The logic fault comes with the logic bench.
+     - ``[[fault]]`` entries in ``signoff/agrin_tick.toml``. CI at commit e01e95c: both caught
+       (``function_typ`` 14.93 MHz with the string fault, no first edge at three start-up points with
+       the sense fault). Met. The logic fault comes with the logic bench.
    * - R25
      - The CI table left out the extracted core's factor.
      - serious

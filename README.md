@@ -34,40 +34,41 @@ the reference included, has its own common-source gain stage that holds the mirr
 
 Every figure comes from the schematic (sg13_lv transistors, the kit's resistors and capacitors, junction
 areas and estimated wire loads, the logic synthesised to kit cells) in the `signoff run` named beside it.
-No layout is drawn yet.
+The core is not drawn yet, so the column for the extracted core is empty and every locked row still
+simulates the schematic.
 
-The figures below come from `.ci/run` on a clean clone at commit 4c4f9fd, whose
+The figures below come from `.ci/run` on a clean clone at commit e01e95c, whose
 `signoff run signoff/agrin_tick.toml` covers the three corners (tt: 1.2 V, 27 °C; ss_cold: ss with res
 and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and cap bcs, 1.32 V, 125 °C), the points each row names,
 and 16 fixed mismatch seeds at tt.
 
-| row | limit | result (schematic) | status |
-|---|---|---|---|
-| function_typ: frequency at code 28, tt | 15.2 to 16.8 MHz | 15.61 MHz | met |
-| function: frequency at code 28, each corner | 12 to 21 MHz | 12.85 (ss_cold) to 19.23 MHz (ff_hot) | met |
-| freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 15.989 MHz at code 25 (-0.07 %) | met |
-| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -1.29 to +0.15 % (codes 25, 4 and 53) | met |
-| freq_range_1pct (stretch) | ±1 % | -1.29 % at ss_cold, -40 °C, 1.08 V | missed |
-| pushing at -40 and 125 °C | ±2 %/V | +1.29 to +2.93 %/V | **missed** at ss_cold (2.93, 2.53) and tt, -40 °C (2.25) |
-| duty | 45 to 55 % | 49.75 to 49.85 % | met |
-| duty_mismatch, 16 seeds | 45 to 55 % | 48.76 to 51.23 % | met |
-| startup: first full-swing edge after EN | at most 1000 ns | 67 to 140 ns | met |
-| pm_vtoi | at least 55° | 83.3 to 91.3° (DC loop gain 53.8 to 56.1 dB) | met |
-| pm_rcasc | at least 55° | 73.2 to 78.3° (DC loop gain 31.9 to 34.9 dB) | met |
-| idd at tt | at most 400 µA | 184.2 µA | met |
-| jitter (stretch), estimate from .noise | at most 20 ps rms | 52.3 to 53.7 ps | missed |
-| model, logic_bench, logic_reset, slack_setup, slack_hold, route_clean | | | not built yet |
+| row | limit | schematic | extracted core | status |
+|---|---|---|---|---|
+| function_typ: frequency at code 28, tt | 15.2 to 16.8 MHz | 16.03 MHz | not drawn | met |
+| function: frequency at code 28, each corner | 12 to 21 MHz | 13.22 (ss_cold) to 19.72 MHz (ff_hot) | not drawn | met |
+| freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 16.025 MHz at code 28 (+0.16 %) | not drawn | met |
+| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.34 to +0.54 % | not drawn | met |
+| freq_range_1pct (stretch) | ±1 % | -0.34 to +0.54 % | not drawn | met |
+| pushing at -40 and 125 °C | ±2 %/V | +0.09 to +1.24 %/V | not drawn | met |
+| duty | 45 to 55 % | 49.63 to 49.77 % | not drawn | met |
+| duty_mismatch, 16 seeds | 45 to 55 % | 47.94 to 52.17 % | not drawn | met |
+| startup: first full-swing edge after EN | at most 1000 ns | 166 to 279 ns | not drawn | met |
+| pm_vtoi | at least 55° | 84.0 to 91.7° | not drawn | met |
+| pm_rcasc, worst of output A and the reference side | at least 55° | 78.6 to 83.6° | not drawn | met |
+| idd at tt | at most 400 µA | 191.3 µA | not drawn | met |
+| jitter (stretch), estimate from .noise | at most 20 ps rms | 49.9 to 52.8 ps | not drawn | missed |
+| faults string_base and startup_sense | each fails its row | 14.93 MHz, and no first edge at three start-up points | | both caught |
+| model, logic_bench, logic_reset, slack_setup, slack_hold, route_clean | | | | not built yet |
+| core_duty (`signoff/core.toml`) | | | not drawn | not built yet |
 
-`range` takes its code from the line through codes 0 and 63 at 27 °C without trying the neighbours,
-so at ss_cold it may sit one step (0.8 %) from the best code: an earlier run at commit 1346861 picked
-code 3 there and gave -0.67 to +0.92 % over all points.
-The decks that signoff wrote for this run were read at each corner and for a mismatch sample: each
-names its corner's model sections, temperature and supply, the samples use the kit's mismatch sections
-with their own seeds, and every block is the transistor netlist of `ip/` and `build/rtl/`. The rows name
-the extracted core too. The core is not drawn yet, so these are schematic figures only.
-Pushing is positive at every point: the comparator and latch delays fall as the supply rises (design
-review R2). The jitter estimate is dominated by the charging current's noise and the comparator's input
-noise. The figures of the design-review benches are in `doc/design_review.rst`.
+`trim`, `range` and `push` share one trim search, which takes the same code in each bench at a corner
+(28, 7 and 55 at tt, ss_cold and ff_hot). `make trim-check` shows that it picks the code of a search of full
+runs at each corner. In this run 3 of the 172 whole-circuit run folders held a repeat after "timestep too small"
+(printed at the end of the sign-off). Pushing is positive at every point: the comparator and latch delays
+fall as the supply rises, and the 9 fF compensation in `tcap` takes most of that back. The jitter
+estimate is dominated by the charging current's noise and the comparator's input noise. The figures of
+the design-review benches are in `doc/design_review.rst`, those of the power-on clear there and in
+`doc/failures.md`.
 
 ## Ports
 

@@ -39,3 +39,15 @@ repeated and the same figures; the sign-off run was 17 min of it. A second one a
 longer, took 16 min 10 s (110 CPU-minutes). The unit tests and the logic synthesis take a few
 seconds. The planted faults, the model, the logic flow and the extracted core are not built yet, so the
 plan's 30-minute aim has about 15 minutes left for them.
+
+## Closing the corners
+
+The power-on clear, the shared trim search (about 4 run equivalents a point), start-up runs stopped at
+1.1 µs and the two planted faults are now in the run. The whole of `.ci/run` on a clean clone at commit
+e01e95c, with an empty HOME, took 17 min 24 s of wall time and 117.2 CPU-minutes on 8 cores, as
+`.ci/run` printed at its end. The sign-off of `signoff/agrin_tick.toml` took 936 s for its rows and
+105 s for the faults, and 3 of its 172 whole-circuit run folders held a repeat after "timestep too
+small". The run before it, at commit c182baf, took 19 min 53 s and 133.3 CPU-minutes and lost one
+start-up point to an unsolved operating point (`doc/failures.md`). At 117 CPU-minutes a 2-core machine
+needs about an hour. The extracted core (budgeted at 1.5 times a schematic run), the model and the
+logic flow are not in the run yet.

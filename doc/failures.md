@@ -364,7 +364,7 @@ ss_cold, -40 C.
   with `.ic` while the operating point is found and start at gmin stepping (`noopiter`), and state and
   stateb are left free. Codes 0, 7, 28 and 63 at ss_cold, code 0 at ff_hot and code 28 at tt then
   converged at once.
-- **Start-up operating point at ss_cold.** The clean-clone CI run at commit 3e4b2d3 lost `startup` at
+- **Start-up operating point at ss_cold.** The clean-clone CI run at commit c182baf lost `startup` at
   ss_cold, -40 °C in all five tries: the disabled circuit's operating point failed in gmin and source
   stepping after a first Newton pass from zero. Fix: `startup` starts at gmin stepping (`noopiter`), as
   `en_low` does. All five start-up points then found their operating point at once.
