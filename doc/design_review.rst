@@ -316,7 +316,9 @@ the try that ran is named.
      - tt
      - READY fell 207 ns after VREF was lost, and no CLK edge came from 0.5 µs after the loss until VREF
        was back, because the clear holds the latch reset. The first edge came 347 ns after the return and
-       READY 1.33 µs after it, following 16 edges. Met (schematic at commit 5977d77).
+       READY 1.33 µs after it, following 16 edges. Met (schematic at commit 5977d77). Run again with the
+       reset-dominant latch and the operating-point hold (``make vref-loss``, schematic after commit
+       4b05a95): the same 207 and 347 ns, 16 edges, READY back 1.29 µs after the return.
    * - ``both_inputs``, both ramps started at 0.45 V with the latch between its states
      - tt, ss_cold, ff_hot
      - Both comparator outputs start active. CLK runs at 16.039, 13.239 and 19.723 MHz at code 28 with

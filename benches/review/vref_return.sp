@@ -24,7 +24,6 @@ rt2 t2_source t2 1k
 rt1 t1_source t1 1k
 rt0 t0_source t0 1k
 
-
 xdut vdd 0 en vref t5 t4 t3 t2 t1 t0 clk ready agrin_tick
 
 * CLK load: 50 fF and one kit cell input; READY into one kit cell
@@ -32,8 +31,13 @@ cclk clk 0 50f
 xclkload clk_load clk vdd 0 sg13g2_inv_1
 xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
+* The power-on clear's hysteresis loop leaves the operating point without a
+* solution at ss_cold, so its output is held released while it is found, and
+* gmin stepping starts at once.
+.options noopiter
+
 * latch reset, both ramps empty
-.ic v(xdut.q)=0 v(xdut.xcore.rampa)=0 v(xdut.xcore.rampb)=0
+.ic v(xdut.porb)={vdd} v(xdut.q)=0 v(xdut.xcore.rampa)=0 v(xdut.xcore.rampb)=0
 
 .control
 save v(clk) v(ready) v(vdd)
