@@ -1,0 +1,136 @@
+# Drawing procedures shared by the core's layout scripts (Magic batch mode,
+# ihp-sg13g2 technology). Every length is in um.
+#
+# A MOS device comes from the kit's generator with a guard ring that has no
+# contacts on its top side (gtc 0, full_metal 0) and gate bars at the top
+# and bottom (conn_gates 1), so the gate leaves through the top in Metal1.
+# Each source and drain strip has one via near its lower end: sources run
+# down in Metal2 to a bus under the ring, drains in Metal3 to a bus below
+# that. A source tied to the body gets a via on the ring's bottom side.
+#
+# Geometry of a generated device (gbc 1, gtc 0, topc 1, botc 1), from the
+# ring's lower-left centre line (x0, y0), for w per finger, gate length l
+# and nf fingers, as measured on the generator's output:
+#   strip k (0..nf) centre   x0 + 0.51 + k (l + 0.38), Metal1 0.26 wide,
+#                            from y0 + 0.66 to y0 + w + 0.52;
+#                            even k is the generator's D, odd k its S
+#   gate bars (Metal1)       y0 + 0.29 to 0.45, y0 + w + 0.73 to w + 0.89
+#   ring centre lines        x0 and x0 + nf (l + 0.38) + 1.02,
+#                            y0 and y0 + w + 1.18; Metal1 0.16 wide on the
+#                            left, right and bottom sides, none on the top
+#   n-well of a PMOS         0.46 beyond the ring's centre lines
+
+namespace eval lay {
+    variable pitch_extra 0.38
+    # Metal2 buses under a device: the source bus, then the drain bus
+    variable sbus_gap 0.55
+    variable dbus_gap 1.25
+    variable bus_w 0.30
+    variable devices {}
+}
+
+proc lay::box_um {x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    lay::box_um [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# a wire of width w from (x1, y1) to (x2, y2), horizontal or vertical,
+# extended by half its width at both ends
+proc lay::wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    lay::rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# one via between metal n and metal n+1 (n = 1..4) centred on (x, y): a
+# 0.19 um cut (Magic draws the contact 0.2 um with its surround) with pads
+# 0.29 um wide in x and 0.21 um high on both metals (0.05 um of end
+# enclosure in x, 0.01 um in y), small enough to sit on a 0.16 um strip
+# between two gate bars
+proc lay::via {n x y} {
+    set layers {{} {metal1 metal2 via1} {metal2 metal3 via2} {metal3 metal4 via3} {metal4 metal5 via4}}
+    lassign [lindex $layers $n] lower upper cut
+    lay::rect $lower [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    lay::rect $upper [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    lay::rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# vias from metal a up to metal b at (x, y)
+proc lay::stack {a b x y} {
+    for {set n $a} {$n < $b} {incr n} {
+        lay::via $n $x $y
+    }
+}
+
+proc lay::label {layer x y text} {
+    lay::box_um [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    magic::label $text c $layer
+    port make
+}
+
+# Place a MOS device. type is nmos or pmos, W the total width, nf the
+# fingers (w per finger is W/nf), (x0, y0) the lower-left centre line of its
+# ring. tie is 1 where the source is the body: each source strip then meets
+# the ring's bottom side through a via. Returns a dict:
+#   sbus {x1 x2 y}   centre line of the Metal2 source bus, 0.3 um wide
+#   dbus {x1 x2 y}   centre line of the Metal3 drain bus, 0.3 um wide
+#   gate {x y}       centre of the 0.3 um Metal1 pad above the ring
+#   ring {x1 y1 x2 y2} centre lines of the ring
+#   left, right      x of the ring's side contacts (its body)
+proc lay::mos {name type W l nf x0 y0 {tie 1}} {
+    variable pitch_extra
+    variable sbus_gap
+    variable dbus_gap
+    variable bus_w
+    set w [expr {double($W) / $nf}]
+    set p [expr {$l + $pitch_extra}]
+    lay::box_um $x0 $y0 $x0 $y0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
+        viasrc 0 viadrn 0 viagate 0 guard 1 conn_gates 1 \
+        gbc 1 gtc 0 topc 1 botc 1 full_metal 0
+    set x1 [expr {$x0 + $nf * $p + 1.02}]
+    set y1 [expr {$y0 + $w + 1.18}]
+    set ys [expr {$y0 - $sbus_gap}]
+    set yd [expr {$y0 - $dbus_gap}]
+    # the via sits at the strip's lower end, or in its middle on a short strip
+    set yv [expr {$y0 + 0.66 + min(0.105, ($w - 0.14) / 2.0)}]
+    if {$tie} {
+        # the ring's bottom side, widened outwards to hold a via
+        lay::rect metal1 [expr {$x0 - 0.08}] [expr {$y0 - 0.13}] [expr {$x1 + 0.08}] [expr {$y0 + 0.08}]
+    }
+    set sx {}
+    set dx {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + 0.51 + $k * $p}]
+        lay::via 1 $x $yv
+        if {$k % 2} {
+            lay::wire metal2 0.2 $x $ys $x $yv
+            if {$tie} {
+                lay::via 1 $x [expr {$y0 - 0.025}]
+            }
+            lappend sx $x
+        } else {
+            lay::via 2 $x $yv
+            # the Metal2 between the two vias is drawn up the strip to meet
+            # the minimum Metal2 area, 0.144 um2
+            lay::rect metal2 [expr {$x - 0.145}] [expr {$yv - 0.105}] [expr {$x + 0.145}] [expr {$yv + 0.40}]
+            lay::wire metal3 0.2 $x $yd $x $yv
+            lappend dx $x
+        }
+    }
+    set xa [expr {$x0 + 0.51}]
+    set xb [expr {$x0 + 0.51 + $nf * $p}]
+    # buses span the ring so that other devices can join them at its ends
+    lay::rect metal2 [expr {$x0 - 0.15}] [expr {$ys - $bus_w / 2}] [expr {$x1 + 0.15}] [expr {$ys + $bus_w / 2}]
+    lay::rect metal3 [expr {$x0 - 0.15}] [expr {$yd - $bus_w / 2}] [expr {$x1 + 0.15}] [expr {$yd + $bus_w / 2}]
+    # the gate bar rises through the top of the ring, which has no contacts
+    set gx [expr {($xa + $xb) / 2.0}]
+    set gy [expr {$y1 + 0.45}]
+    lay::rect metal1 [expr {$gx - 0.15}] [expr {$y0 + $w + 0.73}] [expr {$gx + 0.15}] [expr {$gy + 0.15}]
+    return [dict create sbus [list $x0 $x1 $ys] dbus [list $x0 $x1 $yd] gate [list $gx $gy] \
+        ring [list $x0 $y0 $x1 $y1] left $x0 right $x1 sx $sx dx $dx]
+}
