@@ -22,11 +22,10 @@
 
 namespace eval lay {
     variable pitch_extra 0.38
-    # Metal2 buses under a device: the source bus, then the drain bus
+    # buses under a device: sources on Metal2, then drains on Metal3
     variable sbus_gap 0.55
     variable dbus_gap 1.25
     variable bus_w 0.30
-    variable devices {}
 }
 
 proc lay::box_um {x1 y1 x2 y2} {
