@@ -20,7 +20,8 @@ xamp vdd 0 vrefa sense force iin fg pb enib vtoi_amp
 xstring force sense 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 rstring
 xstart vdd 0 pb fg eni enib nocur startup
 xnocurload nocur_load nocur vdd 0 sg13g2_inv_1
-xmirror vdd 0 iin pb outa outb eni enib mirror
+xmirror vdd 0 pb outa outb eni enib mirror
+rw_iin iin pb 5
 
 * charging current into the ramp's mean level, read as a voltage
 vouta outa 0 0.15

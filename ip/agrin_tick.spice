@@ -13,7 +13,7 @@ xstring FORCE SENSE VSS C0 C1 C2 C3 C4 C5 C6 C7 F0 F1 F2 F3 F4 F5 F6 F7 rstring
 xstart VDD VSS PB FG ENI ENIB NOCUR startup
 
 * timing core
-xcore VDD VSS IIN PB VREFC ENI ENIB CHGA RSTA CHGB RSTB SET RST core
+xcore VDD VSS PB VREFC ENI ENIB CHGA RSTA CHGB RSTB SET RST core
 
 * latch, held reset by the power-on clear, clock output, control
 xlatch VDD VSS SET RST ENI PORB Q CHGA RSTA CHGB RSTB srlatch
@@ -24,6 +24,15 @@ xcontrol VDD VSS EN CLK NOCUR PORB T0 T1 T2 T3 T4 T5 C0 C1 C2 C3 C4 C5 C6 C7
 * power-on clear, biased by the internal enable so that a falling EN still
 * waits for the CLK fall
 xpor VDD VSS ENI VREFA PORB READY por
+
+* wire estimates: the follower's drain to the mirror's reference side, the
+* switch lines from the latch to the core, and the reference to the core
+rw_iin IIN PB 5
+cw_chga CHGA VSS 4f
+cw_rsta RSTA VSS 4f
+cw_chgb CHGB VSS 4f
+cw_rstb RSTB VSS 4f
+cw_vrefc VREFC VSS 5f
 
 * wire estimate: bias and enable lines across the macro, about 150 um each
 cw_pb PB VSS 20f

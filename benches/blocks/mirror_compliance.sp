@@ -7,7 +7,7 @@ venib enib 0 0
 
 * the V-to-I follower is replaced by an ideal 20 uA sink, its value at code 28
 iref iin 0 20u
-xmir vdd 0 iin iin outa outb eni enib mirror
+xmir vdd 0 iin outa outb eni enib mirror
 
 * ramp A charging and swept over its range, ramp B in reset
 xcapa vdd 0 outa rampa vdd 0 tcap

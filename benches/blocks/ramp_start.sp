@@ -10,7 +10,7 @@ venib enib 0 0
 
 * the V-to-I follower is replaced by an ideal 20 uA sink, its value at code 28
 iref iin 0 20u
-xmir vdd 0 iin iin outa outb eni enib mirror
+xmir vdd 0 iin outa outb eni enib mirror
 xcapa vdd 0 outa rampa chga rsta tcap
 xcapb vdd 0 outb rampb chgb rstb tcap
 

@@ -18,7 +18,8 @@ xeni eni en vdd 0 sg13g2_buf_1
 xenib enib en vdd 0 sg13g2_inv_1
 
 * mirror with its outputs into resistors near the mean ramp level
-xmirror vdd 0 iin pb outa outb eni enib mirror
+xmirror vdd 0 pb outa outb eni enib mirror
+rw_iin iin pb 5
 xrouta outa 0 0 rppd w=1u l=38u b=0
 xroutb outb 0 0 rppd w=1u l=38u b=0
 
