@@ -1,5 +1,4 @@
 agrin-tick period jitter, an estimate from .noise at the crossing
-.include ip/mirror.spice
 * the ramp capacitor of tcap, 36.5 um square of cap_cmim
 .csparam cramp=1.998p
 

@@ -1,5 +1,4 @@
 V-to-I loop gain, op-amp, follower and string at code 28
-.include ip/mirror.spice
 
 vsupply vdd 0 {vdd}
 
@@ -15,17 +14,20 @@ ren en_source en 1k
 xeni eni en vdd 0 sg13g2_buf_1
 xenib enib en vdd 0 sg13g2_inv_1
 
-* mirror with its outputs into resistors near the mean ramp level
-xmirror vdd 0 pb outa outb eni enib mirror
+* the timing core as the load, both sides held in reset so that the mirror
+* outputs run into the dump resistors and the operating point is static
+xrvrefc vrefa vrefc 0 rhigh w=0.5u l=7.3u
+xcvrefc vrefc 0 cap_cmim w=51.6u l=51.6u
+vchg chg_source 0 0
+rchga chg_source chga 1k
+rchgb chg_source chgb 1k
+vrst rst_source 0 {vdd}
+rrsta rst_source rsta 1k
+rrstb rst_source rstb 1k
+xcore vdd 0 pb vrefc eni enib chga rsta chgb rstb set rst core
+xsetload set_load set vdd 0 sg13g2_inv_1
+xrstload rst_load rst vdd 0 sg13g2_inv_1
 rw_iin iin pb 5
-xrouta outa 0 0 rppd w=1u l=38u b=0
-xroutb outb 0 0 rppd w=1u l=38u b=0
-
-* comparator tail and source gates on PB
-xpbload1 vdd pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpbload2 vdd pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpbload3 vdd pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpbload4 vdd pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 cw_pb pb 0 20f
 
 * loop broken at the op-amp's sense input by a series source. The input is

@@ -1,6 +1,4 @@
 agrin-tick whole circuit, mirror headroom over whole periods
-.include ip/mirror.spice
-.include ip/core.spice
 .include ip/agrin_tick.spice
 
 .param code=28

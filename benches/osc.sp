@@ -1,6 +1,4 @@
 agrin-tick whole circuit, free running at one trim code
-.include ip/mirror.spice
-.include ip/core.spice
 .include ip/agrin_tick.spice
 
 .param code=28

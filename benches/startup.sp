@@ -1,6 +1,4 @@
 agrin-tick start-up from EN low, first full-swing CLK edge
-.include ip/mirror.spice
-.include ip/core.spice
 .include ip/agrin_tick.spice
 
 .param code=28

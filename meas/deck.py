@@ -52,10 +52,12 @@ def leaf_cells():
         config = tomllib.load(handle)
     paths = []
     for cell in config.get("cell", []):
-        path = ROOT / cell["schematic"]
-        # a cell not yet written fails in ngspice as an unknown subcircuit
-        if path.exists():
-            paths.append(path)
+        schematic = cell["schematic"]
+        for name in [schematic] if isinstance(schematic, str) else schematic:
+            path = ROOT / name
+            # a cell not yet written fails in ngspice as an unknown subcircuit
+            if path.exists() and path not in paths:
+                paths.append(path)
     return paths
 
 

@@ -1,5 +1,4 @@
 mirror compliance at low supply and cold
-.include ip/mirror.spice
 
 vsupply vdd 0 {vdd}
 veni eni 0 {vdd}

@@ -1,5 +1,4 @@
 ramp start level, switch injection and off-switch leakage
-.include ip/mirror.spice
 
 .param half=31.25n
 .param edge=100p

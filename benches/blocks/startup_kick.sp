@@ -1,5 +1,4 @@
 start-up from an EN edge, V-to-I settling, no-current flag and kick leakage
-.include ip/mirror.spice
 
 vsupply vdd 0 {vdd}
 

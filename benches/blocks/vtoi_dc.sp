@@ -1,5 +1,4 @@
 V-to-I operating point at code 28
-.include ip/mirror.spice
 
 vsupply vdd 0 {vdd}
 * the op-amp's own supply pin, for its current

@@ -1,6 +1,4 @@
 agrin-tick whole circuit started with both ramps above VREF and both comparator outputs active
-.include ip/mirror.spice
-.include ip/core.spice
 .include ip/agrin_tick.spice
 
 .param code=28

@@ -1,6 +1,4 @@
 agrin-tick EN falling at one phase of the clock, CLK must end without a runt
-.include ip/mirror.spice
-.include ip/core.spice
 .include ip/agrin_tick.spice
 
 .param code=28

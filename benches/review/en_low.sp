@@ -1,6 +1,4 @@
 agrin-tick held disabled for 10 us, the latch and the comparator outputs started at each rail
-.include ip/mirror.spice
-.include ip/core.spice
 .include ip/agrin_tick.spice
 
 .param code=28

@@ -1,6 +1,4 @@
 agrin-tick supply ramp with EN tied high, READY against the first CLK edges
-.include ip/mirror.spice
-.include ip/core.spice
 .include ip/agrin_tick.spice
 
 .param rise=10u

@@ -1,6 +1,4 @@
 agrin-tick losing VREF while running, READY must fall
-.include ip/mirror.spice
-.include ip/core.spice
 .include ip/agrin_tick.spice
 
 .param code=28
