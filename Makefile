@@ -17,7 +17,7 @@ deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) --run $(4)
 	mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
 	en-fall push-terms both-inputs crossings vref-impedance \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
-	por budget layout model datasheet clean
+	por gds rules layout-plot budget layout model datasheet clean
 
 all: rtl
 
@@ -67,12 +67,12 @@ mc:
 	$(PYTHON) -m meas.mc --corner $(CORNER) --jobs $(JOBS) --run $(RUN)/mc-$(CORNER)
 
 # tests and sign-off, as CI runs them
-test: rtl string pytest signoff
+test: rtl string gds rules pytest signoff
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -250,7 +250,34 @@ por:
 	$(PYTHON) -m meas.por $(REVIEW)
 
 # later parts of the specification
-budget layout model datasheet:
+# the drawn core: Magic draws it from layout/core.tcl into build/gds, the
+# own rule script measures it, signoff matches and extracts it, and the
+# whole oscillator runs on the extracted netlist
+GDS := build/gds
+MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+
+$(GDS)/core.gds: $(LAYOUT_TCL) layout/extblock.py
+	rm -rf $(GDS) && mkdir -p $(GDS)
+	cd $(GDS) && $(MAGIC) $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 \
+	  || { tail -n 20 $(GDS)/magic.log; exit 1; }
+	test -s $(GDS)/core.raw.gds || { grep -i error $(GDS)/magic.log | head; exit 1; }
+	$(PYTHON) layout/extblock.py $(GDS)/core.raw.gds $@
+
+gds: $(GDS)/core.gds
+
+rules: gds
+	$(PYTHON) layout/rules.py $(GDS)/core.gds core
+
+layout-plot: gds
+	$(PYTHON) layout/plot.py $(GDS)/core.gds doc/layout.png
+
+layout: gds rules
+	signoff extract signoff/core.toml core
+	signoff run signoff/core.toml
+	signoff sim signoff/agrin_tick.toml osc --corner tt --samples 0
+
+budget model datasheet:
 	@echo "make $@: not built yet" >&2; exit 1
 
 clean:
