@@ -368,3 +368,14 @@ ss_cold, -40 C.
   ss_cold, -40 °C in all five tries: the disabled circuit's operating point failed in gmin and source
   stepping after a first Newton pass from zero. Fix: `startup` starts at gmin stepping (`noopiter`), as
   `en_low` does. All five start-up points then found their operating point at once.
+
+## Comparator layout
+
+- **Metal1 under the minimum area on short devices.** The kit's KLayout deck found 23 Metal1 shapes
+  under 0.09 um² (M1.d): the lower gate bar of every one-finger 0.13 um device (0.08 um²) and both
+  strips of every 0.3 um wide device, which the gate bars hold to 0.22 um in height. Fix: the bar is
+  drawn out to 0.28 um inside the ring, and each strip of a 0.3 um device grows sideways to 0.415 um
+  under its via, 0.18 um from the ring and from the other strip.
+- **Shield tie too close to a widened strip.** The Metal1 run that ties the VSS shield line to the
+  outer NMOS rings was 0.2 um wide on a 0.16 um ring side and left 0.16 um to the widened drain strip
+  (M1.b). Fix: the run is as wide as the ring side.
