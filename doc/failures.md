@@ -368,3 +368,18 @@ ss_cold, -40 C.
   ss_cold, -40 °C in all five tries: the disabled circuit's operating point failed in gmin and source
   stepping after a first Newton pass from zero. Fix: `startup` starts at gmin stepping (`noopiter`), as
   `en_low` does. All five start-up points then found their operating point at once.
+
+## Ramp capacitor layout
+
+- **Dump resistor not seen.** The first EXTBlock added to Magic's GDS covered only the GatPoly that
+  touches the resistor body, but Magic writes the rppd body on PolyRes (128/0) alone and GatPoly only at
+  the two heads, so the body stayed bare and LVS found no rppd. Fix: EXTBlock is drawn over the body and
+  the heads together, grown by 0.18 um, as the kit's own cell has it.
+- **Small Metal1 and via pads.** The lower gate bar of a single-finger device at l = 0.13 um is 0.03 um²,
+  under Metal1's minimum area (M1.d, 0.09 um²), and the inner Metal3 and Metal4 pads of a via stack are
+  0.06 um², under 0.144 um² (Mn.d). Fix: in the ramp cell the bar is drawn out under the strips, and the
+  inner pads of every stack are 0.4 um square.
+- **Two wide lines side by side passed.** A wide-spacing check written as in the kit's deck (the metal
+  against its own wide parts, shielded) saw no space between two lines that are both wide, such as two
+  12 um plates 0.5 um apart on Metal1, because each wide part's edges lie on the metal's and shield the
+  space. Fix: the project's rule script runs that check unshielded.
