@@ -262,7 +262,7 @@ $(GDS)/core.gds: $(LAYOUT_TCL) layout/extblock.py
 	cd $(GDS) && $(MAGIC) $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 \
 	  || { tail -n 20 $(GDS)/magic.log; exit 1; }
 	test -s $(GDS)/core.raw.gds || { grep -i error $(GDS)/magic.log | head; exit 1; }
-	$(PYTHON) layout/extblock.py $(GDS)/core.raw.gds $@
+	$(PYTHON) layout/extblock.py $(GDS)/core.raw.gds --out $@
 
 gds: $(GDS)/core.gds
 
