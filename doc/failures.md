@@ -368,3 +368,18 @@ ss_cold, -40 C.
   ss_cold, -40 °C in all five tries: the disabled circuit's operating point failed in gmin and source
   stepping after a first Newton pass from zero. Fix: `startup` starts at gmin stepping (`noopiter`), as
   `en_low` does. All five start-up points then found their operating point at once.
+
+## Mirror layout
+
+- **Via4 on the MIM bottom plates.** The first cut reached each compensation capacitor's bottom plate
+  through a Via4 in the plate's margin outside the MIM, and Magic's rules refuse any Via4 that touches a
+  bottom plate (MIM.i). Fix: each plate has a Metal5 tab below its lower edge that holds the Via4.
+- **Metal1 area of the short switches.** A single finger of l=0.13 um from the kit generator has a bottom
+  gate bar of 0.51 x 0.16 um, and a strip of w=0.3 um holds 0.26 x 0.16 um of Metal1 even with its via
+  pad, both under the 0.09 um² of M1.d. Leaving out the bottom bar (botc 0) brought the gate within
+  0.3 um of the ring (pSD.i), so the bars stay. Fix: the bottom bar is drawn out to 0.18 um from the ring
+  sides, the drain pad of a 0.3 um strip is drawn out towards the left ring side, and the source strip,
+  which is the body, is joined to the right ring side in Metal1.
+- **N-well gaps between switches.** PMOS switch rings placed 1 um apart left 0.08 um between their
+  n-wells, under the 0.62 um of NW.b. Fix: the rings are 0.8 um apart, so the wells of one net merge, and
+  the X pull-ups keep more than 0.62 um of well space to the main row.
