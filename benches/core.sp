@@ -1,4 +1,6 @@
 agrin-tick timing core with its latch, fed from a bench current, duty of the two ramps
+.include $ROOT/ip/srlatch.spice
+.include $ROOT/ip/outbuf.spice
 
 * supply, and the reference current that the voltage-to-current stage gives
 * at code 28 (0.3 V over the trimmed string, 20 uA), sunk from the mirror's
