@@ -475,7 +475,8 @@ proc draw_mirror {} {
     mirror::drop X_R $xg [dict get $ch_gc X_R] $y
     mirror::track X_R $y $xg $cx0
     # The ref drain is PB. A VSS line runs between the output drain buses
-    # and the PB line below them.    lassign [dict get [dict get $casc R] dbus] cx0 cx1 y
+    # and the PB line below them.
+    lassign [dict get [dict get $casc R] dbus] cx0 cx1 y
     mirror::drop PB $xc $y $y_pb
     mirror::track PB $y_pb [dict get $trunk LPB] [dict get $trunk RPB]
     mirror::track VSS $y_shield [dict get $trunk LVSS] [dict get $trunk RVSS]
