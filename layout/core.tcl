@@ -150,18 +150,15 @@ proc draw_core {} {
     foreach x [list $vss_left $vdd_left $vss_right $vdd_right] {
         core::rail $x -2 $top 1.2
     }
-    core::tap [core::pin $compa VSS 0] $vss_left 1.2
-    core::tap [core::pin $compa VDD 0] $vdd_left 1.2
-    core::tap [core::pin $compb VSS 1] $vss_right 1.2
-    core::tap [core::pin $compb VDD 1] $vdd_right 1.2
-    core::tap [core::pin $capa VSS 0] $vss_left 1.2
-    core::tap [core::pin $capa VDD 0] $vdd_left 1.2
-    core::tap [core::pin $capb VSS 1] $vss_right 1.2
-    core::tap [core::pin $capb VDD 1] $vdd_right 1.2
-    core::tap [core::pin $mir VSS 0] $vss_left 1.2
-    core::tap [core::pin $mir VDD 0] $vdd_left 1.2
-    core::tap [core::pin $mir VSS 1] $vss_right 1.2
-    core::tap [core::pin $mir VDD 1] $vdd_right 1.2
+    # each cell's supply pads, left ones to the left rails, right ones to the right
+    foreach cell [list $compa $capa $mir] {
+        core::tap [core::pin $cell VSS 0] $vss_left 1.2
+        core::tap [core::pin $cell VDD 0] $vdd_left 1.2
+    }
+    foreach cell [list $compb $capb $mir] {
+        core::tap [core::pin $cell VSS 1] $vss_right 1.2
+        core::tap [core::pin $cell VDD 1] $vdd_right 1.2
+    }
 
     # switch lines of capacitor B down the channel between the capacitors
     set xchg [expr {$capw + $channel / 2.0 - 0.6}]

@@ -71,6 +71,17 @@ proc lay::label {layer x y text} {
     port make
 }
 
+# the kit's generator with the ring and gate bars described above, w per
+# finger; returns the ring's upper-right centre line {x1 y1}
+proc lay::generate {name type w l nf x0 y0} {
+    variable pitch_extra
+    lay::box_um $x0 $y0 $x0 $y0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
+        viasrc 0 viadrn 0 viagate 0 guard 1 conn_gates 1 \
+        gbc 1 gtc 0 topc 1 botc 1 full_metal 0
+    return [list [expr {$x0 + $nf * ($l + $pitch_extra) + 1.02}] [expr {$y0 + $w + 1.18}]]
+}
+
 # Place a MOS device. type is nmos or pmos, W the total width, nf the
 # fingers (w per finger is W/nf), (x0, y0) the lower-left centre line of its
 # ring. tie is 1 where the source is the body: each source strip then meets
@@ -87,12 +98,7 @@ proc lay::mos {name type W l nf x0 y0 {tie 1}} {
     variable bus_w
     set w [expr {double($W) / $nf}]
     set p [expr {$l + $pitch_extra}]
-    lay::box_um $x0 $y0 $x0 $y0
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
-        viasrc 0 viadrn 0 viagate 0 guard 1 conn_gates 1 \
-        gbc 1 gtc 0 topc 1 botc 1 full_metal 0
-    set x1 [expr {$x0 + $nf * $p + 1.02}]
-    set y1 [expr {$y0 + $w + 1.18}]
+    lassign [lay::generate $name $type $w $l $nf $x0 $y0] x1 y1
     set ys [expr {$y0 - $sbus_gap}]
     set yd [expr {$y0 - $dbus_gap}]
     # the via sits at the strip's lower end, or in its middle on a short strip

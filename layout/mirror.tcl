@@ -88,12 +88,7 @@ proc mirror::rise {net gx gy y {offsets {0 0.5 -0.5 1.0 -1.0 1.3 -1.3}}} {
 # the strip as drawn. Abutted units share ring sides without joining buses.
 proc mirror::unit {name type w l nf x0 y0 strips} {
     set p [expr {$l + $lay::pitch_extra}]
-    lay::box_um $x0 $y0 $x0 $y0
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
-        viasrc 0 viadrn 0 viagate 0 guard 1 conn_gates 1 \
-        gbc 1 gtc 0 topc 1 botc 1 full_metal 0
-    set x1 [expr {$x0 + $nf * $p + 1.02}]
-    set y1 [expr {$y0 + $w + 1.18}]
+    lassign [lay::generate $name $type $w $l $nf $x0 $y0] x1 y1
     set yv [expr {$y0 + 0.66 + min(0.105, ($w - 0.14) / 2.0)}]
     # The lone bottom bar of a short single finger and a 0.3 um strip hold
     # less than the Metal1 area (M1.d). The bar is drawn out towards the
