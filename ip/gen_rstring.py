@@ -16,8 +16,8 @@ UNITS = GROUPS * FINE
 
 # base resistor: rppd segments plus one rhigh for a near-zero TC at 27 C
 BASE_SEGMENTS = 8
-BASE_RPPD = {"w": 2.0, "l": 9.615}
-BASE_RHIGH = {"w": 4.0, "l": 1.845}
+BASE_RPPD = {"w": 2.0, "l": 9.29}
+BASE_RHIGH = {"w": 4.0, "l": 1.785}
 
 # unit: wide enough that the rppd heads (-950 ppm/K) cancel the body TC
 UNIT_RPPD = {"w": 4.0, "l": 1.565}

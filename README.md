@@ -92,7 +92,7 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 | block | file | circuit |
 |---|---|---|
 | V-to-I | `ip/vtoi_amp.spice` | two-stage Miller op-amp, PMOS inputs in their own well, NMOS follower in weak inversion |
-| string | `ip/rstring.spice` | rppd with an rhigh share, R0 = 0.742·Rn and 64 steps of 0.81 %, Kelvin sensed |
+| string | `ip/rstring.spice` | rppd with an rhigh share, R0 = 0.717·Rn and 64 steps of 0.81 %, Kelvin sensed |
 | start-up | `ip/startup.spice` | kicks the follower gate while no current flows, raises the no-current flag |
 | mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs |
 | capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch, 9 fF supply compensation from the reset line |
@@ -117,12 +117,15 @@ mismatch seeds), and the design-review benches (`make review`, or each of `mirro
 pushing), `make trim-check CORNER=C` (the trim search against full runs), `make crossings` (the blocks at
 the crossings of the corners) and `make por` for the power-on clear. A corner is one of tt, ss_cold and ff_hot, or its process name.
 `python3 -m meas.deck DECK --corner tt --process sf --temp -40 --vdd 1.2` runs the skewed processes (sf
-and fs) with typical resistors and capacitors. `make budget`, `make layout`, `make model` and
-`make datasheet` are not built yet and say so.
+and fs) with typical resistors and capacitors. `make layout` draws the core (`make gds`), measures it
+with the own rule script (`make rules`), runs `signoff run signoff/core.toml` (DRC, LVS, extraction and
+`core_duty`) and reruns `osc` at tt on the extracted core. `make layout-plot` writes `doc/layout.png`.
+`make budget`, `make model` and `make datasheet` are not built yet and say so.
 
-The project needs ngspice with the kit's OSDI models, Yosys with `read_slang`, Icarus Verilog, Python 3
-with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges
-every row of `signoff/agrin_tick.limits.toml`. Only a run that ends SIGNOFF PASS is signed off. Rows not
+The project needs ngspice with the kit's OSDI models, Yosys with `read_slang`, Icarus Verilog, Magic,
+netgen, KLayout, Python 3 with NumPy, pytest and the `klayout` module, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of `signoff/agrin_tick.limits.toml`
+and `signoff/core.limits.toml`. Only a run that ends SIGNOFF PASS is signed off. Rows not
 yet met, and parts not yet built, are listed in `signoff/pending` with their reasons, and CI prints that
 list.
 

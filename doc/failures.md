@@ -409,3 +409,14 @@ ss_cold, -40 C.
 - **N-well gaps between switches.** PMOS switch rings placed 1 um apart left 0.08 um between their
   n-wells, under the 0.62 um of NW.b. Fix: the rings are 0.8 um apart, so the wells of one net merge, and
   the X pull-ups keep more than 0.62 um of well space to the main row.
+
+## Drawn core
+
+- **Frequency low on the extracted core.** With the core drawn and extracted (capacitance only), code
+  28 ran at 15.71 MHz at tt against 16.11 MHz on the schematic without wire estimates, and the trim
+  search took codes 26, 5 and 53 at tt, ss_cold and ff_hot (`signoff sim signoff/agrin_tick.toml trim`),
+  which left ss_cold five codes from the end of the range. Each ramp carries about 14 fF of wiring, and
+  the mirror's and comparators' inner nodes more. Fix: R0 shortened by 3.4 % in `ip/gen_rstring.py`
+  (both its rppd segments and its rhigh piece, so its temperature coefficient is kept), about 0.717·Rn.
+  The same search then took codes 29, 8 and 56 (15.976, 16.037 and 15.955 MHz), and code 28 runs at
+  16.11 MHz at tt. The string-base fault was written again for the new lengths.
