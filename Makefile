@@ -10,8 +10,11 @@ REVIEW := build/review
 CTRL_PORTS := en clk nocur por_n trim coarse fine ready eni enib
 
 point_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
+# EXTRACTED=1 runs the whole-circuit targets on the extracted core
+EXTRACTED ?=
+VIEW_FLAG := $(if $(EXTRACTED),--extracted)
 check_corner = $(PYTHON) -m meas.deck --check --corner $(1)
-deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) --run $(4)
+deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) $(VIEW_FLAG) --run $(4)
 
 .PHONY: all rtl string typ point trim trim-check mc test logic pytest signoff review \
 	mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
@@ -43,23 +46,23 @@ string:
 typ:
 	$(call check_corner,tt)
 	$(MAKE) --no-print-directory rtl
-	$(PYTHON) -m meas.whole osc --corner tt --run $(RUN)/typ
+	$(PYTHON) -m meas.whole $(VIEW_FLAG) osc --corner tt --run $(RUN)/typ
 
 point:
 	$(call check_corner,$(CORNER))
 	$(MAKE) --no-print-directory rtl
-	$(PYTHON) -m meas.whole osc $(point_args) --run $(RUN)/point-$(CORNER)
+	$(PYTHON) -m meas.whole $(VIEW_FLAG) osc $(point_args) --run $(RUN)/point-$(CORNER)
 
 trim:
 	$(call check_corner,$(CORNER))
 	$(MAKE) --no-print-directory rtl
-	$(PYTHON) -m meas.whole trim --corner $(CORNER) --run $(RUN)/trim-$(CORNER)
+	$(PYTHON) -m meas.whole $(VIEW_FLAG) trim --corner $(CORNER) --run $(RUN)/trim-$(CORNER)
 
 # the search's code against full runs of the codes around it
 trim-check:
 	$(call check_corner,$(CORNER))
 	$(MAKE) --no-print-directory rtl
-	$(PYTHON) -m meas.whole trim-check --corner $(CORNER) --run $(RUN)/trim_check-$(CORNER)
+	$(PYTHON) -m meas.whole $(VIEW_FLAG) trim-check --corner $(CORNER) --run $(RUN)/trim_check-$(CORNER)
 
 mc:
 	$(call check_corner,$(CORNER))
@@ -130,7 +133,7 @@ en-low: $(foreach corner,$(EN_LOW_CORNERS),$(foreach state,$(EN_LOW_STATES),$(ca
 # the state is Q, then comparator A's output, then comparator B's
 $(REVIEW)/en_low-%/figures.txt: rtl
 	rm -rf $(@D) && mkdir -p $(@D)
-	$(PYTHON) -m meas.deck benches/review/en_low.sp --corner $(patsubst %-$(call en_low_state,$*),%,$*) \
+	$(PYTHON) -m meas.deck benches/review/en_low.sp $(VIEW_FLAG) --corner $(patsubst %-$(call en_low_state,$*),%,$*) \
 	  --param qstart=$(call en_low_bit,1,$*) --param seta=$(call en_low_bit,2,$*) \
 	  --param setb=$(call en_low_bit,3,$*) --run $(@D) > $@.part
 	mv $@.part $@
@@ -168,7 +171,7 @@ vref-impedance: $(foreach corner,tt ss_cold,$(foreach rsrc,$(VREF_SOURCES),$(REV
 
 $(REVIEW)/vref_impedance-%/figures.txt: rtl
 	rm -rf $(@D) && mkdir -p $(@D)
-	$(PYTHON) -m meas.whole osc --corner $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
+	$(PYTHON) -m meas.whole $(VIEW_FLAG) osc --corner $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
 	  --param rsrc=$(lastword $(subst -, ,$*)) --run $(@D) > $@.part
 	mv $@.part $@
 
@@ -181,7 +184,7 @@ en-fall: rtl
 
 duty-ends: rtl
 	status=0; for corner in ss_cold ff_hot; do for code in 0 63; do \
-	  $(PYTHON) -m meas.whole osc --corner $$corner --code $$code --run $(REVIEW)/duty-$$corner-$$code || status=1; \
+	  $(PYTHON) -m meas.whole $(VIEW_FLAG) osc --corner $$corner --code $$code --run $(REVIEW)/duty-$$corner-$$code || status=1; \
 	done; done; exit $$status
 
 # each block's bench, the loop benches and the trimmed whole circuit at the
@@ -210,8 +213,10 @@ crossings: $(foreach bench,$(CROSS_BENCHES),$(foreach point,$(CROSSINGS),$(CROSS
 $(CROSS)/%/figures.txt: rtl
 	rm -rf $(@D) && mkdir -p $(@D)
 	$(if $(filter osc,$(call cross_bench,$*)), \
-	  $(PYTHON) -m meas.whole trimmed $(crossing_$(call cross_point,$*)) --run $(@D), \
-	  $(PYTHON) -m meas.deck $(call cross_deck,$(call cross_bench,$*)) $(crossing_$(call cross_point,$*)) --run $(@D)) \
+	  $(PYTHON) -m meas.whole $(VIEW_FLAG) trimmed $(crossing_$(call cross_point,$*)) --run $(@D), \
+	  $(if $(filter lg_rcasc,$(call cross_bench,$*)), \
+	    $(PYTHON) -m meas.loops $(VIEW_FLAG) $(crossing_$(call cross_point,$*)) --run $(@D), \
+	    $(PYTHON) -m meas.deck $(call cross_deck,$(call cross_bench,$*)) $(crossing_$(call cross_point,$*)) --run $(@D))) \
 	  > $@.part
 	mv $@.part $@
 

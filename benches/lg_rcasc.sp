@@ -1,50 +1,31 @@
-regulated-cascode loop gains, output A and the reference side, each loaded as in the mirror
+regulated-cascode loop gains on the whole core, output A and the reference side
 
+* meas.loops writes core_open_a and core_open_r, two copies of the core with
+* one cascode gate each cut from its gain stage (ports GOUT, GIN, RAMPA added)
 vsupply vdd 0 {vdd}
 veni eni 0 {vdd}
 venib enib 0 0
 
 * the V-to-I follower is replaced by an ideal 20 uA sink, its value at code 28
-* two copies of the mirror, rebuilt from its own cells, each opened at one
-* gain-stage output; the zero-volt injection sources keep the dc path
-
-* copy A: output A opened between its gain stage and its cascode gate
-iref iin 0 20u
-xbias vdd 0 pb nb enib mirror_bias
-xref vdd 0 pb nb eni iin gref gref mirror_side
-rw_pb iin pb 5
-xouta vdd 0 pb nb eni outa gout gin mirror_side
-xoutb vdd 0 pb nb eni outb gb gb mirror_side
-xpbup pb eni vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cw_pb pb 0 10f
-cw_outa outa 0 5f
-cw_outb outb 0 5f
-vinj gin gout dc 0 ac 0
-iinj 0 gin dc 0 ac 0
-
-* copy R: the reference side opened between its gain stage and its cascode
-* gate, with its diode connection through PB left closed. The cascode gate
-* carries no dc current and lies outside the PB path, so the diode loop is
-* only a part of the load seen from the break and the cascode loop is read
-* alone. A break at PB or at the cascode drain reads both loops at once.
-iref_r iin_r 0 20u
-xbias_r vdd 0 pb_r nb_r enib mirror_bias
-xref_r vdd 0 pb_r nb_r eni iin_r gout_r gin_r mirror_side
-rw_pb_r iin_r pb_r 5
-xouta_r vdd 0 pb_r nb_r eni outa_r ga_r ga_r mirror_side
-xoutb_r vdd 0 pb_r nb_r eni outb_r gb_r gb_r mirror_side
-xpbup_r pb_r eni vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-cw_pb_r pb_r 0 10f
-cw_outa_r outa_r 0 5f
-cw_outb_r outb_r 0 5f
-vinj_r gin_r gout_r dc 0 ac 0
-iinj_r 0 gin_r dc 0 ac 0
+iref pb 0 20u
+iref_r pb_r 0 20u
+vrefc vrefc 0 0.3
 
 * ramp A charging, ramp B in reset, in both copies
-xcapa vdd 0 outa rampa vdd 0 tcap
-xcapb vdd 0 outb rampb 0 vdd tcap
-xcapa_r vdd 0 outa_r rampa_r vdd 0 tcap
-xcapb_r vdd 0 outb_r rampb_r 0 vdd tcap
+vcharge charge 0 {vdd}
+vlow low 0 0
+xopen_a vdd 0 pb vrefc eni enib charge low low charge set rst gout gin rampa core_open_a
+xopen_r vdd 0 pb_r vrefc eni enib charge low low charge set_r rst_r gout_r gin_r rampa_r core_open_r
+xsetload set_load set vdd 0 sg13g2_inv_1
+xrstload rst_load rst vdd 0 sg13g2_inv_1
+xsetload_r set_load_r set_r vdd 0 sg13g2_inv_1
+xrstload_r rst_load_r rst_r vdd 0 sg13g2_inv_1
+
+* the zero-volt injection sources keep the dc path across each cut
+vinj gin gout dc 0 ac 0
+iinj 0 gin dc 0 ac 0
+vinj_r gin_r gout_r dc 0 ac 0
+iinj_r 0 gin_r dc 0 ac 0
 
 * the ramp is held at its level through a choke, so that its capacitor still
 * loads the loop
@@ -53,7 +34,6 @@ lhold hold rampa 1
 lhold_r hold rampa_r 1
 
 .control
-save v(gout) v(gin) i(vinj) v(gout_r) v(gin_r) i(vinj_r)
 let pm_a_worst = 1000
 let pm_r_worst = 1000
 let ugf_a_worst = 0

@@ -47,11 +47,22 @@ def corner(name):
     raise DeckError(f"unknown corner '{name}'; the corners are {', '.join(table)} (or by process: {processes})")
 
 
+# "schematic", or "extracted" for the drawn cells' netlists that
+# signoff extract writes under build/extracted
+VIEW = {"name": "schematic"}
+
+
 def leaf_cells():
     with open(CONFIG, "rb") as handle:
         config = tomllib.load(handle)
     paths = []
     for cell in config.get("cell", []):
+        if VIEW["name"] == "extracted" and cell.get("layout"):
+            path = ROOT / "build" / "extracted" / f"{cell['name']}.spice"
+            if not path.exists():
+                raise DeckError(f"no extracted netlist {path}; run make gds and signoff extract signoff/core.toml core")
+            paths.append(path)
+            continue
         schematic = cell["schematic"]
         for name in [schematic] if isinstance(schematic, str) else schematic:
             path = ROOT / name
@@ -225,7 +236,10 @@ def main(argv=None):
     parser.add_argument("--passives", help="resistor and capacitor corner in place of the corner's own (typ, bcs, wcs)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, more .params")
     parser.add_argument("--run", help="run folder (default build/run/DECK-CORNER)")
+    parser.add_argument("--extracted", action="store_true", help="the drawn cells as extracted")
     args = parser.parse_args(argv)
+    if args.extracted:
+        VIEW["name"] = "extracted"
     if args.check or not args.deck:
         try:
             with_passives(with_process(corner(args.corner), args.process), args.passives)

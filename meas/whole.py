@@ -262,7 +262,10 @@ def main(argv=None):
     parser.add_argument("--passives", help="resistor and capacitor corner in place of the corner's own (typ, bcs, wcs)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, a .param of the osc deck")
     parser.add_argument("--run", help="run folder (default build/run/BENCH-CORNER)")
+    parser.add_argument("--extracted", action="store_true", help="the drawn cells as extracted")
     args = parser.parse_args(argv)
+    if args.extracted:
+        deck.VIEW["name"] = "extracted"
     try:
         if "SIGNOFF_HEADER" in os.environ:
             setting = Setting.from_signoff()

@@ -103,6 +103,32 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 | control | `rtl/osc_ctrl.sv` | string decoders, the enable that waits for the CLK fall, two-flop synchroniser, READY counter |
 | levels | `ip/core.spice`, `ip/agrin_tick.spice` | the core and the whole IP |
 
+## Layout
+
+The core (mirror, steering and reset switches, both capacitors, both comparators) is drawn in Magic by
+`layout/core.tcl`, which places one cell for each block. Each cell is drawn by its own script with the
+kit's device generators and the wiring procedures of `layout/lib.tcl`. Every MOS device has its own guard
+ring, sources run on Metal2 and drains on Metal3 under it, and the cells are joined on Metal3 and Metal4
+in the channels between them.
+
+| cell | script | placement |
+|---|---|---|
+| mirror | `layout/mirror.tcl` | main devices in one row of 12 fingers, A B R R B A, and gain stages in one row of 12 units, A B A B R R R R B A B A, each row with a dummy at both ends; each cascode in its own n-well on its X node; sinks and the bias diode in one row; the three compensation capacitors on top |
+| tcap | `layout/tcap.tcl` | the 2 pF capacitor over the switches and the dump resistor, whose VSS bottom plate screens them from the ramp; the 9 fF compensation beside it |
+| comp | `layout/comp.tcl` | input pair A B B A in one n-well on the tail, with a dummy at both ends; load pair side by side; a VSS line between the pair and the second stage |
+
+The mirror sits above the two capacitors and is centred on them, so that OUTA and OUTB reach them along
+mirror-image paths. The capacitors sit side by side in one orientation, each with its comparator below it
+and its ramp dropping straight into the comparator's input. The switch lines of capacitor B run down the
+channel between the capacitors, away from both ramps. The supply rails run on Metal3 at both sides, and
+the ports are on Metal4 at the left and bottom edges.
+
+Magic writes no EXTBlock layer over an rppd body, so `layout/extblock.py` adds it to the GDS that signoff
+reads. `layout/rules.py` measures LU.b and the wide-metal spacing rules on the GDS, with the values read
+from the kit's rule deck. `doc/layout.png` is drawn from the GDS by `layout/plot.py` (`make layout-plot`).
+
+![layout of the core](doc/layout.png)
+
 ## Use
 
 On a fresh machine with the tools below:
