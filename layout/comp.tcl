@@ -4,24 +4,11 @@ namespace eval comp {
     variable pad 0.6
 }
 
-# a via stack from metal a up to metal b at (x, y); the metals between the
-# cuts get a 0.39 um square so that they meet the minimum area
-proc comp::stack {a b x y} {
-    set layers {{} metal1 metal2 metal3 metal4 metal5}
-    for {set n $a} {$n < $b} {incr n} {
-        lay::via $n $x $y
-        if {$n > $a} {
-            lay::rect [lindex $layers $n] [expr {$x - 0.195}] [expr {$y - 0.195}] \
-                [expr {$x + 0.195}] [expr {$y + 0.195}]
-        }
-    }
-}
-
 # a Metal4 pin pad at (x, y) over a net on metal n, labelled as port name
 proc comp::pin {name n x y} {
     variable pad
     if {$n < 4} {
-        comp::stack $n 4 $x $y
+        lay::stack $n 4 $x $y
     }
     set h [expr {$pad / 2.0}]
     lay::rect metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -86,7 +73,7 @@ proc draw_comp {} {
 
     # tail bus, pair sources and rings
     lay::wire metal2 0.3 $xtail [expr {$yp - 0.55}] [expr {$px + 12.9}] [expr {$yp - 0.55}]
-    comp::stack 2 3 $xtail [expr {$yp - 0.55}]
+    lay::stack 2 3 $xtail [expr {$yp - 0.55}]
 
     # pair drains: n2 on the upper track, n1 below it
     set yn2 [expr {$yn + 5.2}]
@@ -115,7 +102,7 @@ proc draw_comp {} {
 
     # INN crosses the INP line once, at unit 2
     set yinn [expr {$yp + 7.1}]
-    comp::stack 1 3 $g2 $gy
+    lay::stack 1 3 $g2 $gy
     lay::wire metal3 0.2 $g2 $gy $g2 $yinn
     lay::wire metal3 0.3 $edge $yinn $xr $yinn
 
@@ -169,10 +156,10 @@ proc draw_comp {} {
     lay::wire metal1 0.3 [lindex $gl1 0] [lindex $gl1 1] [lindex $gl2 0] [lindex $gl2 1]
     lay::wire metal3 0.2 [lindex $gl1 0] $yn1 [lindex $gl1 0] [lindex $gl1 1]
     lay::via 2 [lindex $gl1 0] $yn1
-    comp::stack 1 3 {*}$gl1
+    lay::stack 1 3 {*}$gl1
     lay::wire metal3 0.2 [lindex $ggain 0] $yn2 [lindex $ggain 0] [lindex $ggain 1]
     lay::via 2 [lindex $ggain 0] $yn2
-    comp::stack 1 3 {*}$ggain
+    lay::stack 1 3 {*}$ggain
 
     # VSS line between the pair's tracks and the second stage, tied to the
     # outer NMOS rings, so that INP never runs next to x or OUT
@@ -238,7 +225,7 @@ proc draw_comp {} {
     lay::wire metal3 0.2 $xx $ydp $xx $yx
     lay::via 2 $xx $yx
     lay::wire metal2 0.3 $xx $yx [lindex [dict get $n outn gate] 0] $yx
-    comp::stack 1 2 {*}[dict get $n outn gate]
+    lay::stack 1 2 {*}[dict get $n outn gate]
     lassign [dict get $p outp gate] gx gy
     lay::via 2 $xx $gy
     lay::wire metal2 0.3 $xx $gy $gx $gy
@@ -254,13 +241,13 @@ proc draw_comp {} {
     lassign [dict get $p offx gate] gx gy
     lay::via 2 $gx $yeni
     lay::wire metal3 0.2 $gx $yeni $gx $gy
-    comp::stack 1 3 $gx $gy
+    lay::stack 1 3 $gx $gy
 
     # ENIB down the right side to the PMOS of the enable inverter
     lassign [dict get $p enip gate] gx gy
     lay::via 2 $xenib $yenib
     lay::wire metal3 0.2 $xenib $yenib $xenib $gy
-    comp::stack 1 3 $gx $gy
+    lay::stack 1 3 $gx $gy
 
     # OUT down to the bottom edge
     set yout [expr {$comp::pad / 2.0 + 0.05}]

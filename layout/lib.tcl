@@ -58,10 +58,15 @@ proc lay::via {n x y} {
     lay::rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# vias from metal a up to metal b at (x, y)
+# vias from metal a up to metal b at (x, y); the metals between the cuts
+# get a 0.39 um square so that they meet the minimum area (0.144 um2)
 proc lay::stack {a b x y} {
+    set names {{} metal1 metal2 metal3 metal4 metal5}
     for {set n $a} {$n < $b} {incr n} {
         lay::via $n $x $y
+        if {$n > $a} {
+            lay::rect [lindex $names $n] [expr {$x - 0.195}] [expr {$y - 0.195}] [expr {$x + 0.195}] [expr {$y + 0.195}]
+        }
     }
 }
 

@@ -32,15 +32,6 @@ proc tcap::join_buses {x sbus_from dbus_to ys yd} {
     lay::wire metal3 0.3 $dbus_to $yd $x $yd
 }
 
-# a via stack whose inner metals are widened to their minimum area
-proc tcap::stack {a b x y} {
-    set names {{} metal1 metal2 metal3 metal4 metal5}
-    lay::stack $a $b $x $y
-    for {set n [expr {$a + 1}]} {$n < $b} {incr n} {
-        lay::rect [lindex $names $n] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-}
-
 # The lower gate bar of a single finger is too small for Metal1's minimum
 # area, so it is drawn out under the strips, 0.21 um from them and 0.18 um
 # from the ring.
@@ -140,7 +131,7 @@ proc draw_tcap {} {
     set vss_x [expr {[dict get $reset right] + 0.77}]
     lay::wire metal2 0.3 [dict get $reset right] $ys [expr {$vss_x + 0.15}] $ys
     lay::rect metal5 [expr {$vss_x - 0.2}] 1.3 [expr {$vss_x + 0.2}] [expr {$cap_y + 0.1}]
-    tcap::stack 2 5 $vss_x 1.5
+    lay::stack 2 5 $vss_x 1.5
     # VSS line between the switch lines and the ramp devices
     lay::wire metal2 0.3 $vss_x $ys $vss_x $shield_y
     lay::wire metal2 0.3 [expr {[dict get $charge left] - 0.4}] $shield_y $vss_x $shield_y
@@ -156,9 +147,9 @@ proc draw_tcap {} {
     # pins
     set pins [dict create]
     dict lappend pins CHG [tcap::pad CHG 0.3 $chg_y]
-    tcap::stack 2 4 0.3 $chg_y
+    lay::stack 2 4 0.3 $chg_y
     dict lappend pins RST [tcap::pad RST 0.3 $rst_y]
-    tcap::stack 2 5 0.3 $rst_y
+    lay::stack 2 5 0.3 $rst_y
     # Metal5 tab of the compensation plate down onto the RST pad
     lay::rect metal5 0 [expr {$rst_y - 0.3}] 0.6 [expr {$push_y + 0.1}]
 
@@ -175,7 +166,7 @@ proc draw_tcap {} {
     # VSS left: to the resistor's upper head, which is tied to the rings
     set vss_left_y [lindex $res_high 1]
     dict lappend pins VSS [tcap::pad VSS 0.3 $vss_left_y]
-    tcap::stack 2 4 0.3 $vss_left_y
+    lay::stack 2 4 0.3 $vss_left_y
     lay::wire metal2 0.3 0.3 $vss_left_y [lindex $res_high 0] $vss_left_y
     # VSS right: a Metal5 tab of the bottom plate
     set right_x [expr {$cap_right + 0.35}]
@@ -186,7 +177,7 @@ proc draw_tcap {} {
     # VDD has no device here; its pads are joined across the cell
     foreach x [list 0.3 $right_x] {
         dict lappend pins VDD [tcap::pad VDD $x 34]
-        tcap::stack 2 4 $x 34
+        lay::stack 2 4 $x 34
     }
     lay::wire metal2 0.3 0.3 34 $right_x 34
 
