@@ -167,18 +167,20 @@ def figures(text):
     return found
 
 
-# step ceiling and integration method of each try
-TRIES = (("1n", "trap"), ("0.7n", "trap"), ("0.5n", "trap"), ("1n", "gear"), ("0.5n", "gear"))
+# step ceiling and integration method of each try; Gear comes first because
+# with the extracted core the trapezoidal rule stopped at comparator edges
+# in 41 of 175 whole-circuit runs, each of which ran with Gear
+TRIES = (("1n", "gear"), ("0.7n", "gear"), ("0.5n", "gear"), ("1n", "trap"), ("0.5n", "trap"))
 
 
 def tries(folder, text, timeout=3600):
     """Run a deck in folder and return ngspice's output.
 
-    ngspice sometimes stops at a switching edge of the whole circuit with
-    "timestep too small" (a MOS device with drain and source on one node is
-    involved, see doc/failures.md), and the same deck runs with another step
-    ceiling or method. Such a run is repeated with the next try, and each try
-    keeps its own deck and log. A deck without a tran line runs once.
+    ngspice has stopped at switching edges of the whole circuit with
+    "timestep too small" (see doc/failures.md), and such a deck ran with
+    another step ceiling or method. A stopped run is repeated with the next
+    try, each try keeps its own deck and log, and CI counts the repeats. A
+    deck without a tran line runs once.
     """
     folder = Path(folder)
     title, _, body = text.partition("\n")

@@ -57,7 +57,7 @@ def test_stopped_run_is_repeated_with_the_next_try(tmp_path, monkeypatch):
     fake = FakeNgspice([STOPPED, "freq = 16\n"])
     monkeypatch.setattr(deck.subprocess, "run", fake)
     assert deck.tries(tmp_path, DECK) == "freq = 16\n"
-    assert "tran 1n 400n" in fake.decks[0] and "method=trap" in fake.decks[0]
+    assert "tran 1n 400n" in fake.decks[0] and "method=gear" in fake.decks[0]
     assert "tran 0.7n 400n" in fake.decks[1]
     assert (tmp_path / "run.log").read_text() == STOPPED
     assert (tmp_path / "run1.log").exists()
@@ -77,7 +77,7 @@ def test_every_try_stopped_fails(tmp_path, monkeypatch):
     with pytest.raises(deck.DeckError):
         deck.tries(tmp_path, DECK)
     assert len(fake.decks) == len(deck.TRIES)
-    assert "method=gear" in fake.decks[-1]
+    assert "method=trap" in fake.decks[-1]
 
 
 def test_skewed_process_keeps_typical_passives(tmp_path):

@@ -420,3 +420,16 @@ ss_cold, -40 C.
   (both its rppd segments and its rhigh piece, so its temperature coefficient is kept), about 0.717·Rn.
   The same search then took codes 29, 8 and 56 (15.976, 16.037 and 15.955 MHz), and code 28 runs at
   16.11 MHz at tt. The string-base fault was written again for the new lengths.
+- **Repeats after "timestep too small" with the extracted core.** The first clean-clone CI run with the
+  extracted core (commit e09e1a2) repeated 41 of its 175 whole-circuit run folders, against 3 of 172 on
+  the schematic: 12 of the 16 mismatch samples of `osc` at tt, most `range` and `push` points, and
+  five start-up points. Each stop came at a comparator edge with the step at 1.25e-21 s, ngspice naming
+  the bench's first nodes (VREF, EN), as it does when the solution holds NaN. On one stopped deck (tt,
+  sample 4) the run went through with the schematic core, with the extracted core's coupling
+  capacitors left out, and with only its capacitors to the rails or only its floating ones, but not
+  with either half of the floating ones, nor with the end dummies left out, nor with ideal resistors in
+  place of the VREF filter's rhigh or of the op-amp's zero resistor, nor with `itl4`, `xmu` or `gmin`
+  changed. The stop moves with every small change of the netlist, so no one element is its cause.
+  Every one of the 40 stopped decks ran at the first try with Gear at the same 1 ns step ceiling. Fix:
+  every whole-circuit run starts with Gear (`meas/deck.py`), and the trapezoidal rule is kept for the
+  last two tries.
