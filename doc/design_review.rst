@@ -57,14 +57,19 @@ Findings
      - ``range`` takes its code from two 27 °C runs, frequency runs start from ``.ic`` and measure 4
        periods, faults aim at short benches.
      - Timed in ``doc/ci_time.md``: one ``osc`` run takes 41 s at tt and 39 s at ss_cold with a 1 ns step
-       ceiling, and the whole of ``.ci/run`` on a clean clone took 17 min 24 s on 8 cores. The faults,
-       the model, the logic flow and the extracted core are not built yet.
+       ceiling, and the whole of ``.ci/run`` on a clean clone took 17 min 24 s on 8 cores. With the
+       extracted core and the faults it took 20 min 41 s and 147.5 CPU-minutes at commit 33fe909. The
+       model and the logic flow are not built yet.
    * - R5
      - The locked rows did not reach the extracted core.
      - serious
      - Once drawn, the core is listed with its layout key, and ``signoff/core.toml`` runs DRC, LVS and
        extraction on it.
-     - Not built yet: the core is not drawn. Listed in ``signoff/pending`` (``layout_core``).
+     - The core is drawn (``layout/core.tcl``) and listed with its layout key, so the whole-circuit
+       rows, ``lg_vtoi`` (the whole core as its load) and ``lg_rcasc`` (both loops opened inside the
+       core's netlist) simulate its extracted netlist. ``jitter`` (stretch) keeps the schematic mirror and
+       comparator. CI at commit 33fe909: ``signoff/core.toml`` SIGNOFF PASS with no DRC violation, 77
+       devices and 12 ports matched, ``core_duty`` 49.65 to 49.82 %. Met.
    * - R6
      - READY is not cleared at power-up with EN high, and stays high when CLK stops.
      - serious
@@ -141,7 +146,7 @@ Findings on the first cut and on plan revision 3
 
 The first transistor-level cut was reviewed with its netlists, decks, a clean-clone CI run and waveforms
 of the whole circuit (R15 to R22), and plan revision 3 by hand calculation (R23 to R28). Every figure is
-from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` recorded in
+from the schematic unless it names the extracted core. Figures named "CI" come from the clean-clone ``.ci/run`` recorded in
 ``doc/ci_time.md``, the others from the make target or ``signoff sim`` run named.
 
 .. list-table::
@@ -177,16 +182,19 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
      - serious
      - ``trim``, ``range`` and ``push`` share one search (``meas.whole.search``).
      - ``range``, ``push`` and ``trim`` took the same code at each corner, 28, 7 and 55 at tt, ss_cold and
-       ff_hot in CI at commit e01e95c (56 at ff_hot in ``signoff sim`` runs before the mirror change). ``make trim-check``: the search and a search of full runs around it
+       ff_hot in CI at commit e01e95c, and 29, 8 and 56 on the extracted core at commit 33fe909 (56 at ff_hot in ``signoff sim`` runs before the mirror change). ``make trim-check``: the search and a search of full runs around it
        both take 28 at tt (16.0272 MHz), 7 at ss_cold (16.0423 MHz) and 55 at ff_hot (16.0518 and
        16.0519 MHz) after the mirror change. ``tests/test_trim.py`` checks the search against made-up
        strings. Met.
    * - R18
      - The reference side's regulated-cascode loop was not in ``pm_rcasc``.
      - serious
-     - ``lg_rcasc`` breaks output A and the reference side, each at its own gain-stage output.
-     - ``lg_rcasc`` (``signoff sim``), worst of both sides: 81.6, 83.6 and 78.6° at 12.4, 10.7 and
-       14.5 MHz with 33.3, 31.5 and 34.4 dB at tt, ss_cold and ff_hot. Met.
+     - ``lg_rcasc`` breaks output A and the reference side, each at its own gain-stage output. Since the
+       core is drawn, ``meas/loops.py`` opens both loops inside a copy of the core's own netlist.
+     - ``lg_rcasc`` (``signoff sim``) on the schematic blocks, worst of both sides: 81.6, 83.6 and 78.6°
+       at 12.4, 10.7 and 14.5 MHz with 33.3, 31.5 and 34.4 dB at tt, ss_cold and ff_hot. On the
+       extracted core (CI at commit 33fe909): 81.9, 83.6 and 77.3° (the reference side at ff_hot) with
+       33.3, 31.5 and 34.4 dB. Met.
    * - R19
      - Whole-circuit runs stop at switching edges.
      - moderate
@@ -197,8 +205,10 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
        at comparator edges at a rate of about one run in ten, and one ff_hot deck ran with ideal
        resistors in place of the VREF filter's rhigh (``doc/failures.md``). The benches that start with
        EN high hold the power-on clear released while the operating point is found, which it otherwise
-       lacks at ss_cold. **Open**: repeats remain, counted in CI (five tries, the last two with Gear), 3 of 172
-       run folders in the CI run at commit e01e95c.
+       lacks at ss_cold. With the extracted core the trapezoidal rule stopped in 41 of 175 run folders
+       (CI at commit e09e1a2), and each of the 40 run again with Gear went through, so every run now starts
+       with Gear. **Open**: repeats remain, counted in CI, 2 of 175 run folders in the CI run at commit
+       33fe909 (3 of 172 at e01e95c, with the trapezoidal rule first, on the schematic).
    * - R20
      - The mirror device's VSD passes 0.40 V during the period at ss_cold.
      - minor
@@ -216,8 +226,9 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
      - minor
      - The cheaper search, start-up runs stopped at 1.1 µs, and a timed CI run at the end of each issue.
      - ``.ci/run`` prints its wall time and CPU-minutes at its end: 17 min 24 s and 117.2 CPU-minutes on
-       8 cores on a clean clone at commit e01e95c (``doc/ci_time.md``), within the aim so far. The
-       extracted core, the model and the logic flow are still to be added.
+       8 cores on a clean clone at commit e01e95c (``doc/ci_time.md``), and 20 min 41 s and
+       147.5 CPU-minutes at commit 33fe909 with the extracted core and the layout fault, within the aim
+       so far. The model and the logic flow are still to be added.
    * - R23
      - The power-on clear cannot see an absent or late VREF.
      - serious
@@ -233,13 +244,17 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
        sense device on the wrong node (fails ``spec:startup``), both in blocks that stay schematic.
      - ``[[fault]]`` entries in ``signoff/agrin_tick.toml``. CI at commit e01e95c: both caught
        (``function_typ`` 14.93 MHz with the string fault, no first edge at three start-up points with
-       the sense fault). Met. The logic fault comes with the logic bench.
+       the sense fault), and again at commit 33fe909 on the extracted core (15.02 MHz). The layout fault
+       (a via left out of the mirror) fails ``lvs`` in ``signoff/core.toml``. Met. The logic fault comes
+       with the logic bench.
    * - R25
      - The CI table left out the extracted core's factor.
      - serious
      - The cheaper search and a timed whole run with a first extracted core before the layout lands.
-     - The search costs 4 run equivalents a point (``make trim-check``). The core is not drawn yet, so the
-       timed run with an extracted core is still to come (``layout_core`` in ``signoff/pending``).
+     - The search costs 4 run equivalents a point (``make trim-check``). The first whole run with the
+       extracted core (CI at commit e09e1a2) took 22 min 48 s and 150.3 CPU-minutes on 8 cores, 41 of
+       its 175 run folders repeated; with Gear first (commit 33fe909) 20 min 41 s and 147.5 CPU-minutes
+       (``doc/ci_time.md``). Met.
    * - R26
      - The power-on detector alone could exceed the disabled-current budget.
      - minor
@@ -252,13 +267,17 @@ from the schematic. Figures named "CI" come from the clean-clone ``.ci/run`` rec
      - 0.04 ns each for the comparator and for the latch with drivers, 0.105 ns in all.
      - ``make push-terms`` at ss_cold, -40 °C: comparator 0.099 ns and latch with drivers 0.099 ns,
        against 0.04 ns each, but the signed compensation brings the sum to 0.012 ns. The whole circuit
-       meets 1.5 %/V (R15). The terms stand as measured. The extracted core is not drawn yet.
+       meets 1.5 %/V (R15). The terms stand as measured. On the extracted core ``push`` reads +1.61 %/V
+       at ss_cold, -40 °C (CI at commit 33fe909), above the 1.5 %/V target of the schematic and within the
+       locked ±2 %/V.
    * - R28
      - Trim quantisation at the slow corner exceeds its allocation.
      - minor
      - ±0.50 % allocated.
      - With R0 shorter the trimmed code at ss_cold is 7, where one step is 1.0 % of R, so the
-       quantisation is at most ±0.50 %. ``trim`` at ss_cold: 16.049 MHz (+0.31 %). Met.
+       quantisation is at most ±0.50 %. ``trim`` at ss_cold: 16.049 MHz (+0.31 %). On the extracted
+       core, with R0 re-centred, the code at ss_cold is 8 and ``trim`` gives 16.037 MHz (+0.23 %,
+       ``signoff sim``). Met.
 
 Runs of the whole circuit
 -------------------------
@@ -292,6 +311,14 @@ the try that ran is named.
        at commit 5977d77). **Missed**: READY rises below the power-on threshold in that case. Before the
        latch waited for the clear, CLK never started with VREF late or, at ff_hot, at a quarter of VDD
        (``doc/failures.md``).
+   * - ``power_ramp``, 10 µs, EN tied high, extracted core (``make power-ramp EXTRACTED=1``)
+     - ss_cold, ff_hot
+     - 16 CLK edges before READY in every case with a clock. VREF present: READY at 10.15 µs from a first
+       edge at 9.03 µs (ss_cold) and at 8.02 µs from 7.27 µs (ff_hot). VREF 2 µs late: 13.50 and
+       13.04 µs. VREF at 0 V: no clock, READY low. VREF at a quarter of VDD: READY at 7.76 and 5.10 µs,
+       at a supply of 0.839 and 0.990 V. Every run at its first try, with Gear (commit 33fe909).
+       **Missed** at ss_cold as on the schematic: READY below the power-on threshold (about 0.92 V) with
+       VREF at a quarter of VDD.
    * - ``power_ramp``, 1 ms, EN tied high
      - ss_cold, ff_hot
      - Not finished. Without repeats both runs stopped with "timestep too small", at 0.33 ms (ff_hot) and

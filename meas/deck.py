@@ -168,8 +168,8 @@ def figures(text):
 
 
 # step ceiling and integration method of each try; Gear comes first because
-# with the extracted core the trapezoidal rule stopped at comparator edges
-# in 41 of 175 whole-circuit runs, each of which ran with Gear
+# with the extracted core the trapezoidal rule stopped in 41 of 175
+# whole-circuit runs, and each of the 40 run again with Gear went through
 TRIES = (("1n", "gear"), ("0.7n", "gear"), ("0.5n", "gear"), ("1n", "trap"), ("0.5n", "trap"))
 
 

@@ -32,76 +32,47 @@ the reference included, has its own common-source gain stage that holds the mirr
 
 ## Results
 
-Every figure comes from the schematic (sg13_lv transistors, the kit's resistors and capacitors, junction
-areas and estimated wire loads, the logic synthesised to kit cells) in the `signoff run` named beside it.
-The core is not drawn yet, so the column for the extracted core is empty and every locked row still
-simulates the schematic.
+The core (mirror, steering and reset switches, both capacitors and both comparators) is drawn and every
+locked row of `signoff/agrin_tick.toml` simulates its extracted netlist (capacitance only), with the
+rest of the IP as schematic (sg13_lv transistors, the kit's resistors and capacitors, junction areas
+and estimated wire loads, the logic synthesised to kit cells). The extracted column comes from
+`.ci/run` on a clean clone at commit 33fe909. Its `signoff run signoff/agrin_tick.toml` covers the three
+corners (tt: 1.2 V, 27 °C; ss_cold: ss with res and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and
+cap bcs, 1.32 V, 125 °C), the points each row names, and 16 fixed mismatch seeds at tt. The schematic
+column is the clean-clone run at commit e01e95c, before the core was drawn and R0 re-centred.
 
-The figures below come from `.ci/run` on a clean clone at commit e01e95c, whose
-`signoff run signoff/agrin_tick.toml` covers the three corners (tt: 1.2 V, 27 °C; ss_cold: ss with res
-and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and cap bcs, 1.32 V, 125 °C), the points each row names,
-and 16 fixed mismatch seeds at tt.
-
-| row | limit | schematic | extracted core | status |
+| row | limit | schematic (e01e95c) | extracted core (33fe909) | status |
 |---|---|---|---|---|
-| function_typ: frequency at code 28, tt | 15.2 to 16.8 MHz | 16.03 MHz | not drawn | met |
-| function: frequency at code 28, each corner | 12 to 21 MHz | 13.22 (ss_cold) to 19.72 MHz (ff_hot) | not drawn | met |
-| freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 16.025 MHz at code 28 (+0.16 %) | not drawn | met |
-| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.34 to +0.54 % | not drawn | met |
-| freq_range_1pct (stretch) | ±1 % | -0.34 to +0.54 % | not drawn | met |
-| pushing at -40 and 125 °C | ±2 %/V | +0.09 to +1.24 %/V | not drawn | met |
-| duty | 45 to 55 % | 49.63 to 49.77 % | not drawn | met |
-| duty_mismatch, 16 seeds | 45 to 55 % | 47.94 to 52.17 % | not drawn | met |
-| startup: first full-swing edge after EN | at most 1000 ns | 166 to 279 ns | not drawn | met |
-| pm_vtoi | at least 55° | 84.0 to 91.7° | not drawn | met |
-| pm_rcasc, worst of output A and the reference side | at least 55° | 78.6 to 83.6° | not drawn | met |
-| idd at tt | at most 400 µA | 191.3 µA | not drawn | met |
-| jitter (stretch), estimate from .noise | at most 20 ps rms | 49.9 to 52.8 ps | not drawn | missed |
-| faults string_base and startup_sense | each fails its row | 14.93 MHz, and no first edge at three start-up points | | both caught |
+| function_typ: frequency at code 28, tt | 15.2 to 16.8 MHz | 16.03 MHz | 16.11 MHz | met |
+| function: frequency at code 28, each corner | 12 to 21 MHz | 13.22 to 19.72 MHz | 13.31 (ss_cold) to 19.82 MHz (ff_hot) | met |
+| freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 16.025 MHz at code 28 | 15.978 MHz at code 29 (-0.14 %) | met |
+| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.34 to +0.54 % | -0.48 to +0.40 % | met |
+| freq_range_1pct (stretch) | ±1 % | -0.34 to +0.54 % | -0.48 to +0.40 % | met |
+| pushing at -40 and 125 °C | ±2 %/V | +0.09 to +1.24 %/V | +0.02 to +1.61 %/V | met |
+| duty | 45 to 55 % | 49.63 to 49.77 % | 49.64 to 49.77 % | met |
+| duty_mismatch, 16 seeds | 45 to 55 % | 47.94 to 52.17 % | 48.69 to 50.87 % | met |
+| startup: first full-swing edge after EN | at most 1000 ns | 166 to 279 ns | 167 to 278 ns | met |
+| pm_vtoi, the whole core as the load | at least 55° | 84.0 to 91.7° | 82.0 to 91.1° | met |
+| pm_rcasc, worst of output A and the reference side | at least 55° | 78.6 to 83.6° | 77.3 to 83.6° | met |
+| idd at tt | at most 400 µA | 191.3 µA | 197.0 µA | met |
+| jitter (stretch), estimate from .noise | at most 20 ps rms | 49.9 to 52.8 ps | 48.4 to 51.4 ps (schematic mirror and comparator) | missed |
+| core_duty, drawn core with its latch (`signoff/core.toml`) | 45 to 55 % | | 49.65 to 49.82 % | met |
+| DRC, LVS of the drawn core (`signoff/core.toml`) | none, match | | no violation, 77 devices and 12 ports match | met |
+| own rules LU.b and wide-metal spacing (`make rules`) | none | | no violation | met |
+| faults string_base, startup_sense (`agrin_tick.toml`) | each fails its row | 14.93 MHz, no first edge at three start-up points | 15.02 MHz, no first edge at three start-up points | both caught |
+| fault mirror_via (`core.toml`) | fails lvs | | caught | caught |
 | model, logic_bench, logic_reset, slack_setup, slack_hold, route_clean | | | | not built yet |
-| core_duty (`signoff/core.toml`) | | | not drawn | not built yet |
 
 `trim`, `range` and `push` share one trim search, which takes the same code in each bench at a corner
-(28, 7 and 55 at tt, ss_cold and ff_hot). `make trim-check` shows that it picks the code of a search of full
-runs at each corner. In this run 3 of the 172 whole-circuit run folders held a repeat after "timestep too small"
-(printed at the end of the sign-off). Pushing is positive at every point: the comparator and latch delays
-fall as the supply rises, and the 9 fF compensation in `tcap` takes most of that back. The jitter
-estimate is dominated by the charging current's noise and the comparator's input noise. The figures of
-the design-review benches are in `doc/design_review.rst`, those of the power-on clear there and in
-`doc/failures.md`.
-
-## Ports
-
-| port | direction | description |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V and ground |
-| EN | input | high to run. Low gives zero current, CLK low and READY low. A falling EN takes effect at the next CLK fall |
-| VREF | input | 0.3 V reference, filtered on the IP. The testbenches drive it from 10 kΩ |
-| T5 to T0 | input | trim code, static |
-| CLK | output | full-swing clock into 50 fF and one kit cell input. It starts once the power-on clear releases (supply above about 0.92 V with VREF present) and stops while the clear is asserted |
-| READY | output | rises on the 16th CLK cycle after EN. Cleared while EN is low, while no current flows, and while the power-on clear is asserted |
-
-## Blocks
-
-Each block is a hand-written SPICE subcircuit in `ip/`, with the reason for each size beside its device.
-`ip/rstring.spice` is written by `ip/gen_rstring.py`, and `build/rtl/osc_ctrl.spice` by Yosys and
-`rtl/spice_netlist.py` from `rtl/osc_ctrl.sv`. `design/size.py` prints each device's inversion level,
-gm/ID and VDS(sat) from the all-region inversion-level model, for the devices listed in
-`design/devices/`.
-
-| block | file | circuit |
-|---|---|---|
-| V-to-I | `ip/vtoi_amp.spice` | two-stage Miller op-amp, PMOS inputs in their own well, NMOS follower in weak inversion |
-| string | `ip/rstring.spice` | rppd with an rhigh share, R0 = 0.717·Rn and 64 steps of 0.81 %, Kelvin sensed |
-| start-up | `ip/startup.spice` | kicks the follower gate while no current flows, raises the no-current flag |
-| mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs |
-| capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch, 9 fF supply compensation from the reset line |
-| comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
-| latch | `ip/srlatch.spice` | reset-dominant latch, held reset while disabled or while the power-on clear is asserted, reset winning when both comparator outputs are active, one make-before-break driver pair a capacitor |
-| buffer | `ip/outbuf.spice` | two inverters |
-| power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good above 0.92 V) and VREF against a lower tap (VREF present), a self-biased detector below them, a NOR of the three, and a clamp on READY |
-| control | `rtl/osc_ctrl.sv` | string decoders, the enable that waits for the CLK fall, two-flop synchroniser, READY counter |
-| levels | `ip/core.spice`, `ip/agrin_tick.spice` | the core and the whole IP |
+(29, 8 and 56 at tt, ss_cold and ff_hot on the extracted core). `make trim-check` shows that it picks
+the code of a search of full runs at each corner (run on the schematic). In the run at 33fe909, 2 of the
+175 whole-circuit run folders held a repeat after "timestep too small" (printed at the end of the
+sign-off). Pushing is positive at every point: the comparator and latch delays fall as the supply rises,
+and the 9 fF compensation in `tcap` takes most of that back. On the extracted core the worst point,
+ss_cold at -40 °C, rose from 1.24 to 1.61 %/V, above the 1.5 %/V design target of the schematic. The
+jitter estimate is dominated by the charging current's noise and the comparator's input noise. The
+figures of the design-review benches are in `doc/design_review.rst`, those of the power-on clear there
+and in `doc/failures.md`.
 
 ## Layout
 
@@ -126,6 +97,10 @@ the ports are on Metal4 at the left and bottom edges.
 Magic writes no EXTBlock layer over an rppd body, so `layout/extblock.py` adds it to the GDS that signoff
 reads. `layout/rules.py` measures LU.b and the wide-metal spacing rules on the GDS, with the values read
 from the kit's rule deck. `doc/layout.png` is drawn from the GDS by `layout/plot.py` (`make layout-plot`).
+
+The drawn core covers 16 267 µm² and carries 734 fF of extracted wiring capacitance (signoff's
+`core.area_um2` and `core.wiring_fF` in the clean-clone CI run at 33fe909). In `signoff extract` of
+the same layout the ramps carry 14.02 and 14.10 fF of wiring, of which 10.37 fF on each is to VSS.
 
 ![layout of the core](doc/layout.png)
 

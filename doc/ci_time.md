@@ -51,3 +51,21 @@ small". The run before it, at commit c182baf, took 19 min 53 s and 133.3 CPU-min
 start-up point to an unsolved operating point (`doc/failures.md`). At 117 CPU-minutes a 2-core machine
 needs about an hour. The extracted core (budgeted at 1.5 times a schematic run), the model and the
 logic flow are not in the run yet.
+
+## The drawn core
+
+`make test` now draws the core in Magic (about 2 s), runs the own rule script and the unit tests, and
+then `signoff run` on both configurations. Every whole-circuit row of `signoff/agrin_tick.toml`
+simulates the extracted core, whose 164 devices and 271 wiring capacitors replace the schematic's 77
+devices. `signoff/core.toml` (DRC, LVS, extraction, `core_duty` at three corners and the layout fault)
+takes about 20 s.
+
+| clean-clone `.ci/run` | wall time | CPU-minutes | repeated run folders |
+|---|---|---|---|
+| commit e09e1a2, trapezoidal rule first | 22 min 48 s | 150.3 | 41 of 175 |
+| commit 33fe909, Gear first | 20 min 41 s | 147.5 | 2 of 175 |
+
+Both ran on 8 cores with an empty HOME, and the figures are those `.ci/run` printed at its end. In the
+run at 33fe909 the rows of `signoff/agrin_tick.toml` took 1104 s and its faults 117 s. At 148
+CPU-minutes a 2-core machine needs about 75 minutes, within CI's 120-minute limit, and the aim of about
+180 CPU-minutes leaves about 30 for the model and the logic flow.

@@ -423,13 +423,14 @@ ss_cold, -40 C.
 - **Repeats after "timestep too small" with the extracted core.** The first clean-clone CI run with the
   extracted core (commit e09e1a2) repeated 41 of its 175 whole-circuit run folders, against 3 of 172 on
   the schematic: 12 of the 16 mismatch samples of `osc` at tt, most `range` and `push` points, and
-  five start-up points. Each stop came at a comparator edge with the step at 1.25e-21 s, ngspice naming
-  the bench's first nodes (VREF, EN), as it does when the solution holds NaN. On one stopped deck (tt,
+  five start-up points. Each stop left the step at 1.25e-21 s with ngspice naming one of the bench's
+  first nodes (VREF, EN), which points to a NaN in the solution rather than to one slow node. On one stopped deck (tt,
   sample 4) the run went through with the schematic core, with the extracted core's coupling
-  capacitors left out, and with only its capacitors to the rails or only its floating ones, but not
-  with either half of the floating ones, nor with the end dummies left out, nor with ideal resistors in
-  place of the VREF filter's rhigh or of the op-amp's zero resistor, nor with `itl4`, `xmu` or `gmin`
-  changed. The stop moves with every small change of the netlist, so no one element is its cause.
-  Every one of the 40 stopped decks ran at the first try with Gear at the same 1 ns step ceiling. Fix:
+  capacitors left out, and with only its capacitors to the rails or only its floating ones. It stopped
+  again with either half of the floating ones, with the end dummies left out, with ideal resistors in
+  place of the VREF filter's rhigh or of the op-amp's zero resistor, and with `itl4`, `xmu` or `gmin`
+  changed. The stop moves with every small change of the netlist, and no single element was found as
+  its cause. Each of the 40 stopped decks (the 41st lay in a planted fault's copy, which was gone) ran
+  at the first try with Gear at the same 1 ns step ceiling. Fix:
   every whole-circuit run starts with Gear (`meas/deck.py`), and the trapezoidal rule is kept for the
   last two tries.
