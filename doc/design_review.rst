@@ -184,8 +184,10 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - ``range``, ``push`` and ``trim`` took the same code at each corner, 28, 7 and 55 at tt, ss_cold and
        ff_hot in CI at commit e01e95c, and 29, 8 and 56 on the extracted core at commit 33fe909 (56 at ff_hot in ``signoff sim`` runs before the mirror change). ``make trim-check``: the search and a search of full runs around it
        both take 28 at tt (16.0272 MHz), 7 at ss_cold (16.0423 MHz) and 55 at ff_hot (16.0518 and
-       16.0519 MHz) after the mirror change. ``tests/test_trim.py`` checks the search against made-up
-       strings. Met.
+       16.0519 MHz) after the mirror change. On the extracted core (``make trim-check EXTRACTED=1``,
+       commit 33fe909) both take 29 at tt (15.9781 and 15.9772 MHz), 8 at ss_cold (16.0388 and
+       16.0390 MHz) and 56 at ff_hot (15.9585 and 15.9586 MHz). ``tests/test_trim.py`` checks the search
+       against made-up strings. Met.
    * - R18
      - The reference side's regulated-cascode loop was not in ``pm_rcasc``.
      - serious

@@ -65,7 +65,7 @@ column is the clean-clone run at commit e01e95c, before the core was drawn and R
 
 `trim`, `range` and `push` share one trim search, which takes the same code in each bench at a corner
 (29, 8 and 56 at tt, ss_cold and ff_hot on the extracted core). `make trim-check` shows that it picks
-the code of a search of full runs at each corner (run on the schematic). In the run at 33fe909, 2 of the
+the code of a search of full runs at each corner, on the extracted core too (`EXTRACTED=1`). In the run at 33fe909, 2 of the
 175 whole-circuit run folders held a repeat after "timestep too small" (printed at the end of the
 sign-off). Pushing is positive at every point: the comparator and latch delays fall as the supply rises,
 and the 9 fF compensation in `tcap` takes most of that back. On the extracted core the worst point,

@@ -1,7 +1,9 @@
 # Design failures
 
-Each entry is a failure met while building the transistor-level design, with its cause and the fix
-that was kept. Figures name the bench and corner that showed them; all are schematic runs.
+Each entry is a failure met while building the transistor-level design and the layout of its core,
+with its cause and the fix that was kept. Figures name the bench and corner that showed them. They are
+schematic runs, except in the layout sections and under "Drawn core", where they name the layout check
+or the extracted core.
 
 ## V-to-I converter and start-up
 
