@@ -58,8 +58,9 @@ Findings
        periods, faults aim at short benches.
      - Timed in ``doc/ci_time.md``: one ``osc`` run takes 41 s at tt and 39 s at ss_cold with a 1 ns step
        ceiling, and the whole of ``.ci/run`` on a clean clone took 17 min 24 s on 8 cores. With the
-       extracted core and the faults it took 20 min 41 s and 147.5 CPU-minutes at commit 33fe909. The
-       model and the logic flow are not built yet.
+       extracted core and the faults it took 20 min 41 s and 147.5 CPU-minutes at commit 33fe909, and
+       25 min 17 s and 181.3 CPU-minutes at commit 1cafc74, with reltol 5e-5. The model and the logic
+       flow are not built yet.
    * - R5
      - The locked rows did not reach the extracted core.
      - serious
@@ -68,7 +69,7 @@ Findings
      - The core is drawn (``layout/core.tcl``) and listed with its layout key, so the whole-circuit
        rows, ``lg_vtoi`` (the whole core as its load) and ``lg_rcasc`` (both loops opened inside the
        core's netlist) simulate its extracted netlist. ``jitter`` (stretch) keeps the schematic mirror and
-       comparator. CI at commit 33fe909: ``signoff/core.toml`` SIGNOFF PASS with no DRC violation, 77
+       comparator. CI at commit 1cafc74: ``signoff/core.toml`` SIGNOFF PASS with no DRC violation, 77
        devices and 12 ports matched, ``core_duty`` 49.65 to 49.82 %. Met.
    * - R6
      - READY is not cleared at power-up with EN high, and stays high when CLK stops.
@@ -182,7 +183,7 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - serious
      - ``trim``, ``range`` and ``push`` share one search (``meas.whole.search``).
      - ``range``, ``push`` and ``trim`` took the same code at each corner, 28, 7 and 55 at tt, ss_cold and
-       ff_hot in CI at commit e01e95c, and 29, 8 and 56 on the extracted core at commit 33fe909 (56 at ff_hot in ``signoff sim`` runs before the mirror change). ``make trim-check``: the search and a search of full runs around it
+       ff_hot in CI at commit e01e95c, and 29, 8 and 56 on the extracted core at commit 1cafc74 (56 at ff_hot in ``signoff sim`` runs before the mirror change). ``make trim-check``: the search and a search of full runs around it
        both take 28 at tt (16.0272 MHz), 7 at ss_cold (16.0423 MHz) and 55 at ff_hot (16.0518 and
        16.0519 MHz) after the mirror change. On the extracted core (``make trim-check EXTRACTED=1``,
        commit 33fe909) both take 29 at tt (15.9781 and 15.9772 MHz), 8 at ss_cold (16.0388 and
@@ -195,7 +196,7 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
        core is drawn, ``meas/loops.py`` opens both loops inside a copy of the core's own netlist.
      - ``lg_rcasc`` (``signoff sim``) on the schematic blocks, worst of both sides: 81.6, 83.6 and 78.6°
        at 12.4, 10.7 and 14.5 MHz with 33.3, 31.5 and 34.4 dB at tt, ss_cold and ff_hot. On the
-       extracted core (CI at commit 33fe909): 81.9, 83.6 and 77.3° (the reference side at ff_hot) with
+       extracted core (CI at commit 1cafc74): 81.9, 83.6 and 77.3° (the reference side at ff_hot) with
        33.3, 31.5 and 34.4 dB. Met.
    * - R19
      - Whole-circuit runs stop at switching edges.
@@ -209,8 +210,10 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
        EN high hold the power-on clear released while the operating point is found, which it otherwise
        lacks at ss_cold. With the extracted core the trapezoidal rule stopped in 41 of 175 run folders
        (CI at commit e09e1a2), and each of the 40 run again with Gear went through, so every run now starts
-       with Gear. **Open**: repeats remain, counted in CI, 2 of 175 run folders in the CI run at commit
-       33fe909 (3 of 172 at e01e95c, with the trapezoidal rule first, on the schematic).
+       with Gear. Two runs still stopped with Gear (CI at commit 33fe909) and ran at their first try with
+       reltol 5e-5, which every simulation now uses. CI at commit 1cafc74: none of the 175 run folders
+       held a repeat. Met. The repeat stays as a fallback, and CI prints the count. The device that
+       returns the NaN at such a stop is not found (``doc/failures.md``).
    * - R20
      - The mirror device's VSD passes 0.40 V during the period at ss_cold.
      - minor
@@ -229,8 +232,9 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - The cheaper search, start-up runs stopped at 1.1 µs, and a timed CI run at the end of each issue.
      - ``.ci/run`` prints its wall time and CPU-minutes at its end: 17 min 24 s and 117.2 CPU-minutes on
        8 cores on a clean clone at commit e01e95c (``doc/ci_time.md``), and 20 min 41 s and
-       147.5 CPU-minutes at commit 33fe909 with the extracted core and the layout fault, within the aim
-       so far. The model and the logic flow are still to be added.
+       147.5 CPU-minutes at commit 33fe909 with the extracted core and the layout fault, and 25 min 17 s
+       and 181.3 CPU-minutes at commit 1cafc74 with reltol 5e-5, which uses the whole CPU aim. The model
+       and the logic flow are still to be added, so their time must be found within the runs.
    * - R23
      - The power-on clear cannot see an absent or late VREF.
      - serious
@@ -246,7 +250,7 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
        sense device on the wrong node (fails ``spec:startup``), both in blocks that stay schematic.
      - ``[[fault]]`` entries in ``signoff/agrin_tick.toml``. CI at commit e01e95c: both caught
        (``function_typ`` 14.93 MHz with the string fault, no first edge at three start-up points with
-       the sense fault), and again at commit 33fe909 on the extracted core (15.02 MHz). The layout fault
+       the sense fault), and again at commit 1cafc74 on the extracted core (15.02 MHz). The layout fault
        (a via left out of the mirror) fails ``lvs`` in ``signoff/core.toml``. Met. The logic fault comes
        with the logic bench.
    * - R25
@@ -255,7 +259,8 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - The cheaper search and a timed whole run with a first extracted core before the layout lands.
      - The search costs 4 run equivalents a point (``make trim-check``). The first whole run with the
        extracted core (CI at commit e09e1a2) took 22 min 48 s and 150.3 CPU-minutes on 8 cores, 41 of
-       its 175 run folders repeated; with Gear first (commit 33fe909) 20 min 41 s and 147.5 CPU-minutes
+       its 175 run folders repeated; with Gear first (commit 33fe909) 20 min 41 s and 147.5 CPU-minutes,
+       and with reltol 5e-5 as well (commit 1cafc74) 25 min 17 s and 181.3 CPU-minutes with no repeat
        (``doc/ci_time.md``). Met.
    * - R26
      - The power-on detector alone could exceed the disabled-current budget.
@@ -270,7 +275,7 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - ``make push-terms`` at ss_cold, -40 °C: comparator 0.099 ns and latch with drivers 0.099 ns,
        against 0.04 ns each, but the signed compensation brings the sum to 0.012 ns. The whole circuit
        meets 1.5 %/V (R15). The terms stand as measured. On the extracted core ``push`` reads +1.61 %/V
-       at ss_cold, -40 °C (CI at commit 33fe909), above the 1.5 %/V target of the schematic and within the
+       at ss_cold, -40 °C (+1.60 %/V in CI at commit 1cafc74), above the 1.5 %/V target of the schematic and within the
        locked ±2 %/V.
    * - R28
      - Trim quantisation at the slow corner exceeds its allocation.

@@ -36,25 +36,25 @@ The core (mirror, steering and reset switches, both capacitors and both comparat
 locked row of `signoff/agrin_tick.toml` simulates its extracted netlist (capacitance only), with the
 rest of the IP as schematic (sg13_lv transistors, the kit's resistors and capacitors, junction areas
 and estimated wire loads, the logic synthesised to kit cells). The extracted column comes from
-`.ci/run` on a clean clone at commit 33fe909. Its `signoff run signoff/agrin_tick.toml` covers the three
+`.ci/run` on a clean clone at commit 1cafc74. Its `signoff run signoff/agrin_tick.toml` covers the three
 corners (tt: 1.2 V, 27 °C; ss_cold: ss with res and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and
 cap bcs, 1.32 V, 125 °C), the points each row names, and 16 fixed mismatch seeds at tt. The schematic
 column is the clean-clone run at commit e01e95c, before the core was drawn and R0 re-centred.
 
-| row | limit | schematic (e01e95c) | extracted core (33fe909) | status |
+| row | limit | schematic (e01e95c) | extracted core (1cafc74) | status |
 |---|---|---|---|---|
 | function_typ: frequency at code 28, tt | 15.2 to 16.8 MHz | 16.03 MHz | 16.11 MHz | met |
-| function: frequency at code 28, each corner | 12 to 21 MHz | 13.22 to 19.72 MHz | 13.31 (ss_cold) to 19.82 MHz (ff_hot) | met |
-| freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 16.025 MHz at code 28 | 15.978 MHz at code 29 (-0.14 %) | met |
-| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.34 to +0.54 % | -0.48 to +0.40 % | met |
-| freq_range_1pct (stretch) | ±1 % | -0.34 to +0.54 % | -0.48 to +0.40 % | met |
-| pushing at -40 and 125 °C | ±2 %/V | +0.09 to +1.24 %/V | +0.02 to +1.61 %/V | met |
+| function: frequency at code 28, each corner | 12 to 21 MHz | 13.22 to 19.72 MHz | 13.31 (ss_cold) to 19.81 MHz (ff_hot) | met |
+| freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 16.025 MHz at code 28 | 15.975 MHz at code 29 (-0.16 %) | met |
+| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.34 to +0.54 % | -0.49 to +0.39 % | met |
+| freq_range_1pct (stretch) | ±1 % | -0.34 to +0.54 % | -0.49 to +0.39 % | met |
+| pushing at -40 and 125 °C | ±2 %/V | +0.09 to +1.24 %/V | +0.01 to +1.60 %/V | met |
 | duty | 45 to 55 % | 49.63 to 49.77 % | 49.64 to 49.77 % | met |
 | duty_mismatch, 16 seeds | 45 to 55 % | 47.94 to 52.17 % | 48.69 to 50.87 % | met |
 | startup: first full-swing edge after EN | at most 1000 ns | 166 to 279 ns | 167 to 278 ns | met |
 | pm_vtoi, the whole core as the load | at least 55° | 84.0 to 91.7° | 82.0 to 91.1° | met |
 | pm_rcasc, worst of output A and the reference side | at least 55° | 78.6 to 83.6° | 77.3 to 83.6° | met |
-| idd at tt | at most 400 µA | 191.3 µA | 197.0 µA | met |
+| idd at tt | at most 400 µA | 191.3 µA | 196.9 µA | met |
 | jitter (stretch), estimate from .noise | at most 20 ps rms | 49.9 to 52.8 ps | 48.4 to 51.4 ps (schematic mirror and comparator) | missed |
 | core_duty, drawn core with its latch (`signoff/core.toml`) | 45 to 55 % | | 49.65 to 49.82 % | met |
 | DRC, LVS of the drawn core (`signoff/core.toml`) | none, match | | no violation, 77 devices and 12 ports match | met |
@@ -65,11 +65,11 @@ column is the clean-clone run at commit e01e95c, before the core was drawn and R
 
 `trim`, `range` and `push` share one trim search, which takes the same code in each bench at a corner
 (29, 8 and 56 at tt, ss_cold and ff_hot on the extracted core). `make trim-check` shows that it picks
-the code of a search of full runs at each corner, on the extracted core too (`EXTRACTED=1`). In the run at 33fe909, 2 of the
-175 whole-circuit run folders held a repeat after "timestep too small" (printed at the end of the
-sign-off). Pushing is positive at every point: the comparator and latch delays fall as the supply rises,
+the code of a search of full runs at each corner, on the extracted core too (`EXTRACTED=1`). In the run at 1cafc74 none of the
+175 whole-circuit run folders held a repeat after "timestep too small" (the count is printed at the
+end of the sign-off). Pushing is positive at every point: the comparator and latch delays fall as the supply rises,
 and the 9 fF compensation in `tcap` takes most of that back. On the extracted core the worst point,
-ss_cold at -40 °C, rose from 1.24 to 1.61 %/V, above the 1.5 %/V design target of the schematic. The
+ss_cold at -40 °C, rose from 1.24 to 1.60 %/V, above the 1.5 %/V design target of the schematic. The
 jitter estimate is dominated by the charging current's noise and the comparator's input noise. The
 figures of the design-review benches are in `doc/design_review.rst`, those of the power-on clear there
 and in `doc/failures.md`.
@@ -99,7 +99,7 @@ reads. `layout/rules.py` measures LU.b and the wide-metal spacing rules on the G
 from the kit's rule deck. `doc/layout.png` is drawn from the GDS by `layout/plot.py` (`make layout-plot`).
 
 The drawn core covers 16 267 µm² and carries 734 fF of extracted wiring capacitance (signoff's
-`core.area_um2` and `core.wiring_fF` in the clean-clone CI run at 33fe909). In `signoff extract` of
+`core.area_um2` and `core.wiring_fF` in the clean-clone CI run at 1cafc74). In `signoff extract` of
 the same layout the ramps carry 14.02 and 14.10 fF of wiring, of which 10.37 fF on each is to VSS.
 
 ![layout of the core](doc/layout.png)

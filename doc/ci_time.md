@@ -64,8 +64,11 @@ takes about 20 s.
 |---|---|---|---|
 | commit e09e1a2, trapezoidal rule first | 22 min 48 s | 150.3 | 41 of 175 |
 | commit 33fe909, Gear first | 20 min 41 s | 147.5 | 2 of 175 |
+| commit 1cafc74, Gear first, reltol 5e-5 | 25 min 17 s | 181.3 | 0 of 175 |
 
-Both ran on 8 cores with an empty HOME, and the figures are those `.ci/run` printed at its end. In the
-run at 33fe909 the rows of `signoff/agrin_tick.toml` took 1104 s and its faults 117 s. At 148
-CPU-minutes a 2-core machine needs about 75 minutes, within CI's 120-minute limit, and the aim of about
-180 CPU-minutes leaves about 30 for the model and the logic flow.
+All three ran on 8 cores with an empty HOME, and the figures are those `.ci/run` printed at its end.
+In the run at 1cafc74 the rows of `signoff/agrin_tick.toml` took 1354 s and its faults 141 s. The
+tighter reltol, which removed the last two repeats, costs about 14 % a run (60 s against 68 s for one
+`osc` run at tt, sample 10, timed alone). At 181 CPU-minutes a 2-core machine needs about 91 minutes,
+within CI's 120-minute limit, but the run now uses the whole aim of about 180 CPU-minutes, so the model
+and the logic flow must find their time within the existing runs.

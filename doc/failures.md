@@ -436,3 +436,9 @@ ss_cold, -40 C.
   at the first try with Gear at the same 1 ns step ceiling. Fix:
   every whole-circuit run starts with Gear (`meas/deck.py`), and the trapezoidal rule is kept for the
   last two tries.
+- **Two stops left with Gear.** With Gear first, the clean-clone CI run at commit 33fe909 still repeated
+  2 of its 175 run folders (`osc` at tt, sample 15, and `range` at tt, 27 °C, 1.32 V), each stopped
+  with Gear at the 1 ns ceiling and ran at 0.7 ns. Both ran at the first try with reltol 5e-5 in place of
+  1e-4, and so did one of them with the end dummies left out. Fix: every simulation uses reltol 5e-5.
+  The clean-clone CI run at commit 1cafc74 repeated none of its 175 run folders, and took 181.3
+  CPU-minutes against 147.5.
