@@ -254,7 +254,6 @@ por:
 	      --param vrefcase=$$5 --run $$folder > $$folder/figures.txt 2>&1 || true'
 	$(PYTHON) -m meas.por $(REVIEW)
 
-# later parts of the specification
 # the drawn core: Magic draws it from layout/core.tcl into build/gds, the
 # own rule script measures it, signoff matches and extracts it, and the
 # whole oscillator runs on the extracted netlist
@@ -282,6 +281,7 @@ layout: gds rules
 	signoff run signoff/core.toml
 	signoff sim signoff/agrin_tick.toml osc --corner tt --samples 0
 
+# later parts of the specification
 budget model datasheet:
 	@echo "make $@: not built yet" >&2; exit 1
 
