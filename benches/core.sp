@@ -8,7 +8,7 @@ agrin-tick timing core with its latch, fed from a bench current, duty of the two
 vdd vdd 0 {vdd}
 iref pb 0 20u
 
-* VREF through the comparators' own filter, as at the top level
+* VREF from 10 kOhm onto the comparators' filter capacitor of the top level
 vref vref_source 0 0.3
 rvref vref_source vrefc 10k
 xcvref vrefc 0 cap_cmim w=51.6u l=51.6u

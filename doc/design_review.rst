@@ -277,8 +277,8 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - ``make push-terms`` at ss_cold, -40 °C: comparator 0.099 ns and latch with drivers 0.099 ns,
        against 0.04 ns each, but the signed compensation brings the sum to 0.012 ns. The whole circuit
        meets 1.5 %/V (R15). The terms stand as measured. On the extracted core ``push`` reads +1.61 %/V
-       at ss_cold, -40 °C (+1.60 %/V in CI at commit 1cafc74), above the 1.5 %/V target of the schematic and within the
-       locked ±2 %/V.
+       at ss_cold, -40 °C in CI at commit 33fe909 and +1.60 %/V at commit 1cafc74, above the 1.5 %/V
+       target of the schematic and within the locked ±2 %/V.
    * - R28
      - Trim quantisation at the slow corner exceeds its allocation.
      - minor
@@ -286,7 +286,7 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - With R0 shorter the trimmed code at ss_cold is 7, where one step is 1.0 % of R, so the
        quantisation is at most ±0.50 %. ``trim`` at ss_cold: 16.049 MHz (+0.31 %). On the extracted
        core, with R0 re-centred, the code at ss_cold is 8 and ``trim`` gives 16.037 MHz (+0.23 %,
-       ``signoff sim``). Met.
+       ``signoff sim`` on the netlists of commit 94c821f). Met.
 
 Runs of the whole circuit
 -------------------------

@@ -43,18 +43,6 @@ proc core::v3 {x y1 y2} {
     lay::wire metal3 0.3 $x $y1 $x $y2
 }
 
-# from pad a along its row to the channel at x, along the channel to the row
-# of pad b, and on to pad b
-proc core::jog {a b x} {
-    lassign $a xa ya
-    lassign $b xb yb
-    core::h4 $xa $x $ya
-    lay::via 3 $x $ya
-    core::v3 $x $ya $yb
-    lay::via 3 $x $yb
-    core::h4 $x $xb $yb
-}
-
 # a supply rail on Metal3, and a pad joined to it along the pad's row
 proc core::rail {x y1 y2 width} {
     lay::wire metal3 $width $x $y1 $x $y2

@@ -65,22 +65,55 @@ column is the clean-clone run at commit e01e95c, before the core was drawn and R
 
 `trim`, `range` and `push` share one trim search, which takes the same code in each bench at a corner
 (29, 8 and 56 at tt, ss_cold and ff_hot on the extracted core). `make trim-check` shows that it picks
-the code of a search of full runs at each corner, on the extracted core too (`EXTRACTED=1`). In the run at 1cafc74 none of the
-175 whole-circuit run folders held a repeat after "timestep too small" (the count is printed at the
-end of the sign-off). Pushing is positive at every point: the comparator and latch delays fall as the supply rises,
-and the 9 fF compensation in `tcap` takes most of that back. On the extracted core the worst point,
+the code of a search of full runs at each corner, on the extracted core too (`EXTRACTED=1`). In the run
+at 1cafc74 none of the 175 whole-circuit run folders held a repeat after "timestep too small" (the count
+is printed at the end of the sign-off). Pushing is positive at every point: the comparator and latch
+delays fall as the supply rises, and the 9 fF compensation in `tcap` takes most of that back. On the extracted core the worst point,
 ss_cold at -40 °C, rose from 1.24 to 1.60 %/V, above the 1.5 %/V design target of the schematic. The
 jitter estimate is dominated by the charging current's noise and the comparator's input noise. The
 figures of the design-review benches are in `doc/design_review.rst`, those of the power-on clear there
 and in `doc/failures.md`.
 
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V and ground |
+| EN | input | high to run. Low gives zero current, CLK low and READY low. A falling EN takes effect at the next CLK fall |
+| VREF | input | 0.3 V reference, filtered on the IP. The testbenches drive it from 10 kΩ |
+| T5 to T0 | input | trim code, static |
+| CLK | output | full-swing clock into 50 fF and one kit cell input. It starts once the power-on clear releases (supply above about 0.92 V with VREF present) and stops while the clear is asserted |
+| READY | output | rises on the 16th CLK cycle after EN. Cleared while EN is low, while no current flows, and while the power-on clear is asserted |
+
+## Blocks
+
+Each block is a hand-written SPICE subcircuit in `ip/`, with the reason for each size beside its device.
+`ip/rstring.spice` is written by `ip/gen_rstring.py`, and `build/rtl/osc_ctrl.spice` by Yosys and
+`rtl/spice_netlist.py` from `rtl/osc_ctrl.sv`. `design/size.py` prints each device's inversion level,
+gm/ID and VDS(sat) from the all-region inversion-level model, for the devices listed in
+`design/devices/`.
+
+| block | file | circuit |
+|---|---|---|
+| V-to-I | `ip/vtoi_amp.spice` | two-stage Miller op-amp, PMOS inputs in their own well, NMOS follower in weak inversion |
+| string | `ip/rstring.spice` | rppd with an rhigh share, R0 = 0.717·Rn and 64 steps of 0.81 %, Kelvin sensed |
+| start-up | `ip/startup.spice` | kicks the follower gate while no current flows, raises the no-current flag |
+| mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs |
+| capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch, 9 fF supply compensation from the reset line |
+| comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
+| latch | `ip/srlatch.spice` | reset-dominant latch, held reset while disabled or while the power-on clear is asserted, reset winning when both comparator outputs are active, one make-before-break driver pair a capacitor |
+| buffer | `ip/outbuf.spice` | two inverters |
+| power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good above 0.92 V) and VREF against a lower tap (VREF present), a self-biased detector below them, a NOR of the three, and a clamp on READY |
+| control | `rtl/osc_ctrl.sv` | string decoders, the enable that waits for the CLK fall, two-flop synchroniser, READY counter |
+| levels | `ip/core.spice`, `ip/agrin_tick.spice` | the core (drawn, see Layout) and the whole IP |
+
 ## Layout
 
 The core (mirror, steering and reset switches, both capacitors, both comparators) is drawn in Magic by
 `layout/core.tcl`, which places one cell for each block. Each cell is drawn by its own script with the
-kit's device generators and the wiring procedures of `layout/lib.tcl`. Every MOS device has its own guard
-ring, sources run on Metal2 and drains on Metal3 under it, and the cells are joined on Metal3 and Metal4
-in the channels between them.
+kit's device generators and the wiring procedures of `layout/lib.tcl`. Every MOS device comes with a guard
+ring (the mirror's abutted units share ring sides), its strips leave it downwards on Metal2 and Metal3,
+and the cells are joined on Metal3 and Metal4 in the channels between them.
 
 | cell | script | placement |
 |---|---|---|
@@ -121,7 +154,9 @@ the crossings of the corners) and `make por` for the power-on clear. A corner is
 and fs) with typical resistors and capacitors. `make layout` draws the core (`make gds`), measures it
 with the own rule script (`make rules`), runs `signoff run signoff/core.toml` (DRC, LVS, extraction and
 `core_duty`) and reruns `osc` at tt on the extracted core. `make layout-plot` writes `doc/layout.png`.
-`make budget`, `make model` and `make datasheet` are not built yet and say so.
+`EXTRACTED=1` runs the whole-circuit targets on the extracted core (after `make gds` and `signoff extract
+signoff/core.toml core`); `make mirror-headroom` probes the mirror's inner nodes by their schematic names
+and stays on the schematic. `make budget`, `make model` and `make datasheet` are not built yet and say so.
 
 The project needs ngspice with the kit's OSDI models, Yosys with `read_slang`, Icarus Verilog, Magic,
 netgen, KLayout, Python 3 with NumPy, pytest and the `klayout` module, the IHP SG13G2 kit under

@@ -371,6 +371,20 @@ ss_cold, -40 C.
   stepping after a first Newton pass from zero. Fix: `startup` starts at gmin stepping (`noopiter`), as
   `en_low` does. All five start-up points then found their operating point at once.
 
+## Device wiring and top level of the core layout
+
+- **Gate too close to the ring's implant.** The first wiring scheme of `layout/lib.tcl` left out the
+  kit generator's lower gate bar (botc 0) so that the strips could leave downwards in Metal1. The
+  generator then drew the ring's bottom side nearer the gate, and the kit's deck found pSD within
+  0.30 um of the gate (pSD.i, pSD.j). Fix: both gate bars stay, the ring has no contacts on its top side
+  only, the gate rises through it in Metal1, and the strips leave downwards through vias on Metal2
+  (sources) and Metal3 (drains).
+- **Metal2 under its minimum area.** The drains' Metal2 pads between via1 and via2 were 0.06 um²
+  (M2.d, 0.144 um²). Fix: each is drawn up its strip to 0.146 um².
+- **Rail taps.** The first taps of the block pads onto the 1.2 um supply rails had three vias 0.4 um
+  apart (V3.b, 0.22 um space) and Metal4 pieces between them (M4.b, M4.d). Fix: two vias 0.6 um apart
+  on a Metal4 pad as wide as the rail.
+
 ## Comparator layout
 
 - **Metal1 under the minimum area on short devices.** The kit's KLayout deck found 23 Metal1 shapes
@@ -391,7 +405,8 @@ ss_cold, -40 C.
 - **Small Metal1 and via pads.** The lower gate bar of a single-finger device at l = 0.13 um is 0.03 um²,
   under Metal1's minimum area (M1.d, 0.09 um²), and the inner Metal3 and Metal4 pads of a via stack are
   0.06 um², under 0.144 um² (Mn.d). Fix: in the ramp cell the bar is drawn out under the strips, and the
-  inner pads of every stack are 0.4 um square.
+  inner pads of every stack are 0.4 um square (0.39 um now that `lay::stack` in `layout/lib.tcl` draws
+  them for every block).
 - **Two wide lines side by side passed.** A wide-spacing check written as in the kit's deck (the metal
   against its own wide parts, shielded) saw no space between two lines that are both wide, such as two
   12 um plates 0.5 um apart on Metal1, because each wide part's edges lie on the metal's and shield the
