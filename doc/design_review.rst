@@ -234,8 +234,8 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
        8 cores on a clean clone at commit e01e95c (``doc/ci_time.md``), and 20 min 41 s and
        147.5 CPU-minutes at commit 33fe909 with the extracted core and the layout fault, and 25 min 17 s
        and 181.3 CPU-minutes at commit 1cafc74 with reltol 5e-5, which uses the whole CPU aim, and
-       32 min 50 s and 229.6 CPU-minutes for the same netlists at commit 8d82c1e on a slower hour of the
-       host. **Open**: over the aim; the model and the logic flow are still to be added, so the run must
+       32 min 50 s and 229.6 CPU-minutes (33 min 11 s and 237.6 at 03a14c8) for the same netlists on a
+       slower hour of the host. **Open**: over the aim; the model and the logic flow are still to be added, so the run must
        be made cheaper (``ci_cpu_time`` in ``signoff/pending``).
    * - R23
      - The power-on clear cannot see an absent or late VREF.

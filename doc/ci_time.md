@@ -66,8 +66,9 @@ takes about 20 s.
 | commit 33fe909, Gear first | 20 min 41 s | 147.5 | 2 of 175 |
 | commit 1cafc74, Gear first, reltol 5e-5 | 25 min 17 s | 181.3 | 0 of 175 |
 | commit 8d82c1e, the same netlists and benches | 32 min 50 s | 229.6 | 0 of 175 |
+| commit 03a14c8, the same netlists and benches | 33 min 11 s | 237.6 | 0 of 175 |
 
-All four ran on 8 cores with an empty HOME, and the figures are those `.ci/run` printed at its end.
+All five ran on 8 cores with an empty HOME, and the figures are those `.ci/run` printed at its end.
 In the run at 1cafc74 the rows of `signoff/agrin_tick.toml` took 1354 s and its faults 141 s. The
 tighter reltol, which removed the last two repeats, costs about 14 % a run (60 s against 68 s for one
 `osc` run at tt, sample 10, timed alone). At 181 CPU-minutes a 2-core machine needs about 91 minutes,
@@ -75,5 +76,6 @@ within CI's 120-minute limit, but the run now uses the whole aim of about 180 CP
 and the logic flow must find their time within the existing runs. The run at 8d82c1e changed only
 documents and a Makefile comment, yet its rows took 1721 s and its faults 221 s, and it used 229.6
 CPU-minutes: the same work ran about a quarter slower on this host than an hour before, with no other
-job of this project running. At that speed a 2-core machine would need about 115 minutes, at CI's
+job of this project running, and the run at 03a14c8 (documents and an unused procedure removed) took
+237.6 CPU-minutes. At that speed a 2-core machine would need about 115 minutes, at CI's
 limit, so the run must be made cheaper before the model and the flow are added.
