@@ -4,7 +4,11 @@ agrin-tick whole circuit, free running at one trim code
 .param code=28
 .param stop=420n
 .param rsrc=10k
+.param edges=6
 .csparam tstop={stop}
+.csparam edges={edges}
+.csparam high={0.92*vdd}
+.csparam low={0.08*vdd}
 
 * supply and reference through their source impedances
 vdd vdd 0 {vdd}
@@ -44,7 +48,24 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 .control
 save v(clk) v(vdd) i(vdd)
+
+* the run ends at the CLK edge given by edges, each from below 8 % to above
+* 92 % of the supply, or at tstop; the first period settles unmeasured
+let rising = 0
+stop when v(clk) > $&high
 tran 1n $&tstop
+while vecmax(time) < tstop - 1e-12
+  let rising = rising + 1
+  if rising >= edges
+    break
+  end
+  delete all
+  stop when v(clk) < $&low
+  resume
+  delete all
+  stop when v(clk) > $&high
+  resume
+end
 write osc.raw v(clk) v(vdd) i(vdd)
 let vdd_v = v(vdd)[0]
 echo "vdd_v = $&vdd_v"

@@ -3,6 +3,7 @@ agrin-tick start-up from EN low, first full-swing CLK edge
 
 .param code=28
 .param ton=100n
+.csparam high={0.92*vdd}
 
 * supply and reference through their source impedances
 vdd vdd 0 {vdd}
@@ -39,6 +40,10 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 .control
 save v(clk) v(en) v(vdd)
+
+* the run ends at the first CLK edge above 92 % of the supply, which must
+* come after EN (CLK is held low before it), or at 1.1 us
+stop when v(clk) > $&high
 tran 1n 1.1u
 write startup.raw v(clk) v(en) v(vdd)
 let vdd_v = v(vdd)[0]

@@ -70,12 +70,14 @@ class Setting:
         return self.done[key]
 
     def _run(self, code, temp, vdd, periods):
-        # the slowest period seen at this code is about 1.25 times the nominal
-        # one (ss_cold, code 63, 27 C: 98 ns), so 1.3 leaves room for the periods
+        # the deck stops at the edge that closes the last period, after one
+        # settling period; stop only bounds a clock that is too slow. The
+        # slowest period seen at this code is about 1.25 times the nominal one
+        # (ss_cold, code 63, 27 C: 98 ns), so 1.3 leaves room for the periods.
         period = 62.5e-9 * (0.785 + 0.0081 * code) / 1.012 * 1.3
         stop = 120e-9 + (periods + 1.5) * period
         folder = self.run_dir / f"code{code}_{temp:g}C_{vdd:g}V_{periods}p"
-        params = dict(self.params, code=code, stop=f"{stop:.4g}")
+        params = dict(self.params, code=code, stop=f"{stop:.4g}", edges=periods + 2)
         table = self.simulate(TEMPLATE, folder, temp, vdd, params, "osc.raw")
         found = osc_figures(table, vdd, periods)
         print(f"code {code} at {temp:g} C, {vdd:g} V, {periods} periods: {found['freq_hz'] / 1e6:.4f} MHz",
