@@ -51,6 +51,7 @@ save v(clk) v(vdd) i(vdd)
 
 * the run ends at the CLK edge given by edges, each from below 8 % to above
 * 92 % of the supply, or at tstop; the first period settles unmeasured
+* (ngspice reports the first stop as "Too many iterations without convergence")
 let rising = 0
 stop when v(clk) > $&high
 tran 1n $&tstop

@@ -43,6 +43,7 @@ save v(clk) v(en) v(vdd)
 
 * the run ends at the first CLK edge above 92 % of the supply, which must
 * come after EN (CLK is held low before it), or at 1.1 us
+* (ngspice reports the first stop as "Too many iterations without convergence")
 stop when v(clk) > $&high
 tran 1n 1.1u
 write startup.raw v(clk) v(en) v(vdd)

@@ -371,6 +371,18 @@ ss_cold, -40 C.
   stepping after a first Newton pass from zero. Fix: `startup` starts at gmin stepping (`noopiter`), as
   `en_low` does. All five start-up points then found their operating point at once.
 
+- **Whole-circuit runs longer than they measure.** A frequency run simulated 120 ns plus 5.5 periods
+  of 1.3 times the nominal period at its code, 567 ns at code 28 and 667 ns at code 56, to measure 4
+  periods. The first period after the `.ic` start already lies within 0.02 % of the settled one, so most
+  of the run was margin, and the runs took 181 to 238 CPU-minutes of CI. Fix: `benches/osc.sp` stops
+  its transient with `stop when` at the CLK edge that closes the last measured period, after one
+  settling period, and `benches/startup.sp` at its first full-swing edge. The code-28 run at tt then
+  ends at 342 ns and takes 57 s against 98 s, with 16.1098 MHz against 16.1107 MHz from the long
+  run (local runs on the extracted core), and a range point at ss_cold, -40 °C, 1.08 V took 203 s
+  with its trim search. ngspice names the first stop of such a run "Too many iterations without
+  convergence" and the later ones "pause requested"; the run goes on from the stop. A counter of
+  XSPICE gates in place of the repeated stops doubled the time points of the run.
+
 ## Device wiring and top level of the core layout
 
 - **Gate too close to the ring's implant.** The first wiring scheme of `layout/lib.tcl` left out the
