@@ -7,6 +7,7 @@ TEMP ?=
 JOBS ?= 4
 RUN := build/run
 REVIEW := build/review
+OSDI := build/model/agrin_tick.osdi
 CTRL_PORTS := en clk nocur por_n trim coarse fine ready eni enib
 
 point_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
@@ -75,7 +76,7 @@ test: rtl string gds rules pytest signoff
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl gds
+signoff: rtl gds $(OSDI)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -281,8 +282,18 @@ layout: gds rules
 	signoff run signoff/core.toml
 	signoff sim signoff/agrin_tick.toml osc --corner tt --samples 0
 
+# the Verilog-A model, and its fit and comparison at one corner
+$(OSDI): model/agrin_tick.va
+	mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 && ! grep -qi error $(@D)/openvaf.log \
+	  || { cat $(@D)/openvaf.log; rm -f $@; exit 1; }
+
+model: rtl gds $(OSDI)
+	$(call check_corner,$(CORNER))
+	signoff sim signoff/agrin_tick.toml model --corner $(CORNER)
+
 # later parts of the specification
-budget model datasheet:
+budget datasheet:
 	@echo "make $@: not built yet" >&2; exit 1
 
 clean:
