@@ -250,10 +250,11 @@ def fit(setting):
         raise FitError(f"{folder / 'ratio.txt'} holds no ratio column")
     k = mirror_ratio(sweep[:, 0], sweep[:, 1], threshold)
 
-    # four and a half periods of a clock that may be 1.3 times slower than
-    # the 2.1 pF estimate at this current
+    # the halves needed and one more, of a clock up to 1.2 times slower than
+    # the estimate from 2.1 pF at this current
     period = 2.0 * (2.1e-12 * VREF / current + 2.5e-9)
-    _, folder = block(setting, "loop", {"iref": f"{current:.6e}", "stop": f"{1.3 * 4.5 * period:.4g}"})
+    stop = 1.2 * (LOOP_HALVES + 3) * period / 2.0
+    _, folder = block(setting, "loop", {"iref": f"{current:.6e}", "stop": f"{stop:.4g}"})
     table = raw.read(folder / "loop.raw")
     measured = timing(halves(table, threshold, setting.vdd), current, k, threshold)
 
