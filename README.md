@@ -61,7 +61,8 @@ column is the clean-clone run at commit e01e95c, before the core was drawn and R
 | own rules LU.b and wide-metal spacing (`make rules`) | none | | no violation | met |
 | faults string_base, startup_sense (`agrin_tick.toml`) | each fails its row | 14.93 MHz, no first edge at three start-up points | 15.02 MHz, no first edge at three start-up points | both caught |
 | fault mirror_via (`core.toml`) | fails lvs | | caught | caught |
-| model, logic_bench, logic_reset, slack_setup, slack_hold, route_clean | | | | not built yet |
+| model: Verilog-A model against the whole circuit at code 28, each corner | ±1 % | | -0.033 to -0.004 % (`signoff sim` at c1c885f, see Model) | met |
+| logic_bench, logic_reset, slack_setup, slack_hold, route_clean | | | | not built yet |
 
 `trim`, `range` and `push` share one trim search, which takes the same code in each bench at a corner
 (29, 8 and 56 at tt, ss_cold and ff_hot on the extracted core). `make trim-check` shows that it picks
@@ -137,6 +138,63 @@ the same layout the ramps carry 14.02 and 14.10 fF of wiring, of which 10.37 fF 
 
 ![layout of the core](doc/layout.png)
 
+## Model
+
+`model/agrin_tick.va` describes the timing loop by its equations as the module `agrin_tick_model`,
+compiled by OpenVAF (`make build/model/agrin_tick.osdi`). It is written in continuous time only, with
+`ddt` and smooth functions, because OpenVAF gives wrong results for event functions. Each ramp obeys
+C·dv/dt = k·(VREF + vos)/R while it charges and is held at its start level by a reset conductance
+otherwise. Each comparator is a tanh of its ramp against VREF plus its offset, followed by a first-order
+lag whose half-swing delay is the comparator delay. The latch is a reset-dominant bistable state,
+τ·dq/dt = f(q, s, r) − q, whose half-swing delay is the latch delay, and ramp B charges while q is high.
+A half period is therefore C·(VREF + comp_offset − start_level)/(k·I) + comp_delay + latch_delay, with
+I = (VREF + vtoi_offset)/R.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | |
+| eni | input | internal enable. Below vdd/2 there is no current, both ramps are held, the latch is reset and clk is low |
+| vref | input | 0.3 V reference. The charging current follows it |
+| clk | output | the clock, from vss to vdd with edges of clk_edge (10 to 90 %) |
+| nocur | output | high while the current is below nocur_fraction of its nominal value (eni low or VREF lost), after nocur_delay |
+| porb | output | power-on clear, high (released) once vdd is above por_rise, until it falls por_hysteresis lower, with vref above vref_present·vdd. Low while eni is low, and the latch is held reset while it is low |
+
+The defaults of the timing parameters are the fit at tt. The oscillator has no stable operating point,
+so a testbench should start it from eni low.
+
+| parameter | default | meaning | block run |
+|---|---|---|---|
+| r | 13.87 kΩ | R at the trim code | `vtoi`: the string at codes 0, 28 and 63 with 20 µA each |
+| vtoi_offset | −0.68 mV | I·R − VREF at code 28 | `vtoi`: the V-to-I converter at code 28, the core as its load, ramps in reset |
+| k | 1.0 | mirror ratio, time-weighted from 0 V to the threshold | `ramp`: DC sweep of ramp A with the core's ramps brought out as ports |
+| comp_offset | −5.73 mV | static threshold of comparator A less VREF | `ramp` |
+| comp_delay | 2.18 ns | threshold crossing to the comparator output at vdd/2 | `loop`: the core with its latch and buffer, fed the `vtoi` current |
+| latch_delay | 0.21 ns | comparator output to the release of the other ramp (its reset line at vdd/2) | `loop` |
+| start_level | 1.95 mV | ramp at its release, on a line fitted to the middle half of the ramp | `loop` |
+| c | 2.115 pF | ramp-node capacitance, k·I times the ramp time over the swing | `loop` |
+| nocur_fraction, nocur_delay | 0.5, 30 ns | no-current flag | |
+| por_rise, por_hysteresis, vref_present, por_delay | 0.92 V, 40 mV, 0.15, 50 ns | power-on clear, within the ranges of the transistor block | |
+| vref_nominal, clk_edge, reset_conductance, comp_width | 0.3 V, 0.1 ns, 2 mS, 0.5 mV | reference of the flag, edges and switches | |
+
+`model/fit.py` is the `model` bench. It runs the three block decks of `benches/model/` at the corner on
+the cells under sign-off, the drawn core as extracted, and takes every parameter from them, so that the
+model's half period equals that of the `loop` run. It then runs the model alone at code 28
+(`benches/model/model.sp`, at reltol 1e-5) and the whole circuit at code 28 (`meas.whole`), and prints
+model_mhz, xtor_mhz and err_pct. R at other codes is interpolated through the string's three runs. The
+model has no temperature or supply terms, so a sweep fits at each point. The use from Python
+(`fit.fit`, `fit.frequency` and `Parameters`) is in the module's docstring.
+
+| corner | model_mhz | xtor_mhz (extracted core) | err_pct | bench CPU time |
+|---|---|---|---|---|
+| tt | 16.1059 | 16.1098 | −0.024 % | 64 s |
+| ss_cold | 13.3002 | 13.3046 | −0.033 % | 69 s |
+| ff_hot | 19.8089 | 19.8096 | −0.004 % | 60 s |
+
+These come from `signoff sim signoff/agrin_tick.toml model --corner C` at commit c1c885f, one corner at
+a time. The whole-circuit run is most of each bench's time. With the string-base fault applied to a copy,
+the same bench at tt gives 15.0121 MHz from the model and 15.0158 MHz from the transistors (−0.025 %),
+because R at code 28 rises from 13.87 to 14.90 kΩ in the `vtoi` run.
+
 ## Use
 
 On a fresh machine with the tools below:
@@ -156,9 +214,11 @@ with the own rule script (`make rules`), runs `signoff run signoff/core.toml` (D
 `core_duty`) and reruns `osc` at tt on the extracted core. `make layout-plot` writes `doc/layout.png`.
 `EXTRACTED=1` runs the whole-circuit targets on the extracted core (after `make gds` and `signoff extract
 signoff/core.toml core`); `make mirror-headroom` probes the mirror's inner nodes by their schematic names
-and stays on the schematic. `make budget`, `make model` and `make datasheet` are not built yet and say so.
+and stays on the schematic. `make model CORNER=C` runs the model bench through `signoff sim`, and
+`python3 -m model.fit --corner C --extracted` runs it outside signoff (`--parameters` prints the fit
+alone). `make budget` and `make datasheet` are not built yet and say so.
 
-The project needs ngspice with the kit's OSDI models, Yosys with `read_slang`, Icarus Verilog, Magic,
+The project needs ngspice with the kit's OSDI models, OpenVAF, Yosys with `read_slang`, Icarus Verilog, Magic,
 netgen, KLayout, Python 3 with NumPy, pytest and the `klayout` module, the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of `signoff/agrin_tick.limits.toml`
 and `signoff/core.limits.toml`. Only a run that ends SIGNOFF PASS is signed off. Rows not

@@ -79,3 +79,12 @@ CPU-minutes: the same work ran about a quarter slower on this host than an hour 
 job of this project running, and the run at 03a14c8 (documents and an unused procedure removed) took
 237.6 CPU-minutes. At that speed a 2-core machine would need about 115 minutes, at CI's
 limit, so the run must be made cheaper before the model and the flow are added.
+
+## The model
+
+The `model` bench runs three block decks (about 15 s together at tt), the model alone (under 1 s) and
+one whole-circuit run at code 28 at each corner. `signoff sim signoff/agrin_tick.toml model` at commit
+c1c885f, one corner at a time with no other simulation of this project running, used 64 s of CPU time
+at tt, 69 s at ss_cold and 60 s at ff_hot, about 3.2 CPU-minutes for the three corners. The plan
+allowed two whole-circuit runs a corner. A whole CI run with the model has not been timed yet.
+

@@ -457,3 +457,14 @@ ss_cold, -40 C.
   1e-4, and so did one of them with the end dummies left out. Fix: every simulation uses reltol 5e-5.
   The clean-clone CI run at commit 1cafc74 repeated none of its 175 run folders, and took 181.3
   CPU-minutes against 147.5.
+
+## Model
+
+- **Latch flipped early.** With the comparators' lagged outputs fed straight into the latch, whose
+  bistable state has a soft threshold, the state began to move at about 0.4 of the comparator's swing,
+  and the model at its tt defaults ran at 16.34 MHz against 16.10 MHz from its own equations. Fix: each
+  comparator output is sharpened by a narrow tanh before the latch (0.1 % fast).
+- **Model fast at the default reltol.** At ngspice's default reltol the model's half period came out
+  about 30 ps short of its equations (0.1 %). Fix: `benches/model/model.sp` runs at reltol 1e-5, where
+  the model is within 0.003 % of its equations.
+
