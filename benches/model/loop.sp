@@ -50,7 +50,7 @@ xclkload clk_load clk vdd 0 sg13g2_inv_1
 
 .control
 save v(xcore.rampa) v(xcore.rampb) v(set) v(rst) v(rsta) v(rstb) v(clk) v(vrefc) v(vdd)
-tran 0.1n $&stop
+tran 1n $&stop
 write loop.raw v(xcore.rampa) v(xcore.rampb) v(set) v(rst) v(rsta) v(rstb) v(clk) v(vrefc) v(vdd)
 .endc
 .end
