@@ -131,11 +131,18 @@ def check(waves):
             continue
         count = int(np.sum(edges <= rises[0]))
         lag = rises[0] - edges[count - 1] if count else float("inf")
-        if count != READY_EDGES or lag > SETTLE:
+        # an edge within the bench's threshold spread of the release may fall
+        # on either side of it for the logic
+        allowed = {READY_EDGES}
+        if np.any((clk_rises > start - SETTLE) & (clk_rises <= start)):
+            allowed.add(READY_EDGES - 1)
+        if np.any((clk_rises > start) & (clk_rises < start + SETTLE)):
+            allowed.add(READY_EDGES + 1)
+        if count not in allowed or lag > SETTLE:
             misses.append(f"READY rose at {rises[0] * 1e6:.3f} us, {lag * 1e9:.2f} ns after CLK edge {count} "
                           f"of the release from {start * 1e6:.3f} us")
 
-    # EN falls: the internal enable waits for the CLK fall, and CLK has no short pulse
+    # EN falls: the internal enable waits for the next CLK fall
     eni_falls = waves.edges("eni", -1)
     for moment in waves.edges("en", -1):
         if np.interp(moment, time, waves.vdd) < SUPPLY_LOW or not waves.at("eni", moment - SETTLE):
@@ -145,11 +152,8 @@ def check(waves):
         if len(after) == 0:
             misses.append(f"ENI never fell after EN fell at {moment * 1e6:.3f} us")
             continue
-        if waves.at("clk", moment):
-            due = clk_falls[clk_falls > moment]
-            due = due[0] if len(due) else float("inf")
-        else:
-            due = moment
+        due = clk_falls[clk_falls > moment]
+        due = due[0] if len(due) else float("inf")
         if not due - SETTLE <= after[0] <= due + SETTLE:
             misses.append(f"ENI fell at {after[0] * 1e6:.4f} us after EN fell at {moment * 1e6:.4f} us, "
                           f"due at {due * 1e6:.4f} us")

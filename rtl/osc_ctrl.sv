@@ -28,16 +28,17 @@ module osc_ctrl (
 
     assign clear_n_hold = ~nocur & por_n;
 
-    // hold is set at each rising CLK edge while EN is high, so a fall of EN
-    // while CLK is high keeps the oscillator on until CLK falls (no runt).
-    // The no-current flag clears it, so a latch that wakes high with EN low
-    // is not kept running.
-    always_ff @(posedge clk or negedge clear_n_hold) begin
+    // hold follows EN at each CLK fall, so the oscillator stops only at a
+    // CLK fall, a whole half period before the next rise. Dropping the
+    // enable at once while CLK was low cut a rise already under way in the
+    // latch into a runt pulse. The no-current flag clears hold, so a latch
+    // that wakes high with EN low is not kept running.
+    always_ff @(negedge clk or negedge clear_n_hold) begin
         if (!clear_n_hold) hold <= 1'b0;
         else hold <= en;
     end
 
-    assign eni = en | (clk & hold);
+    assign eni = en | hold;
     assign enib = ~eni;
 
     // release synchronised to CLK

@@ -22,8 +22,7 @@ def clean(en_fall=1.99e-6, ready_edge=16, runt=None, eni_early=False, nocur_at=N
     falls = rises + PERIOD / 2
     if runt is not None:
         falls[runt] = rises[runt] + 5e-9
-    high = np.any((rises <= en_fall) & (falls > en_fall))
-    stop = falls[falls > en_fall][0] if high else en_fall
+    stop = falls[falls > en_fall][0]
     keep = rises < stop
     clk_edges = [(moment, 1.0) for moment in rises[keep]] + [(moment, 0.0) for moment in falls[falls <= stop]]
     clk = square(time, sorted(clk_edges))

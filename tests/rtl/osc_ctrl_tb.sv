@@ -66,13 +66,18 @@ module osc_ctrl_tb;
         #1 check("eni falls with CLK", eni, 1'b0);
         #20 nocur = 1;
 
-        // EN falls while CLK is low: at once
+        // EN falls while CLK is low: eni waits for the next fall
         #20 en = 1;
         #20 nocur = 0;
         repeat (20) cycle();
         check("ready again", ready, 1'b1);
         #5 en = 0;
-        #1 check("eni falls at once with CLK low", eni, 1'b0);
+        #1 check("eni held while CLK low", eni, 1'b1);
+        check("ready cleared by EN low with CLK low", ready, 1'b0);
+        #9 clk = 1;
+        #1 check("eni held through the next high phase", eni, 1'b1);
+        #15 clk = 0;
+        #1 check("eni falls with the next CLK fall", eni, 1'b0);
         #20 nocur = 1;
 
         // current lost while running with EN high
