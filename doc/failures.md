@@ -480,3 +480,19 @@ ss_cold, -40 C.
   about 30 ps short of its equations (0.1 %). Fix: `benches/model/model.sp` runs at reltol 1e-5, where
   the model is within 0.003 % of its equations.
 
+
+## Control logic
+
+- **Runt CLK pulse at an EN fall.** The internal enable fell at once when EN fell with CLK low, and
+  waited for the CLK fall only when CLK was high. The logic bench around the model let EN fall at
+  eight phases of CLK, and at 6.70 µs EN fell about 1.5 ns before a CLK rise: the comparator had
+  already set the latch, and the enable reset it 0.7 ns into the rise, a runt pulse on CLK. Fix: the
+  hold flop follows EN at each CLK fall, and the internal enable is EN or hold, so a falling EN takes
+  effect at the next CLK fall whatever the CLK level, half a period before the next rise.
+- **No-current clear not reached by VREF loss.** In the transistors at tt (extracted core, 3.5 µs run
+  with VREF lost at 2 µs) the power-on clear's VREF-present comparison asserts the clear 206 ns after
+  the loss and READY falls with it, while the no-current flag rises only 528 ns after the loss and then
+  toggles every 25 to 55 ns as the start-up kick repeats. So VREF lost does not reach the no-current
+  clear of the counter on its own there. The logic bench therefore runs a second case in which the
+  model's VREF-present threshold is 1 % of the supply and VREF falls to 50 mV, a sixth of the current,
+  where the no-current flag alone must clear READY.
