@@ -25,16 +25,20 @@ deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) $(VIEW_FLAG) --run $(4)
 
 all: rtl
 
-# logic, synthesised to kit cells and written as SPICE
-build/rtl/typ.lib:
+# logic: the kit's stock OpenROAD flow, then the routed netlist as SPICE
+FLOW := build/flow
+FLOW_SOURCES := rtl/osc_ctrl.sv flow/run.py flow/config.mk flow/constraint.sdc flow/tracks.tcl \
+	flow/fastroute.tcl flow/timing.tcl
+
+$(FLOW)/osc_ctrl.v: $(FLOW_SOURCES)
+	mkdir -p $(FLOW)
+	$(PYTHON) flow/run.py $(FLOW) > $(FLOW)/figures.part
+	mv $(FLOW)/figures.part $(FLOW)/figures.txt
+	cat $(FLOW)/figures.txt
+
+build/rtl/osc_ctrl.spice: $(FLOW)/osc_ctrl.v flow/spice_netlist.py
 	mkdir -p build/rtl
-	cp $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $@
-
-build/rtl/osc_ctrl.json: rtl/osc_ctrl.sv rtl/synth.ys build/rtl/typ.lib
-	yosys -q -l build/rtl/synth.log -s rtl/synth.ys
-
-build/rtl/osc_ctrl.spice: build/rtl/osc_ctrl.json rtl/spice_netlist.py
-	$(PYTHON) rtl/spice_netlist.py $< $@ --ports "$(CTRL_PORTS)"
+	$(PYTHON) flow/spice_netlist.py $< $@ --ports "$(CTRL_PORTS)"
 
 rtl: build/rtl/osc_ctrl.spice
 
