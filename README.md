@@ -39,7 +39,11 @@ and estimated wire loads, the logic synthesised to kit cells). The extracted col
 `.ci/run` on a clean clone at commit 1cafc74. Its `signoff run signoff/agrin_tick.toml` covers the three
 corners (tt: 1.2 V, 27 °C; ss_cold: ss with res and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and
 cap bcs, 1.32 V, 125 °C), the points each row names, and 16 fixed mismatch seeds at tt. The schematic
-column is the clean-clone run at commit e01e95c, before the core was drawn and R0 re-centred.
+column is the clean-clone run at commit e01e95c, before the core was drawn and R0 re-centred. Both
+runs simulated the logic as the first-cut Yosys synthesis. The routed netlist of the logic flow that
+replaced it ran `osc` at tt on the extracted core (`python3 -m meas.whole osc --extracted`, commit
+82668a2) at 16.1099 MHz and 198.7 µA, against 16.1098 MHz and 196.6 µA with the first cut. The whole
+sign-off has not been run with it yet.
 
 | row | limit | schematic (e01e95c) | extracted core (1cafc74) | status |
 |---|---|---|---|---|
@@ -62,7 +66,8 @@ column is the clean-clone run at commit e01e95c, before the core was drawn and R
 | faults string_base, startup_sense (`agrin_tick.toml`) | each fails its row | 14.93 MHz, no first edge at three start-up points | 15.02 MHz, no first edge at three start-up points | both caught |
 | fault mirror_via (`core.toml`) | fails lvs | | caught | caught |
 | model: Verilog-A model against the whole circuit at code 28, each corner | ±1 % | | -0.033 to -0.004 % (`signoff sim` at c1c885f, see Model) | met |
-| logic_bench, logic_reset, slack_setup, slack_hold, route_clean | | | | not built yet |
+| slack_setup, slack_hold, route_clean (see Logic) | at least 0 ns, none | | 22.13 ns, 0.12 ns, no violation (flow bench at 82668a2) | met |
+| logic_bench, logic_reset | | | | not built yet |
 
 `trim`, `range` and `push` share one trim search, which takes the same code in each bench at a corner
 (29, 8 and 56 at tt, ss_cold and ff_hot on the extracted core). `make trim-check` shows that it picks
@@ -89,8 +94,8 @@ and in `doc/failures.md`.
 ## Blocks
 
 Each block is a hand-written SPICE subcircuit in `ip/`, with the reason for each size beside its device.
-`ip/rstring.spice` is written by `ip/gen_rstring.py`, and `build/rtl/osc_ctrl.spice` by Yosys and
-`rtl/spice_netlist.py` from `rtl/osc_ctrl.sv`. `design/size.py` prints each device's inversion level,
+`ip/rstring.spice` is written by `ip/gen_rstring.py`, and `build/rtl/osc_ctrl.spice` by
+`flow/spice_netlist.py` from the routed netlist of `rtl/osc_ctrl.sv` (see Logic). `design/size.py` prints each device's inversion level,
 gm/ID and VDS(sat) from the all-region inversion-level model, for the devices listed in
 `design/devices/`.
 
@@ -195,6 +200,42 @@ a time. The whole-circuit run is most of each bench's time. With the string-base
 the same bench at tt gives 15.0121 MHz from the model and 15.0158 MHz from the transistors (−0.025 %),
 because R at code 28 rises from 13.87 to 14.90 kΩ in the `vtoi` run.
 
+## Logic
+
+`rtl/osc_ctrl.sv` is placed and routed by the kit's stock OpenROAD-flow-scripts, called by
+`flow/run.py` with `flow/config.mk` and `flow/constraint.sdc`. The die is fixed at 160 µm by 160 µm
+with a core of 100 µm by 100 µm, because a die sized by utilisation leaves the power grid no room. The
+flow reads the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty and repairs timing at
+both, with a hold margin of 0.1 ns. `flow/run.py` then times the routed design with its extracted parasitics at each
+corner in a session of its own, with a derate of 0.95 early and 1.05 late, and prints the worst slack
+of the two corners and the violation count of the detailed router's report.
+
+The SDC clocks CLK at 40 ns, faster than the fastest untrimmed clock (21 MHz). The trim code is static
+and EN, the no-current flag and the power-on clear are asynchronous to CLK, so paths from them are
+false paths. ENI and ENIB are levels to the analog blocks that no register captures, and READY has 16 ns
+of output delay. The ports get no buffers, because they face the IP's own blocks and every cell of the
+routed netlist is simulated as transistors in each whole-circuit run (see `doc/ci_time.md`). `make rtl` runs the flow into `build/flow` and writes the routed netlist as the
+subcircuit `osc_ctrl` in `build/rtl/osc_ctrl.spice`. Cells whose kit SPICE subcircuit has only supply
+pins (fill and decap) are left out of it, and antenna diodes are kept.
+
+| figure (bench `flow`, `signoff sim signoff/agrin_tick.toml flow` at commit 82668a2) | slow | fast |
+|---|---|---|
+| setup slack | 22.13 ns | 23.16 ns |
+| hold slack | 0.29 ns | 0.12 ns |
+| detailed route violations | 0 | |
+| cells | 51 and 2497 fill | |
+
+The flow took 65 s of wall time and about 77 s of CPU time.
+
+The reset test `python3 -m meas.reset` runs `benches/logic/reset_tb.sv` in Icarus on the RTL and on the
+routed netlist with the kit's cell models. EN is high from time zero, every flop starts unknown, and
+CLK runs while the power-on clear is asserted and the no-current flag is raised. Once both are
+released, every output (READY, ENI, ENIB and the decoder outputs) is sampled after each CLK edge for
+40 cycles and each unknown bit (x or z) is counted. At commit 82668a2 it counted 0 unknown outputs
+on the RTL and 0 on the routed netlist. It is not yet in a bench of `signoff/agrin_tick.toml`, so the
+row `logic_reset` stays pending. The self-checking testbench `tests/rtl/osc_ctrl_tb.sv` runs on the
+RTL in the unit tests.
+
 ## Use
 
 On a fresh machine with the tools below:
@@ -216,11 +257,15 @@ with the own rule script (`make rules`), runs `signoff run signoff/core.toml` (D
 signoff/core.toml core`); `make mirror-headroom` probes the mirror's inner nodes by their schematic names
 and stays on the schematic. `make model CORNER=C` runs the model bench through `signoff sim`, and
 `python3 -m model.fit --corner C --extracted` runs it outside signoff (`--parameters` prints the fit
-alone). `make budget` and `make datasheet` are not built yet and say so.
+alone). `make rtl` runs the logic flow and writes the logic's SPICE netlist, and `python3 -m meas.reset`
+runs the reset test on the RTL and the routed netlist. `make budget` and `make datasheet` are not built
+yet and say so.
 
-The project needs ngspice with the kit's OSDI models, OpenVAF, Yosys with `read_slang`, Icarus Verilog, Magic,
-netgen, KLayout, Python 3 with NumPy, pytest and the `klayout` module, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of `signoff/agrin_tick.limits.toml`
+The project needs ngspice with the kit's OSDI models, OpenVAF, Yosys with `read_slang`, Icarus Verilog,
+Magic, netgen, KLayout, OpenROAD and OpenSTA, OpenROAD-flow-scripts with the ihp-sg13g2 platform under
+`$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with NumPy, pytest and the `klayout` module, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of
+`signoff/agrin_tick.limits.toml`
 and `signoff/core.limits.toml`. Only a run that ends SIGNOFF PASS is signed off. Rows not
 yet met, and parts not yet built, are listed in `signoff/pending` with their reasons, and CI prints that
 list.

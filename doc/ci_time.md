@@ -1,6 +1,6 @@
 # CI time
 
-CI runs `make test`: the logic synthesis, the string check, the unit tests and one whole
+CI runs `make test`: the logic flow, the string check, the unit tests and one whole
 `signoff run signoff/agrin_tick.toml` on 8 cores. Every figure below was measured on this project's
 8-core machine with one ngspice thread a run.
 
@@ -88,3 +88,23 @@ c1c885f, one corner at a time with no other simulation of this project running, 
 at tt, 69 s at ss_cold and 60 s at ff_hot, about 3.2 CPU-minutes for the three corners. The plan
 allowed two whole-circuit runs a corner. A whole CI run with the model has not been timed yet.
 
+## The logic flow
+
+The stock OpenROAD flow of the control logic runs twice in CI, once in `make rtl` and once as the bench
+`flow` of the sign-off, each time from synthesis to the final report. Each run took 63 to 65 s of wall
+time and about 76 s of CPU time (user and system, two threads) at commit 82668a2, with the other run
+beside it. The reset test in Icarus takes under a second.
+
+The routed netlist costs more in every whole-circuit run than the first cut, because it holds a clock
+tree of three sg13g2_buf_4 and a clock-load inverter. Port buffers would add one sg13g2_buf_1 a port, so
+the flow places none. Three runs of `osc` at tt on the extracted core, started together with the RTL of
+commit 7d4f59d, took:
+
+| logic netlist | cells | time |
+|---|---|---|
+| first-cut Yosys synthesis | 44 | 57 s |
+| routed, outputs buffered | 70 | 72 s |
+| routed, no port buffers (kept) | 51 | 63 s |
+
+The kept netlist makes a whole-circuit run about 11 % longer. No whole sign-off has been timed with it
+yet.

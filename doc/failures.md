@@ -496,3 +496,18 @@ ss_cold, -40 C.
   clear of the counter on its own there. The logic bench therefore runs a second case in which the
   model's VREF-present threshold is 1 % of the supply and VREF falls to 50 mV, a sixth of the current,
   where the no-current flag alone must clear READY.
+
+## Logic flow
+
+- **Open output on a clock-tree load.** The first conversion of the routed netlist to SPICE stopped at
+  `clkload0`, an inverter that the clock-tree builder adds as a dummy load with its output left open,
+  because `flow/spice_netlist.py` took every unconnected pin as an error. Fix: it reads each cell's
+  outputs from the kit's Verilog models and gives an open output a node of its own. An open input still
+  fails.
+- **Clock-tree crash without port buffers.** With the RTL of that time, in which ENI was EN or (CLK and
+  hold), `DONT_BUFFER_PORTS = 1` stopped the clock-tree step with signal 11 in
+  `TritonCTS::initOneClockTree`, and the outputs kept their buffers. Once ENI became EN or hold, with
+  the hold flop clocked at the CLK fall, CLK no longer reached an output and the flow ran without port
+  buffers, with no violation and the same slack. The cause inside the tool was not looked into.
+- **Reset testbench rejected.** Icarus did not compile an unpacked array parameter of output names
+  ("sorry: unpacked array parameters are not supported yet"). Fix: a function returns each name.
