@@ -2,6 +2,9 @@
 
     python3 -m meas.logic [--run DIR]
 
+Prints failures (misses of the bench below), checks, and unknown_outputs,
+the reset test's count on the RTL and on the routed netlist (meas.reset).
+
 benches/logic.sp runs rtl/osc_ctrl.sv in Icarus through d_cosim against
 the Verilog-A model of the oscillator (build/model/agrin_tick.osdi, made by
 make). The waveforms are then checked against the behaviour of the ports:
@@ -20,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import deck, raw, wave
+from meas import deck, raw, reset, wave
 
 ROOT = deck.ROOT
 BENCH = ROOT / "benches" / "logic.sp"
@@ -238,9 +241,13 @@ def main(argv=None):
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.run or ROOT / "build" / "run" / "logic")
     try:
         figures = bench(run_dir)
-    except (deck.DeckError, raw.RawError, wave.WaveError, OSError) as error:
+        counts = reset.reset_counts(run_dir / "reset")
+    except (deck.DeckError, raw.RawError, wave.WaveError, reset.ResetError, OSError) as error:
         print(f"error: logic: {error}", file=sys.stderr)
         return 1
+    for view, count in counts.items():
+        figures[f"unknown_outputs_{view}"] = count
+    figures["unknown_outputs"] = sum(counts.values())
     deck.print_figures(figures)
     return 0
 
