@@ -116,11 +116,16 @@ Findings
    * - R12
      - EN falling while CLK is high sends a runt.
      - minor
-     - EN falling takes effect at the next CLK fall, at once with no clock.
-     - Logic: ``tests/rtl/osc_ctrl_tb.sv`` checks both cases (passes). ``make en-fall`` (tt, code 28,
-       EN falling 400 to 457 ns in steps of 6.4 ns, period 65.1 ns): no runt in any phase, shortest high
-       time 32.37 ns. Where EN falls with CLK high, CLK ends its high phase and stops 4.2 to 30.2 ns later;
-       where it falls with CLK low, no further edge comes. Met.
+     - EN falling takes effect at the next CLK fall, whatever the CLK level, at once with no clock.
+     - The first version dropped the internal enable at once when EN fell with CLK low. The logic bench
+       around the model (``logic``, EN falling at eight phases 8 ns apart) found a 0.7 ns CLK pulse
+       where EN fell about 1.5 ns before a rise, with the latch already set (``doc/failures.md``). The
+       hold flop now follows EN at each CLK fall. ``logic``: no miss in 112 checks, and
+       ``tests/rtl/osc_ctrl_tb.sv`` checks both CLK levels (passes). ``make en-fall EXTRACTED=1`` with
+       that logic (tt, code 28, EN falling 400 to 457 ns in steps of 6.4 ns, period 62.1 ns, the logic
+       synthesised by Yosys before the routed netlist replaced it): no runt in any of the ten phases,
+       shortest high time 30.87 ns of a 31.04 ns half period, and CLK stops 2.1 to 58.2 ns after EN
+       falls, at the next CLK fall. Met.
    * - R13
      - Pushing and duty at code 28 are not where the part runs at ss and ff.
      - minor
