@@ -292,9 +292,19 @@ model: rtl gds $(OSDI)
 	$(call check_corner,$(CORNER))
 	signoff sim signoff/agrin_tick.toml model --corner $(CORNER)
 
-# later parts of the specification
-budget datasheet:
-	@echo "make $@: not built yet" >&2; exit 1
+# the extracted core for runs outside signoff
+build/extracted/core.spice: $(GDS)/core.gds
+	signoff extract signoff/core.toml core
+
+# signed error terms from model fits at every corner and point of the range
+# row, against the sign-off run's figures (build/signoff/agrin_tick)
+budget: build/extracted/core.spice $(OSDI)
+	$(PYTHON) -m design.budget --jobs 3
+
+# doc/datasheet.md and its plots, from the same sign-off run, model fits and
+# own whole-circuit runs; matplotlib draws the plots
+datasheet: rtl build/extracted/core.spice $(OSDI) layout-plot
+	$(PYTHON) -m doc.datasheet --jobs 3
 
 clean:
 	rm -rf build
