@@ -301,7 +301,9 @@ def main(argv=None):
                           for point in points() if not point.trim}
         stale = signoff.stale_inputs()
         commit = signoff_run.commit()
-        label = f"the sign-off run in `{Path(args.signoff).name}` (`signoff run signoff/agrin_tick.toml`)"
+        folder = signoff.folder.resolve()
+        place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+        label = f"`signoff run signoff/agrin_tick.toml` in `{place}`"
         if stale:
             label += f", whose netlists differ from commit {commit} in {', '.join(stale)}"
         else:

@@ -641,7 +641,9 @@ def main(argv=None):
             records["startup_figures"] = startup_figures(records)
             records["core_um"] = core_size()
             records_path.write_text(json.dumps(records, indent=1) + "\n")
-        label = f"`signoff run signoff/agrin_tick.toml` in `{run.folder.relative_to(ROOT) if run.folder.is_relative_to(ROOT) else run.folder}`"
+        folder = run.folder.resolve()
+        place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+        label = f"`signoff run signoff/agrin_tick.toml` in `{place}`"
         if stale:
             label += f", whose netlists differ from commit {records['commit']} in {', '.join(stale)}"
         else:
