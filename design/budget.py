@@ -204,6 +204,13 @@ def render(results, trims, whole, provenance):
                           "same" if trim["code"] == whole["codes"][corner] else
                           f"model {trim['code'] - whole['codes'][corner]:+d}"])
 
+    differ = [corner for corner in CORNERS if trims[corner]["code"] != whole["codes"][corner]]
+    code_note = ""
+    if differ:
+        code_note = (f"\nAt {' and '.join(differ)} the two codes differ, so the errors after trim of the model and of "
+                     "the whole circuit are taken at different codes there. The changes from the trim point do "
+                     "not depend on the residual and are compared at each code's own trim point.\n")
+
     summary_rows = []
     for corner in CORNERS:
         mine = [result for result in results if result["point"].corner == corner]
@@ -232,7 +239,9 @@ first order from the model's half-period equation
 
 at the model's trimmed code of the corner. The parameters come from block runs through `model.fit` at each
 corner and point, with the drawn core as extracted. C is the ramp node's whole capacitance, wiring
-included, R is the string at the trimmed code and k is the mirror ratio. The model column is the model's
+included, R is the string at the trimmed code and k is the mirror ratio. The comparator offset is its
+static threshold and its delay runs from the ramp's crossing of that threshold to its output edge, so the
+two terms partly take each other's share, and their sum is the comparator's whole term. The model column is the model's
 own change from its trim point, run as the model alone at that code, so that it shows what the first-order
 split leaves out. The whole-circuit change is the same change of the transistors, from the frequency of
 the trimmed code in the trim search at 27 °C and 1.2 V (3 periods) to the `range` run at the point
@@ -250,7 +259,7 @@ the corner.
 
 {table(["corner", "model code", "model (MHz)", "model residual (%)", "whole-circuit code",
         "whole circuit (MHz)", "whole-circuit residual (%)", "codes"], trim_rows)}
-
+{code_note}
 ## Terms at each point
 
 Every figure is a frequency change or error in %.

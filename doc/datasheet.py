@@ -11,7 +11,6 @@ import argparse
 import json
 import re
 import resource
-import subprocess
 import sys
 import time
 import tomllib
@@ -449,6 +448,17 @@ def page(records, whole, rows, provenance):
         codes.append([corner, str(code), f"{whole['trim_mhz'][corner]:.4f}", f"{at_code:.4f}",
                       f"{100 * (at_code / whole['trim_mhz'][corner] - 1):+.2f}", str(model[corner]["code"])])
     unmet = [row for row in rows if not row["status"].startswith("met")]
+    gaps = [100 * (model[corner]["curve_mhz"][whole["codes"][corner]] / whole["trim_mhz"][corner] - 1)
+            for corner in CORNERS]
+    moved = [corner for corner in CORNERS if model[corner]["code"] != whole["codes"][corner]]
+    model_note = (f"At the codes that the trim search took, the model differs from the transistors by "
+                  f"{min(gaps):+.2f} to {max(gaps):+.2f} %. The model row holds it within ±1 % at code 28 alone, "
+                  "which is where its block runs take their current. ")
+    if moved:
+        model_note += (f"The model's own trim therefore takes other codes at {' and '.join(moved)}, and the model's "
+                       "curves of frequency against temperature and supply are drawn at the model's own codes.")
+    else:
+        model_note += "The model's own trim takes the same codes."
     review = [(key, reason) for key, reason in provenance["pending"] if key.startswith(DESIGN_ITEMS)]
     idd_rows = [[corner, f"{row['vdd']:g}", f"{row['idd_ua']:.1f}",
                  "sign-off run" if row["signoff"] else "`make datasheet`"]
@@ -459,6 +469,15 @@ def page(records, whole, rows, provenance):
         limitations.append(f"- {row['parameter']}: {row['status']}"
                            + (f", {row['min']} to {row['max']} {row['unit']} against {row['limit']}"
                               if row["min"] else "") + ".")
+    for item in provenance["failed"]:
+        name = item["name"]
+        if name.startswith("pending/"):
+            limitations.append(f"- The sign-off run fails because the pending list still holds the row "
+                               f"{name.partition('/')[2]}, which the run met.")
+        elif name not in {row["name"] for row in rows}:
+            about = provenance["limits"].get(name, {}).get("about", name)
+            limitations.append(f"- {about[:1].upper()}{about[1:]}: not measured. Pending: "
+                               f"{item.get('pending', item['text'])}.")
     for key, reason in review:
         limitations.append(f"- {key}: {readable(reason)}.")
 
@@ -533,8 +552,7 @@ trim search took in the sign-off run (extracted core), at the frequency that the
 {table(["corner", "code of the trim search", "whole circuit (MHz)", "model at that code (MHz)",
         "model − whole circuit (%)", "model's own code"], codes)}
 
-The model's own trim takes the code nearest 16 MHz on its own curve. Where the model and the transistors
-differ by more than half a step at the trimmed code, the two codes differ.
+{model_note}
 
 ## Start-up and READY
 
@@ -655,8 +673,12 @@ def main(argv=None):
                 "startup": f"extracted core, tt, code 28, benches/startup.sp run on ({tag})",
                 "idd": f"extracted core; circles: sign-off run, squares: {tag}"}
         plots(records, whole, tags)
+        report = run.report()
+        failed = [item for item in report.get("checks", {}).get("spec", {}).get("items", [])
+                  if item.get("status") == "fail"]
         provenance = {"commit": records["commit"], "cpu_minutes": records["cpu_minutes"], "signoff": label,
-                      "verdict": run.report().get("verdict", "not given"), "pending": pending}
+                      "verdict": report.get("verdict", "not given"), "pending": pending, "failed": failed,
+                      "limits": limits()}
         (DOC / "datasheet.md").write_text(page(records, whole, rows, provenance))
     except FAILURES + (budget.BudgetError, DatasheetError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
