@@ -15,8 +15,8 @@ module agrin_tick_model(vdd, vss, eni, vref, clk, nocur, porb);
     parameter real k = 1.0 from (0:inf);
     parameter real c = 2.115e-12 from (0:inf);
     parameter real vtoi_offset = -0.68e-3;
-    parameter real comp_offset = -5.73e-3;
-    parameter real comp_delay = 2.18e-9 from (0:inf);
+    parameter real comp_offset = 14.23e-3;
+    parameter real comp_delay = 0.218e-9 from (0:inf);
     parameter real latch_delay = 0.21e-9 from (0:inf);
     parameter real start_level = 1.95e-3;
 

@@ -48,6 +48,10 @@ CODE = 28
 PERIODS = 4
 # halves of the loop run that are measured, after its first period settles
 LOOP_HALVES = 4
+# loop currents against the V-to-I's at code 28; codes 8 and 56, the trim
+# codes at ss_cold and ff_hot, draw about 1.19 and 0.82 times its current
+LOOP_SCALES = (0.8, 1.0, 1.2)
+MIN_DELAY = 50e-12
 
 
 class FitError(RuntimeError):
@@ -170,6 +174,33 @@ def halves(table, threshold, vdd, count=LOOP_HALVES):
     return found[-count:]
 
 
+def dynamic_threshold(currents, times, k, c, start_level):
+    """Effective threshold and fixed delay from ramp-plus-comparator times at several currents.
+
+    The comparator's delay shortens as the ramp steepens, as if its
+    threshold sat above the DC one. A line of the time against 1/I gives
+    both: t = c (threshold - start) / (k I) + delay.
+    """
+    currents = np.asarray(currents, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if len(currents) < 2 or np.ptp(1.0 / currents) <= 0:
+        raise FitError("the loop times need at least two distinct currents")
+    slope, delay = np.polyfit(1.0 / currents, times, 1)
+    if not slope > 0:
+        raise FitError(f"the loop times do not fall with the current ({slope:.4g} A s)")
+    # the line's intercept fell below zero at ff_hot (-0.18 ns), where the
+    # delay bends with the slope; the model's lag needs a positive delay, so
+    # it is held at its floor and the threshold keeps the time at the middle
+    # current
+    if delay < MIN_DELAY:
+        middle = len(currents) // 2
+        order = np.argsort(currents)
+        current, time = currents[order][middle], times[order][middle]
+        delay = MIN_DELAY
+        slope = (time - delay) * current
+    return start_level + slope * k / c, float(delay)
+
+
 def timing(measured, current, k, threshold):
     """Comparator and latch delays, start level and ramp-node capacitance from the halves."""
     mean = {name: float(np.mean([half[name] for half in measured]))
@@ -204,9 +235,9 @@ def probe(cells):
     return f".subckt core_probe {' '.join(ports)} rampa rampb\n" + "\n".join(lines) + "\n.ends core_probe\n"
 
 
-def block(setting, name, params=None, extra=""):
+def block(setting, name, params=None, extra="", folder_name=None):
     """Run benches/model/NAME.sp at the setting's corner and point; returns its figures and folder."""
-    folder = setting.run_dir / name
+    folder = setting.run_dir / (folder_name or name)
     folder.mkdir(parents=True, exist_ok=True)
     header = re.sub(r"(?im)^\.temp\s+.*$", f".temp {setting.temp:g}", setting.header)
     header = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={setting.vdd:g}", header)
@@ -232,9 +263,12 @@ def fit(setting):
 
     The V-to-I converter runs at code 28 with the core as its load (the
     current, and R at codes 0, 28 and 63), the core with its ramps brought
-    out takes that current (the mirror ratio and comparator A's threshold),
-    and the core with its latch runs on it (the delays, the ramp start level
-    and the ramp-node capacitance).
+    out takes that current (the mirror ratio and comparator A's DC
+    threshold), and the core with its latch runs on it (the latch delay, the
+    ramp start level and the ramp-node capacitance). The loop runs again at
+    0.8 and 1.2 times the current, and the ramp and comparator times of the
+    three give the comparator's effective threshold and fixed delay, which
+    the model takes as its comparator offset and delay.
     """
     figures, _ = block(setting, "vtoi")
     r0, r28, r63, current_ua = need(figures, ["r0_ohm", "r28_ohm", "r63_ohm", "i_ua"], "vtoi")
@@ -250,17 +284,27 @@ def fit(setting):
         raise FitError(f"{folder / 'ratio.txt'} holds no ratio column")
     k = mirror_ratio(sweep[:, 0], sweep[:, 1], threshold)
 
-    # the halves needed and one more, of a clock up to 1.2 times slower than
-    # the estimate from 2.1 pF at this current
-    period = 2.0 * (2.1e-12 * VREF / current + 2.5e-9)
-    stop = 1.2 * (LOOP_HALVES + 3) * period / 2.0
-    _, folder = block(setting, "loop", {"iref": f"{current:.6e}", "stop": f"{stop:.4g}"})
-    table = raw.read(folder / "loop.raw")
-    measured = timing(halves(table, threshold, setting.vdd), current, k, threshold)
+    # the loop at the V-to-I current and at the currents of codes about 20
+    # codes either side, so that the comparator's delay follows the slope
+    runs = {}
+    for scale in LOOP_SCALES:
+        loop_current = scale * current
+        # the halves needed and one more, of a clock up to 1.2 times slower
+        # than the estimate from 2.1 pF at this current
+        period = 2.0 * (2.1e-12 * VREF / loop_current + 2.5e-9)
+        stop = 1.2 * (LOOP_HALVES + 3) * period / 2.0
+        name = "loop" if scale == 1.0 else f"loop-{scale:g}"
+        _, folder = block(setting, "loop", {"iref": f"{loop_current:.6e}", "stop": f"{stop:.4g}"},
+                          folder_name=name)
+        table = raw.read(folder / "loop.raw")
+        runs[loop_current] = timing(halves(table, threshold, setting.vdd), loop_current, k, threshold)
+    measured = runs[current]
+    effective, delay = dynamic_threshold(list(runs), [run["ramp_time"] + run["comp_delay"] for run in runs.values()],
+                                         k, measured["c"], measured["start_level"])
 
     return Parameters(r0=r0, r28=r28, r63=r63, k=k, c=measured["c"],
-                      vtoi_offset=vtoi_offset(current, r28), comp_offset=threshold - VREF,
-                      comp_delay=measured["comp_delay"], latch_delay=measured["latch_delay"],
+                      vtoi_offset=vtoi_offset(current, r28), comp_offset=effective - VREF,
+                      comp_delay=delay, latch_delay=measured["latch_delay"],
                       start_level=measured["start_level"], current=current,
                       temp=setting.temp, vdd=setting.vdd)
 

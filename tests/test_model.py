@@ -202,3 +202,24 @@ def test_model_flags(osdi, tmp_path):
     assert 0.87 < falling_v < 0.885
     assert 0.92 < rising_v < 0.935
     assert 0.03 < rising_v - falling_v < 0.05
+
+
+def test_dynamic_threshold_from_the_line_in_one_over_current():
+    currents = np.array([16e-6, 20e-6, 24e-6])
+    k, c, start = 1.0, 2.2e-12, 2e-3
+    times = c * (0.32 - start) / (k * currents) + 0.4e-9
+    threshold, delay = fit.dynamic_threshold(currents, times, k, c, start)
+    assert threshold == pytest.approx(0.32, rel=1e-9)
+    assert delay == pytest.approx(0.4e-9, rel=1e-6)
+
+
+def test_dynamic_threshold_holds_a_positive_delay():
+    currents = np.array([16e-6, 20e-6, 24e-6])
+    times = 2.2e-12 * 0.33 / currents - 0.2e-9
+    threshold, delay = fit.dynamic_threshold(currents, times, 1.0, 2.2e-12, 0.0)
+    assert delay == fit.MIN_DELAY
+    assert 2.2e-12 * threshold / 20e-6 + delay == pytest.approx(times[1], rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.dynamic_threshold(currents, -times, 1.0, 2.2e-12, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.dynamic_threshold([20e-6], [30e-9], 1.0, 2.2e-12, 0.0)

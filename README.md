@@ -172,8 +172,8 @@ so a testbench should start it from eni low.
 | r | 13.87 kΩ | R at the trim code | `vtoi`: the string at codes 0, 28 and 63 with 20 µA each |
 | vtoi_offset | −0.68 mV | I·R − VREF at code 28 | `vtoi`: the V-to-I converter at code 28, the core as its load, ramps in reset |
 | k | 1.0 | mirror ratio, time-weighted from 0 V to the threshold | `ramp`: DC sweep of ramp A with the core's ramps brought out as ports |
-| comp_offset | −5.73 mV | static threshold of comparator A less VREF | `ramp` |
-| comp_delay | 2.18 ns | threshold crossing to the comparator output at vdd/2 | `loop`: the core with its latch and buffer, fed the `vtoi` current |
+| comp_offset | +14.23 mV | effective threshold of the comparator less VREF: the DC threshold (−5.73 mV, from `ramp`) plus the overdrive that its delay needs at the ramp's slope | `loop` at 0.8, 1.0 and 1.2 times the `vtoi` current |
+| comp_delay | 0.218 ns | the part of the comparator delay that does not depend on the slope | `loop` at the three currents: the ramp and comparator time against 1/I |
 | latch_delay | 0.21 ns | comparator output to the release of the other ramp (its reset line at vdd/2) | `loop` |
 | start_level | 1.95 mV | ramp at its release, on a line fitted to the middle half of the ramp | `loop` |
 | c | 2.115 pF | ramp-node capacitance, k·I times the ramp time over the swing | `loop` |
@@ -182,21 +182,29 @@ so a testbench should start it from eni low.
 | vref_nominal, clk_edge, reset_conductance, comp_width | 0.3 V, 0.1 ns, 2 mS, 0.5 mV | reference of the flag, edges and switches | |
 
 `model/fit.py` is the `model` bench. It runs the three block decks of `benches/model/` at the corner on
-the cells under sign-off, the drawn core as extracted, and takes every parameter from them, so that the
-model's half period equals that of the `loop` run. It then runs the model alone at code 28
+the cells under sign-off, the drawn core as extracted, and takes every parameter from them. The `loop`
+deck runs at three currents, because the comparator's delay falls as the ramp steepens: 2.18 ns at the
+code-28 current at tt, as if its threshold sat about 20 mV above the DC one. A line of the ramp and
+comparator time against 1/I gives the effective threshold and the fixed delay, so the model follows the
+current at other codes. Taken from one current, the model was 1.28 % slow at code 8 at ss_cold and
+1.32 % fast at code 56 at ff_hot (the trim codes there), and with the three currents it is within
+−0.07 and +0.12 % of the whole circuit at those codes. It then runs the model alone at code 28
 (`benches/model/model.sp`, at reltol 1e-5) and the whole circuit at code 28 (`meas.whole`), and prints
 model_mhz, xtor_mhz and err_pct. R at other codes is interpolated through the string's three runs. The
 model has no temperature or supply terms, so a sweep fits at each point. The use from Python
 (`fit.fit`, `fit.frequency` and `Parameters`) is in the module's docstring.
 
-| corner | model_mhz | xtor_mhz (extracted core) | err_pct | bench CPU time |
-|---|---|---|---|---|
-| tt | 16.1059 | 16.1098 | −0.024 % | 64 s |
-| ss_cold | 13.3002 | 13.3046 | −0.033 % | 69 s |
-| ff_hot | 19.8089 | 19.8096 | −0.004 % | 60 s |
+| corner | model_mhz | xtor_mhz (extracted core) | err_pct |
+|---|---|---|---|
+| tt | 16.107 | 16.110 | −0.016 % |
+| ss_cold | 13.302 | 13.305 | −0.023 % |
+| ff_hot | 19.804 | 19.809 | −0.030 % |
 
-These come from `signoff sim signoff/agrin_tick.toml model --corner C` at commit c1c885f, one corner at
-a time. The whole-circuit run is most of each bench's time. With the string-base fault applied to a copy,
+These come from `signoff sim signoff/agrin_tick.toml model --corner tt,ss_cold,ff_hot` with the
+three-current fit, and take about 83 CPU-seconds a corner, most of it the whole-circuit run. At code 8 at
+ss_cold the model gives 15.943 MHz against 15.953 MHz, and at code 56 at ff_hot 15.950 MHz against
+15.931 MHz (`python3 -m model.fit --parameters` and `fit.frequency`, against `python3 -m meas.whole osc
+--code N --extracted`). With the string-base fault applied to a copy,
 the same bench at tt gives 15.0121 MHz from the model and 15.0158 MHz from the transistors (−0.025 %),
 because R at code 28 rises from 13.87 to 14.90 kΩ in the `vtoi` run.
 

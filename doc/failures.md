@@ -476,6 +476,13 @@ ss_cold, -40 C.
   bistable state has a soft threshold, the state began to move at about 0.4 of the comparator's swing,
   and the model at its tt defaults ran at 16.34 MHz against 16.10 MHz from its own equations. Fix: each
   comparator output is sharpened by a narrow tanh before the latch (0.1 % fast).
+- **Model off at the trim codes.** The fit took the comparator delay from one loop run at the code-28
+  current, as a fixed time. The real delay falls as the ramp steepens, so the model was 1.28 % slow at
+  code 8 at ss_cold (19 % more current) and 1.32 % fast at code 56 at ff_hot (18 % less), the codes the
+  trim takes there, while the locked row at code 28 held. Fix: the loop runs at 0.8, 1.0 and 1.2 times
+  the current, and a line of the ramp and comparator time against 1/I gives an effective threshold and a
+  fixed delay. The model is then within -0.07 and +0.12 % at those codes. At ff_hot the line's fixed
+  delay came out at -0.18 ns, so it is held at 50 ps and the threshold keeps the middle run's time.
 - **Model fast at the default reltol.** At ngspice's default reltol the model's half period came out
   about 30 ps short of its equations (0.1 %). Fix: `benches/model/model.sp` runs at reltol 1e-5, where
   the model is within 0.003 % of its equations.
