@@ -240,8 +240,9 @@ first order from the model's half-period equation
 at the model's trimmed code of the corner. The parameters come from block runs through `model.fit` at each
 corner and point, with the drawn core as extracted. C is the ramp node's whole capacitance, wiring
 included, R is the string at the trimmed code and k is the mirror ratio. The comparator offset is its
-static threshold and its delay runs from the ramp's crossing of that threshold to its output edge, so the
-two terms partly take each other's share, and their sum is the comparator's whole term. The model column is the model's
+effective threshold, the DC one plus the overdrive that its delay needs at the ramp's slope, and its delay
+is the part that does not depend on the slope, both from loop runs at three currents, so the two terms
+partly take each other's share, and their sum is the comparator's whole term. The model column is the model's
 own change from its trim point, run as the model alone at that code, so that it shows what the first-order
 split leaves out. The whole-circuit change is the same change of the transistors, from the frequency of
 the trimmed code in the trim search at 27 °C and 1.2 V (3 periods) to the `range` run at the point

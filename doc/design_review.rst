@@ -59,8 +59,9 @@ Findings
      - Timed in ``doc/ci_time.md``: one ``osc`` run takes 41 s at tt and 39 s at ss_cold with a 1 ns step
        ceiling, and the whole of ``.ci/run`` on a clean clone took 17 min 24 s on 8 cores. With the
        extracted core and the faults it took 20 min 41 s and 147.5 CPU-minutes at commit 33fe909, and
-       25 min 17 s and 181.3 CPU-minutes at commit 1cafc74, with reltol 5e-5. The model and the logic
-       flow are not built yet.
+       25 min 17 s and 181.3 CPU-minutes at commit 1cafc74, with reltol 5e-5. With each run stopped at
+       its last measured edge, and with the model, the logic bench and the flow, 17 min 15 s and
+       122.2 CPU-minutes at commit 120ade6. Met.
    * - R5
      - The locked rows did not reach the extracted core.
      - serious
@@ -76,8 +77,12 @@ Findings
      - serious
      - The start-up block's no-current flag clears the synchroniser and the counter asynchronously.
      - Logic: ``tests/rtl/osc_ctrl_tb.sv`` checks READY cleared by the no-current flag and by the
-       power-on clear, from unknown flops too (passes). ``make vref-loss``: READY falls (met).
-       ``make power-ramp`` with the power-on clear: met at ss_cold and ff_hot. See below.
+       power-on clear, from unknown flops too (passes). The bench ``logic`` (rows ``logic_bench`` and
+       ``logic_reset``) runs the RTL against the model through a supply ramp with EN tied high, EN
+       sequences, a lost VREF and a supply dip, with a case where the no-current flag alone must clear
+       READY, and the reset test in Icarus on the RTL and the routed netlist from EN high and unknown
+       flops: no miss and no unknown output. ``make vref-loss``: READY falls (met). ``make power-ramp``
+       with the power-on clear: met at ss_cold and ff_hot. See below.
    * - R7
      - EN low leaves the latch inputs floating, so CLK drifts and the first edge may come from a race.
      - serious
@@ -240,8 +245,10 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
        147.5 CPU-minutes at commit 33fe909 with the extracted core and the layout fault, and 25 min 17 s
        and 181.3 CPU-minutes at commit 1cafc74 with reltol 5e-5, which uses the whole CPU aim, and
        32 min 50 s and 229.6 CPU-minutes (33 min 11 s and 237.6 at 03a14c8) for the same netlists on a
-       slower hour of the host. **Open**: over the aim; the model and the logic flow are still to be added, so the run must
-       be made cheaper (``ci_cpu_time`` in ``signoff/pending``).
+       slower hour of the host. Each frequency run now stops at the CLK edge that closes its last
+       measured period and each start-up run at its first edge, and the clean-clone run at commit
+       120ade6, with the model, the logic bench, the flow and the routed logic, took 17 min 15 s and
+       122.2 CPU-minutes with no repeated run (``doc/ci_time.md``). Met.
    * - R23
      - The power-on clear cannot see an absent or late VREF.
      - serious
@@ -258,8 +265,14 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - ``[[fault]]`` entries in ``signoff/agrin_tick.toml``. CI at commit e01e95c: both caught
        (``function_typ`` 14.93 MHz with the string fault, no first edge at three start-up points with
        the sense fault), and again at commit 1cafc74 on the extracted core (15.02 MHz). The layout fault
-       (a via left out of the mirror) fails ``lvs`` in ``signoff/core.toml``. Met. The logic fault comes
-       with the logic bench.
+       (a via left out of the mirror) fails ``lvs`` in ``signoff/core.toml``. The logic fault
+       (``tests/faults/logic_clear.patch``, the no-current flag dropped from the counter's clear) fails
+       ``logic_bench`` with 4 misses, 3 of them in the case where only that flag can clear READY
+       (``python3 -m meas.logic`` on a patched copy). The clean-clone CI run at commit 120ade6 caught all
+       three faults of ``signoff/agrin_tick.toml`` and the layout fault.
+       In the transistors a lost VREF trips the power-on clear's VREF-present comparison first (206 ns
+       after the loss at tt, against 528 ns for the no-current flag), so the bench needs that case.
+       Met.
    * - R25
      - The CI table left out the extracted core's factor.
      - serious

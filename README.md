@@ -35,48 +35,50 @@ the reference included, has its own common-source gain stage that holds the mirr
 The core (mirror, steering and reset switches, both capacitors and both comparators) is drawn and every
 locked row of `signoff/agrin_tick.toml` simulates its extracted netlist (capacitance only), with the
 rest of the IP as schematic (sg13_lv transistors, the kit's resistors and capacitors, junction areas
-and estimated wire loads, the logic synthesised to kit cells). The extracted column comes from
-`.ci/run` on a clean clone at commit 1cafc74. Its `signoff run signoff/agrin_tick.toml` covers the three
-corners (tt: 1.2 V, 27 °C; ss_cold: ss with res and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and
-cap bcs, 1.32 V, 125 °C), the points each row names, and 16 fixed mismatch seeds at tt. The schematic
-column is the clean-clone run at commit e01e95c, before the core was drawn and R0 re-centred. Both
-runs simulated the logic as the first-cut Yosys synthesis. The routed netlist of the logic flow that
-replaced it ran `osc` at tt on the extracted core (`python3 -m meas.whole osc --extracted`, commit
-82668a2) at 16.1099 MHz and 198.7 µA, against 16.1098 MHz and 196.6 µA with the first cut. The whole
-sign-off has not been run with it yet.
+and estimated wire loads, and the routed netlist of the logic as kit cells). The extracted column comes
+from `.ci/run` on a clean clone at commit 120ade6, which ended SIGNOFF PASS on both configurations. Its
+`signoff run signoff/agrin_tick.toml` covers the three corners (tt: 1.2 V, 27 °C; ss_cold: ss with res
+and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and cap bcs, 1.32 V, 125 °C), the points each row
+names, and 16 fixed mismatch seeds at tt. The schematic column is the clean-clone run at commit e01e95c,
+before the core was drawn and R0 re-centred.
 
-| row | limit | schematic (e01e95c) | extracted core (1cafc74) | status |
+| row | limit | schematic (e01e95c) | extracted core (120ade6) | status |
 |---|---|---|---|---|
 | function_typ: frequency at code 28, tt | 15.2 to 16.8 MHz | 16.03 MHz | 16.11 MHz | met |
 | function: frequency at code 28, each corner | 12 to 21 MHz | 13.22 to 19.72 MHz | 13.31 (ss_cold) to 19.81 MHz (ff_hot) | met |
-| freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 16.025 MHz at code 28 | 15.975 MHz at code 29 (-0.16 %) | met |
-| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.34 to +0.54 % | -0.49 to +0.39 % | met |
-| freq_range_1pct (stretch) | ±1 % | -0.34 to +0.54 % | -0.49 to +0.39 % | met |
-| pushing at -40 and 125 °C | ±2 %/V | +0.09 to +1.24 %/V | +0.01 to +1.60 %/V | met |
+| freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 16.025 MHz at code 28 | 15.974 MHz at code 29 (-0.16 %) | met |
+| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.34 to +0.54 % | -0.49 to +0.38 % | met |
+| freq_range_1pct (stretch) | ±1 % | -0.34 to +0.54 % | -0.49 to +0.38 % | met |
+| pushing at -40 and 125 °C | ±2 %/V | +0.09 to +1.24 %/V | +0.01 to +1.61 %/V | met |
 | duty | 45 to 55 % | 49.63 to 49.77 % | 49.64 to 49.77 % | met |
-| duty_mismatch, 16 seeds | 45 to 55 % | 47.94 to 52.17 % | 48.69 to 50.87 % | met |
+| duty_mismatch, 16 seeds | 45 to 55 % | 47.94 to 52.17 % | 47.86 to 50.87 % | met |
 | startup: first full-swing edge after EN | at most 1000 ns | 166 to 279 ns | 167 to 278 ns | met |
 | pm_vtoi, the whole core as the load | at least 55° | 84.0 to 91.7° | 82.0 to 91.1° | met |
 | pm_rcasc, worst of output A and the reference side | at least 55° | 78.6 to 83.6° | 77.3 to 83.6° | met |
-| idd at tt | at most 400 µA | 191.3 µA | 196.9 µA | met |
+| idd at tt | at most 400 µA | 191.3 µA | 198.7 µA | met |
+| model: Verilog-A model against the whole circuit at code 28, each corner | ±1 % | | -0.030 to -0.016 % | met |
+| logic_bench: misses of the logic bench around the model | 0 | | 0 in 112 checks | met |
+| logic_reset: unknown outputs after reset, RTL and routed netlist | 0 | | 0 | met |
+| slack_setup, slack_hold: routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | | 22.13 ns, 0.125 ns | met |
+| route_clean: detailed route violations | 0 | | 0 | met |
 | jitter (stretch), estimate from .noise | at most 20 ps rms | 49.9 to 52.8 ps | 48.4 to 51.4 ps (schematic mirror and comparator) | missed |
 | core_duty, drawn core with its latch (`signoff/core.toml`) | 45 to 55 % | | 49.65 to 49.82 % | met |
 | DRC, LVS of the drawn core (`signoff/core.toml`) | none, match | | no violation, 77 devices and 12 ports match | met |
 | own rules LU.b and wide-metal spacing (`make rules`) | none | | no violation | met |
-| faults string_base, startup_sense (`agrin_tick.toml`) | each fails its row | 14.93 MHz, no first edge at three start-up points | 15.02 MHz, no first edge at three start-up points | both caught |
+| faults string_base, startup_sense, logic_clear (`agrin_tick.toml`) | each fails its row | 14.93 MHz, no first edge at three start-up points | all three caught | caught |
 | fault mirror_via (`core.toml`) | fails lvs | | caught | caught |
-| model: Verilog-A model against the whole circuit at code 28, each corner | ±1 % | | -0.033 to -0.004 % (`signoff sim` at c1c885f, see Model) | met |
-| slack_setup, slack_hold, route_clean (see Logic) | at least 0 ns, none | | 22.13 ns, 0.12 ns, no violation (flow bench at 82668a2) | met |
-| logic_bench, logic_reset | | | | not built yet |
 
 `trim`, `range` and `push` share one trim search, which takes the same code in each bench at a corner
 (29, 8 and 56 at tt, ss_cold and ff_hot on the extracted core). `make trim-check` shows that it picks
 the code of a search of full runs at each corner, on the extracted core too (`EXTRACTED=1`). In the run
-at 1cafc74 none of the 175 whole-circuit run folders held a repeat after "timestep too small" (the count
-is printed at the end of the sign-off). Pushing is positive at every point: the comparator and latch
+at 120ade6 none of the 200 whole-circuit run folders held a repeat after "timestep too small" (the count
+is printed at the end of the sign-off), and `.ci/run` took 17 min 15 s and 122.2 CPU-minutes on 8 cores
+(`doc/ci_time.md`). Pushing is positive at every point: the comparator and latch
 delays fall as the supply rises, and the 9 fF compensation in `tcap` takes most of that back. On the extracted core the worst point,
-ss_cold at -40 °C, rose from 1.24 to 1.60 %/V, above the 1.5 %/V design target of the schematic. The
+ss_cold at -40 °C, rose from 1.24 to 1.61 %/V, above the 1.5 %/V design target of the schematic. The
 jitter estimate is dominated by the charging current's noise and the comparator's input noise. The
+error budget is in `doc/budget.md` and the datasheet in `doc/datasheet.md`, both generated from this
+run (`make budget`, `make datasheet`). The
 figures of the design-review benches are in `doc/design_review.rst`, those of the power-on clear there
 and in `doc/failures.md`.
 
@@ -235,14 +237,29 @@ pins (fill and decap) are left out of it, and antenna diodes are kept.
 
 The flow took 65 s of wall time and about 77 s of CPU time.
 
-The reset test `python3 -m meas.reset` runs `benches/logic/reset_tb.sv` in Icarus on the RTL and on the
+The bench `logic` (`meas/logic.py`) runs the RTL in Icarus through ngspice's d_cosim against the
+oscillator model (`benches/logic.sp`, the model at its tt defaults). Over 27 µs it ramps the supply
+from 0 V with EN tied high, takes EN low and high, lets EN fall at eight phases of CLK 8 ns apart,
+loses VREF for 2 µs with the supply good, and dips the supply to 0.7 V. The waveforms are then
+checked: READY low under every clear (EN low, the no-current flag or the power-on clear, within 3 ns),
+low while the supply is below 0.85 V (within 300 ns) and while VREF is lost (within 1 µs), READY rising
+at the 16th rising CLK edge after each release, ENI falling at the first CLK fall after EN falls, no CLK
+high pulse shorter than 80 % of the typical one, no CLK edge while ENI is low, and a first CLK edge
+within 1 µs of each EN rise. In the model, as in the transistors, a lost VREF also trips the
+VREF-present comparison of the power-on clear, so the bench runs a second case in which that threshold
+is 1 % of the supply and VREF falls to 50 mV, where the no-current flag alone must clear READY. Each
+miss is printed and counted in `failures`. The bench found a runt CLK pulse where EN fell just before a
+CLK rise, which the enable at the CLK fall removed (`doc/failures.md`).
+
+The same bench runs the reset test (`meas/reset.py`, also `python3 -m meas.reset`): `benches/logic/reset_tb.sv` in Icarus on the RTL and on the
 routed netlist with the kit's cell models. EN is high from time zero, every flop starts unknown, and
 CLK runs while the power-on clear is asserted and the no-current flag is raised. Once both are
 released, every output (READY, ENI, ENIB and the decoder outputs) is sampled after each CLK edge for
-40 cycles and each unknown bit (x or z) is counted. At commit 82668a2 it counted 0 unknown outputs
-on the RTL and 0 on the routed netlist. It is not yet in a bench of `signoff/agrin_tick.toml`, so the
-row `logic_reset` stays pending. The self-checking testbench `tests/rtl/osc_ctrl_tb.sv` runs on the
-RTL in the unit tests.
+40 cycles and each unknown bit (x or z) is counted in `unknown_outputs`. The self-checking testbench
+`tests/rtl/osc_ctrl_tb.sv` runs on the RTL in the unit tests.
+
+The planted fault `logic_clear` (`tests/faults/logic_clear.patch`) drops the no-current flag from the
+clear of the synchroniser and counter, and must fail `logic_bench`.
 
 ## Use
 

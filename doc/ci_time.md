@@ -86,7 +86,8 @@ The `model` bench runs three block decks (about 15 s together at tt), the model 
 one whole-circuit run at code 28 at each corner. `signoff sim signoff/agrin_tick.toml model` at commit
 c1c885f, one corner at a time with no other simulation of this project running, used 64 s of CPU time
 at tt, 69 s at ss_cold and 60 s at ff_hot, about 3.2 CPU-minutes for the three corners. The plan
-allowed two whole-circuit runs a corner. A whole CI run with the model has not been timed yet.
+allowed two whole-circuit runs a corner. The fit now runs its loop deck at three currents, and the
+bench took about 83 CPU-seconds a corner in `signoff sim` with the three corners together.
 
 ## The logic flow
 
@@ -106,5 +107,23 @@ commit 7d4f59d, took:
 | routed, outputs buffered | 70 | 72 s |
 | routed, no port buffers (kept) | 51 | 63 s |
 
-The kept netlist makes a whole-circuit run about 11 % longer. No whole sign-off has been timed with it
-yet.
+The kept netlist makes a whole-circuit run about 11 % longer.
+
+## Runs that stop at their last edge
+
+A frequency run simulated 120 ns plus 5.5 periods of 1.3 times the nominal period at its code, and a
+start-up run always 1.1 µs, though the settled clock needs far less. `benches/osc.sp` now stops its
+transient at the CLK edge that closes the last measured period, after one settling period, and
+`benches/startup.sp` at its first full-swing edge (`doc/failures.md`). The code-28 run at tt takes 57 s
+in place of 98 s (local runs on the extracted core), and a start-up run at tt 17 s in place of the
+151 s a start-up run averaged in the CI run at 03a14c8.
+
+| clean-clone `.ci/run` | wall time | CPU-minutes | repeated run folders |
+|---|---|---|---|
+| commit 120ade6, stopped runs, model, logic bench and flow, routed logic | 17 min 15 s | 122.2 | 0 of 200 |
+
+The run ran on 8 cores with an empty HOME and ended SIGNOFF PASS on both configurations. Its rows of
+`signoff/agrin_tick.toml` took 907 s and its three faults 53 s. At 122 CPU-minutes a 2-core machine
+needs about an hour, and a host a quarter slower, as seen at 8d82c1e, would bring it to about
+155 CPU-minutes, within the aim of about 180.
+
