@@ -226,19 +226,24 @@ def run(deck, run_dir, corner_name="tt", vdd=None, temp=None, seed=None, params=
     return figures(output)
 
 
+def point_arguments(parser, run_default):
+    """The options that pick a corner, a point in it and the view, shared by the benches' command lines."""
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--process", help="MOS process in place of the corner's own (tt, ss, ff, sf, fs)")
+    parser.add_argument("--passives", help="resistor and capacitor corner in place of the corner's own (typ, bcs, wcs)")
+    parser.add_argument("--extracted", action="store_true", help="the drawn cells as extracted")
+    parser.add_argument("--run", help=f"run folder (default {run_default})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck", nargs="?")
     parser.add_argument("--check", action="store_true", help="only check the corner name")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
+    point_arguments(parser, "build/run/DECK-CORNER")
     parser.add_argument("--seed", type=int)
-    parser.add_argument("--process", help="MOS process in place of the corner's own (tt, ss, ff, sf, fs)")
-    parser.add_argument("--passives", help="resistor and capacitor corner in place of the corner's own (typ, bcs, wcs)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, more .params")
-    parser.add_argument("--run", help="run folder (default build/run/DECK-CORNER)")
-    parser.add_argument("--extracted", action="store_true", help="the drawn cells as extracted")
     args = parser.parse_args(argv)
     if args.extracted:
         VIEW["name"] = "extracted"

@@ -128,13 +128,7 @@ def opened(core_ports, lines, side):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--process", help="MOS process in place of the corner's own (tt, ss, ff, sf, fs)")
-    parser.add_argument("--passives", help="resistor and capacitor corner in place of the corner's own (typ, bcs, wcs)")
-    parser.add_argument("--extracted", action="store_true", help="the drawn cells as extracted")
-    parser.add_argument("--run", help="run folder (default build/run/lg_rcasc-CORNER)")
+    deck.point_arguments(parser, "build/run/lg_rcasc-CORNER")
     args = parser.parse_args(argv)
     try:
         if "SIGNOFF_HEADER" in os.environ:

@@ -255,16 +255,10 @@ BENCHES = {"osc": oscillate, "startup": start, "trim": trim, "range": span, "pus
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
+    deck.point_arguments(parser, "build/run/BENCH-CORNER")
     parser.add_argument("--seed", type=int)
     parser.add_argument("--code", type=int, default=28, help="trim code of an osc run")
-    parser.add_argument("--process", help="MOS process in place of the corner's own (tt, ss, ff, sf, fs)")
-    parser.add_argument("--passives", help="resistor and capacitor corner in place of the corner's own (typ, bcs, wcs)")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, a .param of the osc deck")
-    parser.add_argument("--run", help="run folder (default build/run/BENCH-CORNER)")
-    parser.add_argument("--extracted", action="store_true", help="the drawn cells as extracted")
     args = parser.parse_args(argv)
     if args.extracted:
         deck.VIEW["name"] = "extracted"
