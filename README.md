@@ -282,8 +282,9 @@ with the own rule script (`make rules`), runs `signoff run signoff/core.toml` (D
 signoff/core.toml core`); `make mirror-headroom` probes the mirror's inner nodes by their schematic names
 and stays on the schematic. `make model CORNER=C` runs the model bench through `signoff sim`, and
 `python3 -m model.fit --corner C --extracted` runs it outside signoff (`--parameters` prints the fit
-alone). `make rtl` runs the logic flow and writes the logic's SPICE netlist, and `python3 -m meas.reset`
-runs the reset test on the RTL and the routed netlist.
+alone). `make rtl` runs the logic flow and writes the logic's SPICE netlist, `python3 -m meas.logic`
+runs the logic bench around the model and the reset test, and `python3 -m meas.reset` the reset test
+alone.
 
 `make budget` fits the model on the extracted core at every corner and at each point of the `range` row,
 splits the frequency error after the 27 °C trim into signed terms, and writes `doc/budget.md` beside the
