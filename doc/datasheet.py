@@ -283,41 +283,29 @@ def plots(records, whole, tags):
     model = records["model"]
     pyplot.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3})
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
-    for corner in CORNERS:
-        temp, vdd = corner_point(corner)
-        axes.plot(records["temps"], model[corner]["temp_mhz"], color=COLOURS[corner],
-                  label=f"{corner} at {vdd:g} V, code {model[corner]['code']}")
-        points = [(step, TARGET_MHZ * (1 + error / 100)) for (name, step, supply), error in whole["range"].items()
-                  if name == corner and supply == vdd]
-        if points:
-            axes.plot(*zip(*points), "o", color=COLOURS[corner], markerfacecolor="none")
-    band(axes)
-    axes.set_xlabel("temperature (°C)")
-    axes.set_ylabel("frequency (MHz)")
-    axes.legend(loc="lower center", fontsize=8)
-    tag_figure(figure, tags["temp"])
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    save(figure, "freq_temp.png")
-    pyplot.close(figure)
-
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
-    for corner in CORNERS:
-        temp, vdd = corner_point(corner)
-        axes.plot(records["supplies"], model[corner]["supply_mhz"], color=COLOURS[corner],
-                  label=f"{corner} at {temp:g} °C, code {model[corner]['code']}")
-        points = [(supply, TARGET_MHZ * (1 + error / 100)) for (name, step, supply), error in whole["range"].items()
-                  if name == corner and step == temp]
-        if points:
-            axes.plot(*zip(*points), "o", color=COLOURS[corner], markerfacecolor="none")
-    band(axes)
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("frequency (MHz)")
-    axes.legend(loc="lower center", fontsize=8)
-    tag_figure(figure, tags["supply"])
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    save(figure, "freq_supply.png")
-    pyplot.close(figure)
+    # frequency against temperature at each corner's supply, and against
+    # supply at its temperature, with the range row's points
+    for axis, steps, curve, label, tag, name in (
+            ("temperature (°C)", records["temps"], "temp_mhz", "at {vdd:g} V", "temp", "freq_temp.png"),
+            ("VDD (V)", records["supplies"], "supply_mhz", "at {temp:g} °C", "supply", "freq_supply.png")):
+        figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
+        for corner in CORNERS:
+            temp, vdd = corner_point(corner)
+            axes.plot(steps, model[corner][curve], color=COLOURS[corner],
+                      label=f"{corner} {label.format(temp=temp, vdd=vdd)}, code {model[corner]['code']}")
+            points = [(step if tag == "temp" else supply, TARGET_MHZ * (1 + error / 100))
+                      for (held, step, supply), error in whole["range"].items()
+                      if held == corner and (supply == vdd if tag == "temp" else step == temp)]
+            if points:
+                axes.plot(*zip(*points), "o", color=COLOURS[corner], markerfacecolor="none")
+        band(axes)
+        axes.set_xlabel(axis)
+        axes.set_ylabel("frequency (MHz)")
+        axes.legend(loc="lower center", fontsize=8)
+        tag_figure(figure, tags[tag])
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        save(figure, name)
+        pyplot.close(figure)
 
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
     for corner in CORNERS:
@@ -452,8 +440,8 @@ def page(records, whole, rows, provenance):
             for corner in CORNERS]
     moved = [corner for corner in CORNERS if model[corner]["code"] != whole["codes"][corner]]
     model_note = (f"At the codes that the trim search took, the model differs from the transistors by "
-                  f"{min(gaps):+.2f} to {max(gaps):+.2f} %. The model row holds it within ±1 % at code 28 alone, "
-                  "which is where its block runs take their current. ")
+                  f"{min(gaps):+.2f} to {max(gaps):+.2f} %. The model row holds it within ±1 % at code 28, and the "
+                  "fit's loop runs at 0.8, 1.0 and 1.2 times the code-28 current, which spans these codes. ")
     if moved:
         model_note += (f"The model's own trim therefore takes other codes at {' and '.join(moved)}, and the model's "
                        "curves of frequency against temperature and supply are drawn at the model's own codes.")
@@ -494,7 +482,7 @@ A current VREF/R, set by a V-to-I converter across a trimmed string of rppd and 
 symmetric regulated cascode into two 2 pF capacitors in turn. When a ramp crosses VREF its comparator
 flips a reset-dominant latch, which steers the current to the other capacitor and resets the first. Each
 half period is therefore R·C plus the comparator and latch delays, and VREF cancels to first order. The
-6-bit code T5 to T0 sets R. Control logic synthesised to kit cells decodes the code, waits for the CLK
+6-bit code T5 to T0 sets R. Control logic, placed and routed in kit cells, decodes the code, waits for the CLK
 fall before it stops the clock, and counts 16 CLK cycles before it raises READY. A power-on clear holds the
 latch and the counter until the supply and VREF are present.
 
@@ -563,7 +551,8 @@ core, tt, code 28, EN rising at 100 ns) the first full-swing CLK edge came {star
 EN and READY rose {start['ready_ns']:.0f} ns after EN, after {start['edges_before_ready']} full-swing CLK
 edges. The start-up block kicks the V-to-I loop out of its zero-current state. When EN falls, the clock
 stops at the next CLK fall, so no runt pulse is sent, and READY is cleared at once. READY is also cleared
-when the bias current is lost, for example when VREF is lost, and CLK then stops.
+when the bias current is lost and when VREF is lost, where the power-on clear's VREF-present check acts
+first (206 ns after the loss at tt on the extracted core), and CLK then stops.
 
 ## Power-on clear
 

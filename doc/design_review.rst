@@ -97,8 +97,13 @@ Findings
      - ±1.0 % for the string, the mix tilted and the target centred, evaluated by ``design/budget.py``.
      - ``rstring_tc``: R(28) moves +0.27 % to -40 °C and +0.36 % to 125 °C at tt, +0.18 % and +0.46 % at
        ff_hot. The kit's rppd and rhigh keep their temperature coefficients and their thermal noise in
-       ngspice (noise against 4kTR: 1.00). ``design/budget.py`` is not written yet (pending row
-       ``budget``); the range row measures the whole.
+       ngspice (noise against 4kTR: 1.00). ``make budget`` (``doc/budget.md``, block runs on the extracted
+       core at every corner and range point, against the clean-clone CI run at commit 120ade6): the
+       string's term after the 27 °C trim is -0.19 to -0.39 % at the temperature ends, within the ±1.0 %
+       allocation, and R at codes 4, 28 and 60 moves +0.18 to +0.50 %. The sum of the terms follows the
+       whole circuit's change from its trim point within 0.02 % except at ff_hot, 125 °C (-0.01 against
+       -0.15 %), where the model has no leakage term, and the whole circuit stays within -0.49 and
+       +0.38 % after trim. Met.
    * - R9
      - The trim range had no margin at the fast end.
      - minor
