@@ -121,9 +121,12 @@ in place of 98 s (local runs on the extracted core), and a start-up run at tt 17
 | clean-clone `.ci/run` | wall time | CPU-minutes | repeated run folders |
 |---|---|---|---|
 | commit 120ade6, stopped runs, model, logic bench and flow, routed logic | 17 min 15 s | 122.2 | 0 of 200 |
+| commit f2d4a17, the three-current model fit and shared command-line options | 18 min 18 s | 129.1 | 0 of 200 |
 
-The run ran on 8 cores with an empty HOME and ended SIGNOFF PASS on both configurations. Its rows of
-`signoff/agrin_tick.toml` took 907 s and its three faults 53 s. At 122 CPU-minutes a 2-core machine
+Both ran on 8 cores with an empty HOME and ended SIGNOFF PASS on both configurations, with the same
+sign-off table. The figures above are the 120ade6 run's. Its rows of
+`signoff/agrin_tick.toml` took 907 s and its three faults 53 s (958 s and 60 s at f2d4a17, where the
+model's fit runs its loop deck at three currents). At 122 to 129 CPU-minutes a 2-core machine
 needs about an hour, and a host a quarter slower, as seen at 8d82c1e, would bring it to about
 155 CPU-minutes, within the aim of about 180.
 
