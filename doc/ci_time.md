@@ -128,5 +128,5 @@ sign-off table. The figures above are the 120ade6 run's. Its rows of
 `signoff/agrin_tick.toml` took 907 s and its three faults 53 s (958 s and 60 s at f2d4a17, where the
 model's fit runs its loop deck at three currents). At 122 to 129 CPU-minutes a 2-core machine
 needs about an hour, and a host a quarter slower, as seen at 8d82c1e, would bring it to about
-155 CPU-minutes, within the aim of about 180.
+160 CPU-minutes, within the aim of about 180.
 
