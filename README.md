@@ -208,9 +208,10 @@ These come from `signoff sim signoff/agrin_tick.toml model --corner tt,ss_cold,f
 three-current fit, and take about 83 CPU-seconds a corner, most of it the whole-circuit run. At code 8 at
 ss_cold the model gives 15.943 MHz against 15.953 MHz, and at code 56 at ff_hot 15.950 MHz against
 15.931 MHz (`python3 -m model.fit --parameters` and `fit.frequency`, against `python3 -m meas.whole osc
---code N --extracted`). With the string-base fault applied to a copy,
-the same bench at tt gives 15.0121 MHz from the model and 15.0158 MHz from the transistors (−0.025 %),
-because R at code 28 rises from 13.87 to 14.90 kΩ in the `vtoi` run.
+--code N --extracted`). With the string-base fault applied to a clean clone of commit ca258ad,
+`python3 -m model.fit --corner tt --extracted` gives 15.0138 MHz from the model and 15.0158 MHz from the
+transistors (−0.013 %), because R at code 28 rises from 13.87 to 14.90 kΩ in the `vtoi` run, so the
+model's figure moves with the fault.
 
 ## Logic
 
