@@ -309,15 +309,8 @@ def main(argv=None):
         whole["range"] = {(point.corner, point.temp, point.vdd):
                           signoff.value("freq_range", signoff_run.where(point.corner, point.temp, point.vdd)).value
                           for point in points() if not point.trim}
-        stale = signoff.stale_inputs()
         commit = signoff_run.commit()
-        folder = signoff.folder.resolve()
-        place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-        label = f"`signoff run signoff/agrin_tick.toml` in `{place}`"
-        if stale:
-            label += f", whose netlists differ from commit {commit} in {', '.join(stale)}"
-        else:
-            label += f", whose netlists and decks equal those of commit {commit}"
+        label = signoff.label(commit)
 
         every = points()
         parameters = fit_all([(point, run_dir / point.corner / point.name) for point in every], args.jobs)

@@ -634,7 +634,8 @@ def main(argv=None):
         whole["trim_mhz"] = {corner: run.search_mhz("range", corner, whole["codes"][corner]) for corner in CORNERS}
         whole["range"] = {(value.where.split()[0], *point_of(value.where)): value.value
                           for value in run.rows("freq_range")}
-        stale = run.stale_inputs()
+        # the run's report is read before the long runs, which need it at the end
+        run.stale_inputs()
         if args.replot:
             if not records_path.exists():
                 raise DatasheetError(f"no {records_path}; run make datasheet without --replot first")
@@ -648,13 +649,7 @@ def main(argv=None):
             records["startup_figures"] = startup_figures(records)
             records["core_um"] = core_size()
             records_path.write_text(json.dumps(records, indent=1) + "\n")
-        folder = run.folder.resolve()
-        place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-        label = f"`signoff run signoff/agrin_tick.toml` in `{place}`"
-        if stale:
-            label += f", whose netlists differ from commit {records['commit']} in {', '.join(stale)}"
-        else:
-            label += f", whose netlists and decks equal those of commit {records['commit']}"
+        label = run.label(records["commit"])
         tag = f"make datasheet at {records['commit']}"
         tags = {"temp": f"lines: model fitted on the extracted core ({tag}); circles: extracted core, sign-off run",
                 "supply": f"lines: model fitted on the extracted core ({tag}); circles: extracted core, sign-off run",

@@ -37,7 +37,8 @@ SUPPLY_LOW = 0.85
 VREF_LOST = 0.1
 # async clear and bridge delays of the bench
 SETTLE = 3e-9
-# nocur lags the loss of the current; the transistors took 207 ns
+# READY fell 207 ns after VREF was lost in the transistors, through the
+# power-on clear; their no-current flag rose 528 ns after it
 LOSS_LIMIT = 1e-6
 # the power-on clear settles within 300 ns
 POR_LIMIT = 300e-9

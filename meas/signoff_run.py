@@ -179,6 +179,16 @@ class Run:
                 differ.append(name)
         return differ
 
+    def label(self, commit):
+        """How a page names the run, against the commit whose netlists it was compared with."""
+        folder = self.folder.resolve()
+        place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+        text = f"`signoff run signoff/agrin_tick.toml` in `{place}`"
+        stale = self.stale_inputs()
+        if stale:
+            return text + f", whose netlists differ from commit {commit} in {', '.join(stale)}"
+        return text + f", whose netlists and decks equal those of commit {commit}"
+
 
 def commit(root=ROOT):
     """Short hash of HEAD, marked when tracked files differ from it."""

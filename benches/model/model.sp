@@ -4,8 +4,8 @@ model fit: the Verilog-A model alone, free running after an enable edge
 .param k=1
 .param c=2.115p
 .param vtoi_offset=-0.68m
-.param comp_offset=-5.73m
-.param comp_delay=2.18n
+.param comp_offset=14.23m
+.param comp_delay=0.218n
 .param latch_delay=0.21n
 .param start_level=1.95m
 .param stop=500n

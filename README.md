@@ -205,10 +205,11 @@ model has no temperature or supply terms, so a sweep fits at each point. The use
 | ff_hot | 19.804 | 19.809 | −0.030 % |
 
 These come from `signoff sim signoff/agrin_tick.toml model --corner tt,ss_cold,ff_hot` with the
-three-current fit, and take about 83 CPU-seconds a corner, most of it the whole-circuit run. At code 8 at
-ss_cold the model gives 15.943 MHz against 15.953 MHz, and at code 56 at ff_hot 15.950 MHz against
-15.931 MHz (`python3 -m model.fit --parameters` and `fit.frequency`, against `python3 -m meas.whole osc
---code N --extracted`). With the string-base fault applied to a clean clone of commit ca258ad,
+three-current fit of commit 4e16061 (extracted core), and the clean-clone CI runs at 120ade6 and f2d4a17
+gave the same figures. The bench takes about 83 CPU-seconds a corner, most of it the whole-circuit run.
+At code 8 at ss_cold the model gives 15.943 MHz against 15.953 MHz, and at code 56 at ff_hot 15.950 MHz
+against 15.931 MHz (`python3 -m model.fit --parameters` and `fit.frequency`, against `python3 -m
+meas.whole osc --code N --extracted`, both on the extracted core with the fit of commit 4e16061). With the string-base fault applied to a clean clone of commit ca258ad,
 `python3 -m model.fit --corner tt --extracted` gives 15.0138 MHz from the model and 15.0158 MHz from the
 transistors (−0.013 %), because R at code 28 rises from 13.87 to 14.90 kΩ in the `vtoi` run, so the
 model's figure moves with the fault.

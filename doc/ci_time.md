@@ -37,8 +37,8 @@ lost to "timestep too small" instead of repeated. The whole of `.ci/run` on a cl
 repeated and the same figures; the sign-off run was 17 min of it. A second one at commit 7ad5a95 took
 12 min 51 s (85 CPU-minutes), and a third at commit 4c4f9fd, whose frequency runs simulate about 13 %
 longer, took 16 min 10 s (110 CPU-minutes). The unit tests and the logic synthesis take a few
-seconds. The planted faults, the model, the logic flow and the extracted core are not built yet, so the
-plan's 30-minute aim has about 15 minutes left for them.
+seconds. The planted faults, the model, the logic flow and the extracted core were not built at those
+commits, so the plan's 30-minute aim then had about 15 minutes left for them.
 
 ## Closing the corners
 

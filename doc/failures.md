@@ -487,7 +487,6 @@ ss_cold, -40 C.
   about 30 ps short of its equations (0.1 %). Fix: `benches/model/model.sp` runs at reltol 1e-5, where
   the model is within 0.003 % of its equations.
 
-
 ## Control logic
 
 - **Runt CLK pulse at an EN fall.** The internal enable fell at once when EN fell with CLK low, and
