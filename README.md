@@ -73,9 +73,9 @@ before the core was drawn and R0 re-centred.
 the code of a search of full runs at each corner, on the extracted core too (`EXTRACTED=1`). In the run
 at 120ade6 none of the 200 whole-circuit run folders held a repeat after "timestep too small" (the count
 is printed at the end of the sign-off), and `.ci/run` took 17 min 15 s and 122.2 CPU-minutes on 8 cores.
-The clean-clone run at commit f2d4a17, after the model's fit took its three currents, gave the same
-sign-off table, SIGNOFF PASS on both configurations, in 18 min 18 s and 129.1 CPU-minutes
-(`doc/ci_time.md`). Pushing is positive at every point: the comparator and latch
+The clean-clone runs at commits f2d4a17, after the model's fit took its three currents, and be2d9e7
+gave the same sign-off table, SIGNOFF PASS on both configurations, in 18 min 18 s and 129.1
+CPU-minutes and in 19 min 31 s and 137.4 CPU-minutes (`doc/ci_time.md`). Pushing is positive at every point: the comparator and latch
 delays fall as the supply rises, and the 9 fF compensation in `tcap` takes most of that back. On the extracted core the worst point,
 ss_cold at -40 °C, rose from 1.24 to 1.61 %/V, above the 1.5 %/V design target of the schematic. The
 jitter estimate is dominated by the charging current's noise and the comparator's input noise. The

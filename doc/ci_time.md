@@ -122,11 +122,12 @@ in place of 98 s (local runs on the extracted core), and a start-up run at tt 17
 |---|---|---|---|
 | commit 120ade6, stopped runs, model, logic bench and flow, routed logic | 17 min 15 s | 122.2 | 0 of 200 |
 | commit f2d4a17, the three-current model fit and shared command-line options | 18 min 18 s | 129.1 | 0 of 200 |
+| commit be2d9e7, the model deck's defaults and the records | 19 min 31 s | 137.4 | 0 of 200 |
 
-Both ran on 8 cores with an empty HOME and ended SIGNOFF PASS on both configurations, with the same
+All three ran on 8 cores with an empty HOME and ended SIGNOFF PASS on both configurations, with the same
 sign-off table. The figures above are the 120ade6 run's. Its rows of
 `signoff/agrin_tick.toml` took 907 s and its three faults 53 s (958 s and 60 s at f2d4a17, where the
-model's fit runs its loop deck at three currents). At 122 to 129 CPU-minutes a 2-core machine
+model's fit runs its loop deck at three currents, and 1028 s and 69 s at be2d9e7). At 122 to 137 CPU-minutes a 2-core machine
 needs about an hour, and a host a quarter slower, as seen at 8d82c1e, would bring it to about
-160 CPU-minutes, within the aim of about 180.
+170 CPU-minutes, within the aim of about 180.
 
