@@ -1,6 +1,6 @@
 * one regulated-cascode side; GAIN and GATE are joined outside so that a
 * testbench can open the loop between them
-.subckt mirror_side VDD VSS PB NB ENI OUT GAIN GATE
+.subckt mirror_side VDD VSS PB VBG ENI OUT GAIN GATE
 * if 12, gm/id 14, vdsat 0.17
 xmain X PB VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 
@@ -8,26 +8,39 @@ xmain X PB VDD VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=3
 * if 2.8, gm/id 21, vdsat 0.13
 xcasc OUT GATE X X sg13_lv_pmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
 
-* gain stage; its VSG sets VSD of xmain, so it is wide and in weak inversion
-* if 0.3, gm/id 30, vdsat 0.11
-xgain GAIN X VDD VDD sg13_lv_pmos w=64u l=1u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
-* if 1.1, gm/id 26, vdsat 0.11
-xsink GAIN NB TAIL VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* common-gate gain device in the cascode's well. VBG sits one replica VSG
+* below VDD, so VSD of xmain settles at the replica's VSG less this one's,
+* two gate voltages at different current densities whose thresholds cancel.
+* What remains is an overdrive that tracks VDS(sat) of xmain over process,
+* temperature and current. The size of xmain at 1/32 of its current.
+* if 0.38, gm/id 29
+xsense FOLD VBG X X sg13_lv_pmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 
-* the long sink leaks about 250 nA at ff, 125 C with its gate at VSS, so a
+* fold onto GAIN against a PB copy. Each NMOS is a self-cascode pair,
+* because a plain 2/1 um device changed its current by 17 % from 0.4 to 0.6 V
+* of VDS, and GAIN follows VDD.
+* upper if 0.4, lower if 3, gm/id 21
+xfold FOLD FOLD FOLDL VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfoldl FOLDL FOLD VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink GAIN FOLD SINKL VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsinkl SINKL FOLD TAIL VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1/32 of xmain, if 12
+xload GAIN PB VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* xsense draws its current from X, and xmain would carry that much more than
+* the output and raise every copy of PB; a 1/32 copy at the VSD of xmain
+* feeds it instead
+xfeed X PB VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* the sink leaks about 100 nA at ff, 125 C with its gate near VSS, so a
 * short switch in series cuts it while disabled
 xcut TAIL ENI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* disabled: the gain output would float with its sink cut, so it is pulled
-* to VDD and the cascode is held off
+* disabled: the cascode is held off, and X, which would float between off
+* devices, is held at VDD
 xgainup GAIN ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* the tail sits between the off sink and the cut switch, and at ss_cold its
-* femtoamp leakage left the disabled operating point unsolved, so it is held
-* at VDD as well (15 nA more at ff_hot, through the cut switch)
-xtailup TAIL ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* X would float between two off devices, so it is held at VDD too
 xmainup X ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* dominant pole; node X, loaded by the wide gain stage, is the second pole near 60 MHz
+* dominant pole
 xcomp GAIN VSS cap_cmim w=14u l=14u
 .ends mirror_side
