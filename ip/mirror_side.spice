@@ -42,5 +42,5 @@ xgainup GAIN ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 xmainup X ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * dominant pole
-xcomp GAIN VSS cap_cmim w=14u l=14u
+xcomp GAIN VSS cap_cmim w=20u l=20u
 .ends mirror_side
