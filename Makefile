@@ -18,7 +18,7 @@ check_corner = $(PYTHON) -m meas.deck --check --corner $(1)
 deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) $(VIEW_FLAG) --run $(4)
 
 .PHONY: all rtl string typ point trim trim-check mc test logic pytest signoff review \
-	mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
+	mirror-compliance mirror-headroom vsd lg-rcasc latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
 	en-fall push-terms both-inputs crossings vref-impedance \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
 	por gds rules layout-plot budget layout model datasheet clean
@@ -90,7 +90,7 @@ signoff: rtl gds $(OSDI)
 	echo "pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # own benches for the design review, recorded in doc/design_review.rst
-review: mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup en-low power-ramp vref-loss \
+review: mirror-compliance mirror-headroom vsd lg-rcasc latch-delay ramp-start latch-powerup en-low power-ramp vref-loss \
 	duty-ends en-fall both-inputs vref-impedance
 
 mirror-compliance:
@@ -105,6 +105,25 @@ mirror-headroom: rtl
 	  set -- $$point; corner=$$1; code=$$2; shift 2; run=$(REVIEW)/mirror_headroom-$$corner$${1:+_cold}-$$code; \
 	  $(PYTHON) -m meas.deck benches/mirror_headroom.sp --corner $$corner --param code=$$code "$$@" --run $$run \
 	    && $(PYTHON) -m meas.post headroom $$run || status=1; \
+	done; exit $$status
+
+# VSD against VDS(sat) of the mirror devices at each corner and both
+# temperature ends, as the rows vsd_ratio and vsd_ratio_max take them
+vsd:
+	status=0; for corner in tt ss_cold ff_hot; do for temp in -40 125; do \
+	  run=$(REVIEW)/vsd-$$corner-$$temp; echo "vsd at $$corner, $$temp C"; \
+	  $(PYTHON) -m meas.deck benches/vsd.sp --corner $$corner --temp $$temp --run $$run \
+	    && $(PYTHON) -m meas.vsd $$run || status=1; \
+	done; done; exit $$status
+
+# the cascode loops and the loop at PB at each corner; QUARTER=1 feeds them
+# a quarter of the code-28 current
+QUARTER ?=
+lg-rcasc:
+	status=0; for corner in tt ss_cold ff_hot; do \
+	  echo "lg_rcasc at $$corner"; \
+	  $(PYTHON) -m meas.loops --corner $$corner $(if $(QUARTER),--quarter) $(VIEW_FLAG) \
+	    --run $(REVIEW)/lg_rcasc-$$corner$(if $(QUARTER),-quarter) || status=1; \
 	done; exit $$status
 
 # the bench powers one latch at 1.08 V and one at 1.32 V itself
