@@ -78,7 +78,6 @@ xrstloadq rstq_load rstq vdd 0 sg13g2_inv_1
 rholdaq rampa_hold rampaq 1
 rholdbq rampb_hold rampbq 1
 
-
 .csparam supply={vdd}
 
 .nodeset v(fgf)=0.7 v(forcef)=0.3 v(sensef)=0.3 v(pbf)=0.7 v(iinf)=0.7
