@@ -257,10 +257,10 @@ def main(argv=None):
         folder = setting.run_dir
         folder.mkdir(parents=True, exist_ok=True)
         cells = included(setting.cells)
-        found = subcircuits(cells)
-        if "core" not in found:
+        circuits = subcircuits(cells)
+        if "core" not in circuits:
             raise NetlistError("the cells hold no subcircuit core")
-        lines = flatten("core", found)
+        lines = flatten("core", circuits)
         title, _, body = TEMPLATE.read_text().partition("\n")
         body = set_param(body, "quarter", 1 if args.quarter else 0)
         tables = {}
@@ -268,21 +268,21 @@ def main(argv=None):
         # operating point unsolved at ss_cold, where each copy alone or any
         # two of them solved
         for side in CUTS:
-            text, cut = opened(found["core"][0], lines, side)
+            text, cut = opened(circuits["core"][0], lines, side)
             print(f"cut {BREAKS[side]}: {cut} devices opened", file=sys.stderr)
             run = folder / BREAKS[side]
             run.mkdir(parents=True, exist_ok=True)
             for level in LEVELS:
                 (run / f"loop_{level}.raw").unlink(missing_ok=True)
             deck.spiceinit(run)
-            text_body = set_param(body, "cut", 1 if CUTS[side][2] == "gate" else 2)
-            deck.tries(run, f"{title}\n{setting.header}{cells}\n{text}{deck.absolute_includes(text_body)}")
+            cut_body = set_param(body, "cut", 1 if CUTS[side][2] == "gate" else 2)
+            deck.tries(run, f"{title}\n{setting.header}{cells}\n{text}{deck.absolute_includes(cut_body)}")
             tables[side] = read_tables(run)
-        found = figures(tables)
+        results = figures(tables)
     except (deck.DeckError, NetlistError, LoopError, raw.RawError, OSError) as error:
         print(f"error: lg_rcasc: {error}", file=sys.stderr)
         return 1
-    deck.print_figures(found)
+    deck.print_figures(results)
     return 0
 
 
