@@ -69,6 +69,54 @@ or the extracted core.
   161.3 ns (`startup`, ss_cold, -40 C). The run at code 2 at ss_cold ran at the second try, the stop at
   a switching edge listed below.
 
+- **Mirror devices in triode at 125 C.** VSD of each mirror device was the VSG of its weak-inversion
+  gain stage, which follows the threshold and not VDS(sat). `vsd` on that mirror gave VSD/VDS(sat) of
+  0.77 at ff_hot, 125 C, with a quarter of the code-28 current, 0.98 at tt, 125 C, and up to 3.63 at
+  ss_cold, -40 C. Fix: a common-gate gain device whose gate sits one replica VSG below VDD, so VSD is the
+  difference of two gate voltages at different current densities, folded onto the cascode gate. `vsd`
+  gives 1.57 to 1.74 at every corner and both temperature ends, at codes 0 and 63 and a quarter current.
+- **Reference side out of reach at ff, 125 C.** With the replica at four times the current density of
+  the mirror device (1 um at 1/8 of the current) VSD was near 2.1 VDS(sat), and at ff_hot, 125 C the
+  reference side could not follow: 0.406 V against 0.470 V on the outputs at code 0, 0.274 V against
+  0.349 V at a quarter current, where the outputs carried 0.6 and 0.8 % more than the reference (`vsd`).
+  The reference cascode has VSG of the mirror device less its VSD across it, and VSG was only 0.41 and
+  0.27 V there. Fix: the replica at 2.7 times the density, VSD near 1.6 VDS(sat). At ff_hot, 125 C, a
+  quarter current, the reference is now within 0.4 mV of the outputs, with 24 mV across its cascode.
+- **VSD followed the supply.** With plain NMOS sinks the ratio rose 9 % from 1.08 to 1.32 V (`vsd` at
+  ss_cold: lowest 1.75 at 1.08 V, 1.91 at 1.32 V), so ff_hot read 14 % above ss_cold at -40 C (1.75
+  against 2.00). The replica's 16/4 um sink gained 15 % of current from 0.3 to 0.6 V of VDS and the
+  fold's 2/1 um devices 17 % from 0.4 to 0.6 V (ss, -40 C). Fix: each of them a self-cascode pair, which
+  changes by 3 % over the same span. The lowest ratio is now 1.57 to 1.59 at every corner and end.
+- **Gain devices coupled through VBG.** VBG, one node for the gates of the three gain devices, is only
+  the replica's 1/gm near the loops' crossing, so each side's X reached the other two through the gate
+  capacitance. With 32/2 um gain devices and the 14 um compensation the reference loop read 49.6 degrees
+  at tt and 47.8 at ss_cold (`lg_rcasc`), and the circuit as kept reads 63.5 and 62.7 degrees without
+  the bypass. Fix: a 0.6 pF cap_cmim from VBG to VDD, with which it reads 71.9 and 71.8 degrees.
+- **Output current sagged over each ramp.** With the 14 um compensation the output cascode's current
+  fell from 1.003 to 0.987 of the reference's over a ramp at ff, 27 C, 1.08 V, code 59, and the
+  frequency there was 0.26 % below the previous mirror's (15.9736 against 16.0144 MHz, the run of
+  `range`), 0.35 % below at -40 C. A 10 um capacitor made it 0.56 % below, and a cascode of 1 um length
+  moved it by 0.05 %. Fix: the compensation 20 um square, about 0.6 pF, which gives 0.05 % above the
+  previous mirror at ff, 27 C and 0.01 % above at -40 C, with the loops crossing at 4.4 to 5.3 MHz.
+- **Gain device's current set PB.** The gain device draws 1/32 of the current from X, so the mirror
+  device carried that much more than its cascode and every copy of PB followed: at tt, code 0, 29.47 uA
+  in the reference device against 28.39 uA in its cascode, and a comparator tail at 2.13 times the
+  current against 2.05 before (`vsd` operating point), with 12.5 uA more supply current (`osc`, tt). Fix:
+  a 1/32 copy of PB feeds X at the mirror device's own VSD: 28.41 uA, a tail at 2.05 times the current.
+- **Sink leakage while disabled, again.** The fold's 2/1 um sink leaked 106 nA at ff_hot with EN low
+  (`vsd` deck with EN low). Fix: the ENI-gated switch in series, as before. The disabled supply of the
+  `vsd` deck, two copies of the current path, is 4.323 uA at ff_hot against 4.113 uA with the previous
+  mirror, 61.4 against 59.8 nA at tt.
+- **Loop gain at PB through the ramp choke.** Ramp A was held through a 1 H choke, which resonates with
+  the 2 pF ramp at 112 kHz. In the break at PB the loop gain dipped there to a notch that passed 0.26
+  from -1, with a unity crossing at 15 degrees (`lg_rcasc`, tt, the previous mirror). Fix: 100 H damped
+  by 1 MOhm, a Q of 0.14 near 11 kHz. The break then reads 74.9 degrees at tt on the previous mirror fed
+  by the follower, and 79.0 degrees with an ideal 20 uA sink in its place, against the 57.6 to 59.6
+  degrees recorded above for a break at the cascode drain.
+- **Three opened copies in one deck.** With the break at PB added, the deck that held all three opened
+  copies of the core had no operating point at ss_cold: gmin and source stepping failed, while any two
+  of the copies solved. Fix: `meas.loops` runs the deck once for each cut.
+
 ## Comparator, latch and buffer
 
 - **Both comparator outputs active.** With both ramps above VREF, SET and RST both high left state and
