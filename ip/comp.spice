@@ -5,22 +5,25 @@
 xtail tail PB VDD VDD sg13_lv_pmos w=64u l=1u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
 
 * input pair, well tied to the tail for headroom at 1.08 V
-* if 10.7, gm/id 13.4, vsg 0.49; the small pair keeps the kickback near 1 mV
-xinp n1 INP tail tail sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-xinn n2 INN tail tail sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* if 11, gm/id 13.9, vsg 0.47; 8 um2 each for a threshold sigma of 0.8 mV.
+* The kickback onto VREFC is about 1.5 mV at the crossing.
+xinp n1 INP tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xinn n2 INN tail tail sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
-* mirror load, small so that n2 carries little capacitance
-* if 29, gm/id 9.3, vdsat 0.22
-xload1 n1 n1 VSS VSS sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xload2 n2 n1 VSS VSS sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* mirror load, if 24, gm/id 10.6, vdsat 0.21
+* The loads set most of the offset, which is common to the half period of
+* their ramp, so each has 4 um2 for a threshold sigma of 2 mV (1.5 mV at the
+* input); the 0.25 um2 loads of the first cut spread the frequency 1.9 %.
+xload1 n1 n1 VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xload2 n2 n1 VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * second stage; x falls when the ramp crosses
 * The gain device matches the load but its source gives half the load current,
 * so x trips before n2 reaches balance. The static threshold sits about 5 mV
 * below INN at tt, which the ramp reaches 0.5 ns early; that is part of the
 * delay the period sees, and its drift is part of the delay drift.
-* gain: if 14.5, gm/id 12.2; source: if 11.9, gm/id 13.9, vdsat 0.17
-xgain x n2 VSS VSS sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gain: if 12, gm/id 13.8; source: if 11.9, gm/id 13.9, vdsat 0.17
+xgain x n2 VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xsource x PB VDD VDD sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 
 * output inverter, high threshold to catch x early; one stage only, because

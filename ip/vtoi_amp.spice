@@ -6,12 +6,17 @@ xtail tail PB VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 * input pair in its own well at the tail, if 4.8, gm/id 18.8, vsg 0.40.
 * SENSE drives the diode side, which is the inverting input, because FG
 * rising raises the string current and so SENSE.
-xinn n1 SENSE tail tail sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xinp x VREF tail tail sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* 40 um2 each, a threshold sigma of 0.35 mV.
+xinn n1 SENSE tail tail sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xinp x VREF tail tail sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* first-stage mirror, if 12, gm/id 13.8, vgs 0.32
-xload1 n1 n1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xload2 x n1 VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* first-stage mirror, if 12, gm/id 13.8, vgs 0.30
+* Its offset moves the current of both ramps, so each device has 16 um2 for
+* a threshold sigma of 1 mV (0.7 mV at the input); the 1 um2 mirror of the
+* first cut spread the frequency 1.3 %. The second stage stays at L = 1 um,
+* because the first stage's gain makes its offset negligible.
+xload1 n1 n1 VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload2 x n1 VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * second stage at the mirror's current density, if 12, gm/id 13.8, vdsat 0.17.
 * A 5 um gain device cancels the systematic offset at tt but doubles its
