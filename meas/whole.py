@@ -11,6 +11,8 @@ a folder of its own. Only figures are printed on stdout.
 """
 
 import argparse
+import importlib.util
+import math
 import os
 import re
 import sys
@@ -21,10 +23,17 @@ from meas import deck, post, raw, wave
 ROOT = deck.ROOT
 TEMPLATE = ROOT / "benches" / "osc.sp"
 TARGET_HZ = 16e6
+NOMINAL_PERIOD = 1.0 / TARGET_HZ
 CODES = 64
-PERIODS = post.PERIODS
-LINE_PERIODS = 2
-SEARCH_PERIODS = 3
+CODE = 28
+# every frequency run measures this many periods after one settling period,
+# and the full runs of trim-check twice as many
+PERIODS = 2
+FULL_PERIODS = 4
+# delays of one period that do not follow R, at tt on the schematic core
+LOOP_DELAY = 2.6e-9
+# code 28 at ss_cold, 27 C, 1.2 V, the slowest of the corners
+SLOWEST_PERIOD = 1.0 / 13.3e6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 STARTUP = ROOT / "benches" / "startup.sp"
@@ -39,7 +48,7 @@ class Setting:
         self.run_dir = Path(run_dir)
         self.temp = temp
         self.vdd = vdd
-        self.code = 28
+        self.code = CODE
         self.params = {}
         self.done = {}
 
@@ -69,32 +78,40 @@ class Setting:
             self.done[key] = self._run(code, temp, vdd, periods)
         return self.done[key]
 
-    def _run(self, code, temp, vdd, periods):
+    def osc_params(self, code, periods):
         # the deck stops at the edge that closes the last period, after one
-        # settling period; stop only bounds a clock that is too slow. The
-        # slowest period seen at this code is about 1.25 times the nominal one
-        # (ss_cold, code 63, 27 C: 98 ns), so 1.3 leaves room for the periods.
-        period = 62.5e-9 * (0.785 + 0.0081 * code) / 1.012 * 1.3
+        # settling period; stop only bounds a clock that is too slow, at 1.3
+        # times the period of code 28 at ss_cold scaled by the string's law
+        period = SLOWEST_PERIOD * string_ratio(code) * 1.3
         stop = 120e-9 + (periods + 1.5) * period
+        return dict(self.params, code=code, stop=f"{stop:.4g}", edges=periods + 2)
+
+    def osc_deck(self, code, temp, vdd, periods):
+        return self.deck_text(TEMPLATE, temp, vdd, self.osc_params(code, periods))
+
+    def _run(self, code, temp, vdd, periods):
         folder = self.run_dir / f"code{code}_{temp:g}C_{vdd:g}V_{periods}p"
-        params = dict(self.params, code=code, stop=f"{stop:.4g}", edges=periods + 2)
-        table = self.simulate(TEMPLATE, folder, temp, vdd, params, "osc.raw")
+        table = self.simulate(TEMPLATE, folder, temp, vdd, self.osc_params(code, periods), "osc.raw")
         found = osc_figures(table, vdd, periods)
         print(f"code {code} at {temp:g} C, {vdd:g} V, {periods} periods: {found['freq_hz'] / 1e6:.4f} MHz",
               file=sys.stderr)
         return found
 
-    def simulate(self, template, folder, temp, vdd, params, raw_name):
-        """Run one deck, with the repeats of deck.tries, and read its raw file."""
-        folder.mkdir(parents=True, exist_ok=True)
+    def deck_text(self, template, temp, vdd, params):
+        """A deck of this setting at one point, with the template's .params replaced by params."""
         header = re.sub(r"(?im)^\.temp\s+.*$", f".temp {temp:g}", self.header)
         header = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", header)
         title, _, body = Path(template).read_text().partition("\n")
         for name in params:
             body = re.sub(rf"(?im)^\.param\s+{name}\s*=.*$", "", body)
         values = "".join(f".param {name}={value}\n" for name, value in params.items())
+        return f"{title}\n{header}{self.cells}{values}{deck.absolute_includes(body)}"
+
+    def simulate(self, template, folder, temp, vdd, params, raw_name):
+        """Run one deck, with the repeats of deck.tries, and read its raw file."""
+        folder.mkdir(parents=True, exist_ok=True)
         deck.spiceinit(folder)
-        deck.tries(folder, f"{title}\n{header}{self.cells}{values}{deck.absolute_includes(body)}")
+        deck.tries(folder, self.deck_text(template, temp, vdd, params))
         return raw.read(folder / raw_name)
 
 
@@ -103,51 +120,68 @@ def osc_figures(table, vdd, periods=PERIODS):
     return {"freq_hz": found["freq_mhz"] * 1e6, "duty": found["duty_pct"] / 100.0, "idd": found["idd_ua"] * 1e-6}
 
 
-def predicted_code(low_hz, high_hz):
-    """Code nearest the target on the line through codes 0 and 63; the period is linear in the code."""
-    low = 1.0 / low_hz
-    high = 1.0 / high_hz
-    if not high > low:
-        raise deck.DeckError(f"period does not grow with the code ({low:.4g} s at 0, {high:.4g} s at 63)")
-    exact = (CODES - 1) * (1.0 / TARGET_HZ - low) / (high - low)
-    return min(max(round(exact), 0), CODES - 1)
+def string_law():
+    """R at each code over R at code 28, from ip/gen_rstring.py."""
+    spec = importlib.util.spec_from_file_location("gen_rstring", ROOT / "ip" / "gen_rstring.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    resistance = module.law()
+    if len(resistance) != CODES or any(not upper > lower for lower, upper in zip(resistance, resistance[1:])):
+        raise deck.DeckError("the string's law does not rise over 64 codes")
+    return [value / resistance[CODE] for value in resistance]
+
+
+LAW = string_law()
+
+
+def string_ratio(code):
+    """R at a code over R at code 28."""
+    return LAW[code]
+
+
+def predicted_code(freq_hz, code=CODE):
+    """Code nearest the target from one run at code, by the string's law; the delays do not follow R."""
+    if not freq_hz > 0:
+        raise deck.DeckError(f"no frequency at code {code}")
+    ramp = 1.0 / freq_hz - LOOP_DELAY
+    if not ramp > 0:
+        raise deck.DeckError(f"{freq_hz / 1e6:.4g} MHz at code {code} leaves no ramp time")
+    wanted = LAW[code] * (NOMINAL_PERIOD - LOOP_DELAY) / ramp
+    return min(range(CODES), key=lambda candidate: abs(math.log(LAW[candidate] / wanted)))
 
 
 def search(measure):
-    """Trim code nearest 16 MHz, with measure(code, periods) giving the frequency in Hz.
+    """Trim code nearest 16 MHz, with measure(code) giving the frequency in Hz.
 
-    Returns the code taken and the frequencies of the codes run for three
-    periods. Whenever a neighbour beats the pick, the search moves to it and
-    runs its other neighbour, so a code reached by a move has both neighbours
-    run, and the line's own code is taken only at an end of the string or
-    with 16 MHz bracketed by it and a neighbour.
+    One run at code 28 gives the code from the string's law. That code and
+    its neighbour on the side of its error run next, and while the
+    neighbour is the nearer of the two and does not bracket 16 MHz with it,
+    the search moves on to the next code the same way. With the frequency
+    falling along the string, the code taken is then the nearest of all.
+    Returns the code and the frequencies of the codes run.
     """
-    pick = predicted_code(measure(0, LINE_PERIODS), measure(CODES - 1, LINE_PERIODS))
-    tried = {}
+    tried = {CODE: measure(CODE)}
+    pick = predicted_code(tried[CODE])
 
     def run(code):
-        if 0 <= code < CODES and code not in tried:
-            tried[code] = measure(code, SEARCH_PERIODS)
+        if code not in tried:
+            tried[code] = measure(code)
+        return tried[code]
 
-    def nearest():
-        return min(tried, key=lambda code: (abs(tried[code] - TARGET_HZ), code))
-
-    # a fast pick needs more resistance, so its error points to the next code up
     run(pick)
-    step = 1 if tried[pick] > TARGET_HZ else -1
-    run(pick + step)
-    if pick + step not in tried or not brackets(tried[pick], tried[pick + step]):
-        run(pick - step)
-
-    best = nearest()
     for _ in range(CODES):
-        if best == pick:
+        # a fast code needs more resistance, so its error points up the string
+        step = 1 if tried[pick] > TARGET_HZ else -1
+        neighbour = pick + step
+        if not 0 <= neighbour < CODES:
             break
-        pick = best
-        run(pick - 1)
-        run(pick + 1)
-        best = nearest()
+        run(neighbour)
+        if brackets(tried[pick], tried[neighbour]):
+            break
+        pick = neighbour
     falling(tried)
+    best = min((code for code in (pick, pick + 1, pick - 1) if code in tried),
+               key=lambda code: (abs(tried[code] - TARGET_HZ), code))
     return best, tried
 
 
@@ -168,23 +202,23 @@ def full_search(measure, centre, reach=2):
     tried = {}
     low, high = max(centre - reach, 0), min(centre + reach, CODES - 1)
     for code in range(low, high + 1):
-        tried[code] = measure(code, PERIODS)
+        tried[code] = measure(code)
     for _ in range(CODES):
         best = min(tried, key=lambda code: (abs(tried[code] - TARGET_HZ), code))
         if best == low and low > 0:
             low -= 1
-            tried[low] = measure(low, PERIODS)
+            tried[low] = measure(low)
         elif best == high and high < CODES - 1:
             high += 1
-            tried[high] = measure(high, PERIODS)
+            tried[high] = measure(high)
         else:
             break
     falling(tried)
     return best, tried
 
 
-def at_trim_point(setting):
-    def measure(code, periods):
+def at_trim_point(setting, periods=PERIODS):
+    def measure(code):
         return setting.frequency(code, TRIM_TEMP, TRIM_VDD, periods)["freq_hz"]
 
     return measure
@@ -200,8 +234,7 @@ def error_pct(freq_hz):
 
 def trim(setting):
     code, tried = trimmed_code(setting)
-    untrimmed = setting.frequency(28, TRIM_TEMP, TRIM_VDD, LINE_PERIODS)["freq_hz"]
-    return {"code": code, "freq_untrimmed_mhz": untrimmed / 1e6,
+    return {"code": code, "freq_untrimmed_mhz": tried[CODE] / 1e6,
             "freq_mhz": tried[code] / 1e6, "err_pct": error_pct(tried[code])}
 
 
@@ -222,10 +255,10 @@ def push(setting):
 def trim_check(setting):
     """The search's code against the code of full runs around it, both at 27 C and 1.2 V."""
     code, tried = trimmed_code(setting)
-    full_code, full = full_search(at_trim_point(setting), code)
+    full_code, full = full_search(at_trim_point(setting, FULL_PERIODS), code)
     return {"code_search": code, "freq_search_mhz": tried[code] / 1e6,
             "code_full": full_code, "freq_full_mhz": full[full_code] / 1e6,
-            "runs_search": len(tried) + 2}
+            "runs_search": len(tried), "codes_agree": float(code == full_code)}
 
 
 def oscillate(setting):
@@ -257,7 +290,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     deck.point_arguments(parser, "build/run/BENCH-CORNER")
     parser.add_argument("--seed", type=int)
-    parser.add_argument("--code", type=int, default=28, help="trim code of an osc run")
+    parser.add_argument("--code", type=int, default=CODE, help="trim code of an osc run")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, a .param of the osc deck")
     args = parser.parse_args(argv)
     if args.extracted:
