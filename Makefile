@@ -17,7 +17,7 @@ VIEW_FLAG := $(if $(EXTRACTED),--extracted)
 check_corner = $(PYTHON) -m meas.deck --check --corner $(1)
 deck = $(PYTHON) -m meas.deck $(1) --corner $(2) $(3) $(VIEW_FLAG) --run $(4)
 
-.PHONY: all rtl string typ point trim trim-check mc test logic pytest signoff review \
+.PHONY: all rtl string typ point trim trim-check mc mc-trim mismatch test logic pytest signoff review \
 	mirror-compliance mirror-headroom latch-delay ramp-start latch-powerup outbuf-edge comp-delay \
 	en-fall push-terms both-inputs crossings vref-impedance \
 	vtoi-dc startup-kick rstring-tc power-ramp vref-loss en-low duty-ends \
@@ -72,7 +72,21 @@ trim-check:
 mc:
 	$(call check_corner,$(CORNER))
 	$(MAKE) --no-print-directory rtl
-	$(PYTHON) -m meas.mc --corner $(CORNER) --jobs $(JOBS) --run $(RUN)/mc-$(CORNER)
+	$(PYTHON) -m meas.mc --corner $(CORNER) --jobs $(JOBS) $(VIEW_FLAG) --run $(RUN)/mc-$(CORNER)
+
+# 16 seeds trimmed at 27 C and 1.2 V at ss_cold and ff_hot, with each seed's
+# margin in codes to both ends of the string; fails under two codes
+mc-trim:
+	$(MAKE) --no-print-directory rtl
+	$(PYTHON) -m meas.mc --trim --jobs $(JOBS) $(VIEW_FLAG) --run $(RUN)/mc_trim
+
+# each device's share of the untrimmed frequency's mismatch (schematic core),
+# checked against whole-circuit seeds
+SEEDS ?= 1 2 3 4
+mismatch:
+	$(call check_corner,$(CORNER))
+	$(MAKE) --no-print-directory rtl
+	$(PYTHON) -m meas.mismatch $(point_args) --seeds $(SEEDS) --run $(RUN)/mismatch-$(CORNER)
 
 # tests and sign-off, as CI runs them
 test: rtl string gds rules pytest signoff
