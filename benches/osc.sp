@@ -4,7 +4,7 @@ agrin-tick whole circuit, free running at one trim code
 .param code=28
 .param stop=420n
 .param rsrc=10k
-.param edges=6
+.param edges=3
 .csparam tstop={stop}
 .csparam edges={edges}
 .csparam high={0.92*vdd}
@@ -49,20 +49,21 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 .control
 save v(clk) v(vdd) i(vdd)
 
-* the run ends at the CLK edge given by edges, each from below 8 % to above
-* 92 % of the supply, or at tstop; the first period settles unmeasured
+* the run ends at the falling CLK edge given by edges, each from above 92 %
+* to below 8 % of the supply, or at tstop. CLK starts low, so the first fall
+* closes the first period from the .ic state, which settles unmeasured.
 * (ngspice reports the first stop as "Too many iterations without convergence")
-let rising = 0
+let falling = 0
 stop when v(clk) > $&high
 tran 1n $&tstop
 while vecmax(time) < tstop - 1e-12
-  let rising = rising + 1
-  if rising >= edges
-    break
-  end
   delete all
   stop when v(clk) < $&low
   resume
+  let falling = falling + 1
+  if falling >= edges
+    break
+  end
   delete all
   stop when v(clk) > $&high
   resume

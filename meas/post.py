@@ -35,9 +35,9 @@ def supply(run_dir):
     raise wave.WaveError("no supply voltage: neither vdd_v in run.log nor SIGNOFF_VDD")
 
 
-def osc(table, vdd, periods=PERIODS):
+def osc(table, vdd, periods=PERIODS, edge=+1):
     time = raw.trace(table, "time")
-    found = wave.clock(time, raw.trace(table, "v(clk)"), vdd, periods)
+    found = wave.clock(time, raw.trace(table, "v(clk)"), vdd, periods, edge)
     current = -raw.trace(table, "i(vdd)")
     idd = wave.average(time, current, found["start"], found["stop"])
     return {"freq_mhz": found["freq_hz"] / 1e6, "duty_pct": 100.0 * found["duty"], "idd_ua": idd * 1e6}

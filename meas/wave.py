@@ -39,24 +39,26 @@ def full_swing_edges(time, value, vdd, direction, low=0.1, high=0.9):
     return np.array(edges)
 
 
-def clock(time, value, vdd, periods=4):
+def clock(time, value, vdd, periods=4, edge=+1):
     """Frequency, duty cycle and the window of the last whole periods.
 
-    Periods run between full-swing rising edges; the duty cycle is the high
-    time over the period, from the falling edge inside each period.
+    Periods run between full-swing edges of the given direction, rising (+1)
+    or falling (-1); the duty cycle is the high time over the period, from
+    the edge of the other direction inside each period.
     """
-    rising = full_swing_edges(time, value, vdd, +1)
-    falling = full_swing_edges(time, value, vdd, -1)
-    if len(rising) < periods + 1:
-        raise WaveError(f"{len(rising)} full-swing rising edges, {periods + 1} needed")
-    window = rising[-(periods + 1):]
+    bounds = full_swing_edges(time, value, vdd, edge)
+    others = full_swing_edges(time, value, vdd, -edge)
+    name = "rising" if edge > 0 else "falling"
+    if len(bounds) < periods + 1:
+        raise WaveError(f"{len(bounds)} full-swing {name} edges, {periods + 1} needed")
+    window = bounds[-(periods + 1):]
     lengths = np.diff(window)
     highs = []
     for start, stop in zip(window[:-1], window[1:]):
-        inside = falling[(falling > start) & (falling < stop)]
+        inside = others[(others > start) & (others < stop)]
         if len(inside) != 1:
-            raise WaveError(f"{len(inside)} falling edges between {start:.4g} and {stop:.4g} s")
-        highs.append(inside[0] - start)
+            raise WaveError(f"{len(inside)} opposite edges between {start:.4g} and {stop:.4g} s")
+        highs.append(inside[0] - start if edge > 0 else stop - inside[0])
     period = float(np.mean(lengths))
     return {
         "freq_hz": 1.0 / period,

@@ -26,8 +26,9 @@ TARGET_HZ = 16e6
 NOMINAL_PERIOD = 1.0 / TARGET_HZ
 CODES = 64
 CODE = 28
-# every frequency run measures this many periods after one settling period,
-# and the full runs of trim-check twice as many
+# every frequency run measures this many periods, between falling CLK edges,
+# after the period from its .ic state, and the full runs of trim-check twice
+# as many
 PERIODS = 2
 FULL_PERIODS = 4
 # delays of one period that do not follow R, at tt on the schematic core
@@ -79,12 +80,13 @@ class Setting:
         return self.done[key]
 
     def osc_params(self, code, periods):
-        # the deck stops at the edge that closes the last period, after one
-        # settling period; stop only bounds a clock that is too slow, at 1.3
-        # times the period of code 28 at ss_cold scaled by the string's law
+        # the deck stops at the falling edge that closes the last period,
+        # after the settling period from its .ic state; stop only bounds a
+        # clock that is too slow, at 1.3 times the period of code 28 at
+        # ss_cold scaled by the string's law
         period = SLOWEST_PERIOD * string_ratio(code) * 1.3
-        stop = 120e-9 + (periods + 1.5) * period
-        return dict(self.params, code=code, stop=f"{stop:.4g}", edges=periods + 2)
+        stop = 120e-9 + (periods + 1) * period
+        return dict(self.params, code=code, stop=f"{stop:.4g}", edges=periods + 1)
 
     def osc_deck(self, code, temp, vdd, periods):
         return self.deck_text(TEMPLATE, temp, vdd, self.osc_params(code, periods))
@@ -116,7 +118,7 @@ class Setting:
 
 
 def osc_figures(table, vdd, periods=PERIODS):
-    found = post.osc(table, vdd, periods)
+    found = post.osc(table, vdd, periods, edge=-1)
     return {"freq_hz": found["freq_mhz"] * 1e6, "duty": found["duty_pct"] / 100.0, "idd": found["idd_ua"] * 1e-6}
 
 

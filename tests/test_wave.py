@@ -20,6 +20,23 @@ def test_swapped_edges_read_as_the_complement():
     assert found["duty"] == pytest.approx(0.6, abs=2e-3)
 
 
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_periods_between_falling_edges_keep_the_duty(duty):
+    time, clk = raw_cases.clock(62.5e-9, duty, VDD, 4)
+    found = wave.clock(time, clk, VDD, periods=2, edge=-1)
+    assert found["freq_hz"] == pytest.approx(16e6, rel=1e-3)
+    assert found["duty"] == pytest.approx(duty, abs=2e-3)
+    inverted = wave.clock(time, VDD - clk, VDD, periods=2, edge=-1)
+    assert inverted["duty"] == pytest.approx(1.0 - duty, abs=2e-3)
+
+
+def test_falling_window_ends_at_the_last_falling_edge():
+    time, clk = raw_cases.clock(62.5e-9, 0.5, VDD, 4)
+    falling = wave.full_swing_edges(time, clk, VDD, -1)
+    found = wave.clock(time, clk, VDD, periods=2, edge=-1)
+    assert found["stop"] == falling[-1] and found["start"] == falling[-3]
+
+
 def test_half_frequency_is_not_taken_for_full():
     time, clk = raw_cases.clock(125e-9, 0.5, VDD, 6)
     found = wave.clock(time, clk, VDD, periods=4)
