@@ -10,10 +10,10 @@ both comparators' static thresholds. A half period is taken as C times the
 threshold over the current, so the frequency moves as the currents less the
 thresholds. The resistors and capacitors are added from their area.
 
-With --seeds the whole circuit runs at those mismatch seeds and without
-mismatch, and each seed's frequency error is set beside the sum of the
-table's sensitivities times the threshold and mobility that the seed drew
-in each device.
+With --seeds the whole circuit runs at those seeds, with MOS mismatch
+alone, and without mismatch, and each seed's frequency error is set beside
+the sum of the table's sensitivities times the threshold and mobility that
+the seed drew in each device.
 """
 
 import argparse
@@ -417,6 +417,22 @@ def predicted_pct(rows, values):
     return total
 
 
+def mos_only(header):
+    """The header with the resistor and capacitor libraries back at their corner without mismatch.
+
+    The kit draws each resistor's sheet resistance as gauss(1, 1) standard
+    deviations, about a mean of one sigma: over 20 seeds an rhigh piece of
+    the string came out 0.9 % and an rppd one 0.17 % above its value without
+    mismatch, and four seeds of the whole circuit ran 0.9 % slower on
+    average than the table gave. The seeds check the MOS rows of the table
+    alone; the passives are added to it from their area.
+    """
+    changed = re.sub(r"(?im)^(\.lib\s+\S*corner(?:RES|CAP)\.lib\s+\w+?)_mismatch\s*$", r"\1", header)
+    if "_mismatch" not in changed or changed.count("_mismatch") == header.count("_mismatch"):
+        raise MismatchError("the header has no MOS mismatch library with resistor and capacitor ones beside it")
+    return changed
+
+
 def seeds(corner_name, temp, vdd, run_dir, rows, numbers):
     """Measured and predicted frequency error of each seed against the run without mismatch."""
     devices = [row["device"] for row in rows]
@@ -425,6 +441,7 @@ def seeds(corner_name, temp, vdd, run_dir, rows, numbers):
     found = []
     for seed in numbers:
         setting = whole.Setting.local(corner_name, temp, vdd, seed, Path(run_dir) / f"seed{seed}")
+        setting.header = mos_only(setting.header)
         measured = setting.frequency(whole.CODE, setting.temp, setting.vdd)["freq_hz"]
         found.append({"seed": seed, "freq_mhz": measured / 1e6, "measured_pct": 100.0 * (measured / base - 1.0),
                       "predicted_pct": predicted_pct(rows, drawn(setting, devices))})

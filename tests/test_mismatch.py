@@ -184,3 +184,13 @@ def test_table_lists_the_largest_first_with_the_passives():
     lines = mismatch.table(rows, passives, 10).splitlines()
     assert lines[1].startswith("xamp.xload1") and lines[2].startswith("xcore.xcompa.xload2")
     assert lines[-1].startswith("xstring.xrh0") and lines[-1].rstrip().endswith("0.100")
+
+
+def test_seeds_keep_the_mos_mismatch_alone():
+    header = (".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_wcs_mismatch\n"
+              ".lib /kit/cornerCAP.lib cap_wcs_mismatch\n.option seed=3\n")
+    changed = mismatch.mos_only(header)
+    assert "mos_tt_mismatch" in changed and "res_wcs\n" in changed and "cap_wcs\n" in changed
+    assert changed.count("_mismatch") == 1
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.mos_only(header.replace("mos_tt_mismatch", "mos_tt"))
