@@ -78,11 +78,11 @@ proc lay::label {layer x y text} {
 
 # the kit's generator with the ring and gate bars described above, w per
 # finger; returns the ring's upper-right centre line {x1 y1}
-proc lay::generate {name type w l nf x0 y0} {
+proc lay::generate {name type w l nf x0 y0 {conn 1}} {
     variable pitch_extra
     lay::box_um $x0 $y0 $x0 $y0
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
-        viasrc 0 viadrn 0 viagate 0 guard 1 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0 guard 1 conn_gates $conn \
         gbc 1 gtc 0 topc 1 botc 1 full_metal 0
     return [list [expr {$x0 + $nf * ($l + $pitch_extra) + 1.02}] [expr {$y0 + $w + 1.18}]]
 }
@@ -143,4 +143,89 @@ proc lay::mos {name type W l nf x0 y0 {tie 1}} {
     lay::rect metal1 [expr {$gx - 0.15}] [expr {$y0 + $w + 0.73}] [expr {$gx + 0.15}] [expr {$gy + 0.15}]
     return [dict create sbus [list $x0 $x1 $ys] dbus [list $x0 $x1 $yd] gate [list $gx $gy] \
         ring [list $x0 $y0 $x1 $y1] left $x0 right $x1 sx $sx dx $dx]
+}
+
+# A MOS device wired strip by strip, for rows whose strips belong to several
+# nets. strips holds one entry a strip, left to right:
+#   tie      Metal2 down to a via on the ring's bottom side (the body)
+#   down Y   Metal3 down from the strip's lower end to a Metal2 track at Y
+#   up Y     Metal3 up from the strip's upper end to a Metal2 track at Y
+#   -        nothing
+# gate is the y of the Metal2 track that the gate pad rises to, or {} for
+# none. With ends 1 the outer finger at each end is a dummy: the upper gate
+# bar joins the inner fingers alone, and each dummy's gate pad is joined to
+# its outer strip, which the strips list ties to the same net as its inner
+# one, so that the dummy is shorted. A short one-finger gate bar and a 0.3 um strip hold less than the
+# Metal1 area (M1.d): the bar is drawn out towards the ring sides, the first
+# strip's pad towards the left side, and the second strip, always the body
+# there, is joined to the right side.
+proc lay::dev {name type w l nf x0 y0 strips gate {ends 0}} {
+    variable pitch_extra
+    set p [expr {$l + $pitch_extra}]
+    lassign [lay::generate $name $type $w $l $nf $x0 $y0 [expr {!$ends}]] x1 y1
+    if {$ends} {
+        set yb [expr {$y0 + $w + 0.73}]
+        lay::rect metal1 [expr {$x0 + 0.72 + $p}] $yb [expr {$x0 + 0.30 + ($nf - 1) * $p}] [expr {$yb + 0.16}]
+        set xs [expr {$x0 + 0.51 + $nf * $p}]
+        lay::rect metal1 [expr {$x0 + 0.38}] [expr {$yb - 0.28}] [expr {$x0 + 0.92}] [expr {$yb + 0.16}]
+        lay::rect metal1 [expr {$xs - 0.41}] [expr {$yb - 0.28}] [expr {$xs + 0.13}] [expr {$yb + 0.16}]
+    }
+    set yv [expr {$y0 + 0.66 + min(0.105, ($w - 0.14) / 2.0)}]
+    set yt [expr {$y0 + $w + 0.415}]
+    if {$nf == 1 && $l < 0.5} {
+        lay::rect metal1 [expr {$x0 + 0.26}] [expr {$y0 + 0.29}] [expr {$x1 - 0.26}] [expr {$y0 + 0.45}]
+    }
+    if {$w < 0.4} {
+        lay::rect metal1 [expr {$x0 + 0.26}] [expr {$yv - 0.11}] [expr {$x0 + 0.695}] [expr {$yv + 0.11}]
+        lay::rect metal1 [expr {$x0 + 0.875}] [expr {$yv - 0.105}] [expr {$x1 + 0.08}] [expr {$yv + 0.105}]
+    }
+    set tied 0
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + 0.51 + $k * $p}]
+        set spec [lindex $strips $k]
+        switch -- [lindex $spec 0] {
+            tie {
+                lay::via 1 $x $yv
+                lay::wire metal2 0.2 $x [expr {$y0 - 0.025}] $x $yv
+                lay::via 1 $x [expr {$y0 - 0.025}]
+                set tied 1
+            }
+            down {
+                lay::via 1 $x $yv
+                lay::via 2 $x $yv
+                lay::rect metal2 [expr {$x - 0.145}] [expr {$yv - 0.105}] [expr {$x + 0.145}] [expr {$yv + 0.40}]
+                lay::wire metal3 0.2 $x [lindex $spec 1] $x $yv
+                lay::via 2 $x [lindex $spec 1]
+            }
+            up {
+                lay::via 1 $x $yt
+                lay::via 2 $x $yt
+                lay::rect metal2 [expr {$x - 0.145}] [expr {$yt - 0.40}] [expr {$x + 0.145}] [expr {$yt + 0.105}]
+                lay::wire metal3 0.2 $x $yt $x [lindex $spec 1]
+                lay::via 2 $x [lindex $spec 1]
+            }
+        }
+    }
+    if {$tied} {
+        lay::rect metal1 [expr {$x0 - 0.08}] [expr {$y0 - 0.13}] [expr {$x1 + 0.08}] [expr {$y0 + 0.08}]
+    }
+    if {$gate ne ""} {
+        set gx [expr {($x0 + $x1) / 2.0}]
+        lay::rect metal1 [expr {$gx - 0.15}] [expr {$y1 - 0.45}] [expr {$gx + 0.15}] [expr {$gate + 0.105}]
+        lay::via 1 $gx $gate
+    }
+}
+
+# a Metal2 track
+proc lay::track {y x1 x2} {
+    lay::wire metal2 0.3 $x1 $y $x2 $y
+}
+
+# a labelled Metal4 pad over a stack from metal n
+proc lay::pin {name n x y} {
+    if {$n < 4} {
+        lay::stack $n 4 $x $y
+    }
+    lay::rect metal4 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    lay::label metal4 $x $y $name
 }

@@ -1,576 +1,204 @@
-namespace eval mirror {
-    variable shapes {}
+# Rows from the bottom: the cascode wells, the main and small PMOS devices,
+# the NMOS devices, the capacitors. Metal2 tracks run in the channels
+# between the rows, strips reach them on Metal3 and gates on Metal1, and
+# Metal4 risers join a net's tracks in different channels.
+#
+# bottom channel    OUT and PB 5.2
+# channel WM        FOLD 16.4, GAIN A and B 17.0, GAIN R 17.6, VBG 18.2,
+#                   X A 18.8, X R 19.4, X B 20.0
+# channel MN        PB 30.6, ENI 31.2, NB 31.8, local NMOS nets 32.4
+# channel NC        FOLD 43.0, GAIN 43.6, NB 44.2, ENI 44.8, ENIB 45.4,
+#                   VBG 46.0, VSS 46.6, VDD 47.2
+
+namespace eval mirror {}
+
+# One side's well on its X node: the cascode of 8 fingers and the gain
+# device of 4 fingers with a dummy finger at each end, whose drain and
+# source are both X. The gain device's strips 2 and 4 are FOLD. B is drawn
+# mirrored, so that OUTA and OUTB leave at mirror-image places.
+proc mirror::well {side xcasc xsense gain} {
+    set t {tie}
+    set o [list down 5.2]
+    set f {up 16.4}
+    lay::dev xcasc_$side pmos 8 0.5 8 $xcasc 6.0 [list $t $o $t $o $t $o $t $o $t] $gain
+    lay::dev xsense_$side pmos 8 1 6 $xsense 6.0 [list $t $t $f $t $f $t $t] 18.2 1
 }
 
-# Metal2 and Metal3 are recorded with their net, so that a short or a
-# tight space between two nets stops the drawing before extraction.
-proc mirror::paint {layer net x1 y1 x2 y2} {
-    variable shapes
-    lay::rect $layer $x1 $y1 $x2 $y2
-    if {$layer in {metal2 metal3}} {
-        lappend shapes [list $layer $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+# a comparator-side compensation or bypass capacitor, 20 um square, with
+# its top plate taken down through a TopMetal1 tab to Metal4 at tab, and
+# its bottom plate through a Metal5 tab at cx + 6 to a Metal2 track at
+# bottom. Via4 keeps clear of the MIM (MIM.i), so both vias sit below it.
+proc mirror::cap {name cx tab bottom} {
+    set y 49.5
+    set ys 48.1
+    lay::box_um $cx $y $cx $y
+    magic::gencell sg13g2::cap_cmim $name w 20 l 20 wmax 40 lmax 40
+    lay::rect metal6 [expr {$tab - 1.0}] [expr {$ys - 0.8}] [expr {$tab + 1.0}] [expr {$y + 2.5}]
+    lay::rect via5 [expr {$tab - 0.45}] [expr {$ys - 0.45}] [expr {$tab + 0.45}] [expr {$ys + 0.45}]
+    lay::via 4 $tab $ys
+    lay::rect metal4 [expr {$tab - 0.3}] [expr {$ys - 0.3}] [expr {$tab + 0.3}] [expr {$ys + 0.3}]
+    set vx [expr {$cx + 6.0}]
+    lay::rect metal5 [expr {$vx - 0.5}] [expr {$y - 1.1}] [expr {$vx + 0.5}] [expr {$y + 0.1}]
+    lay::via 4 $vx 48.9
+    lay::rect metal4 [expr {$vx - 0.3}] 48.6 [expr {$vx + 0.3}] 49.2
+    lay::via 3 $vx 48.9
+    lay::wire metal3 0.3 $vx 48.9 $vx $bottom
+    lay::via 2 $vx $bottom
+}
+
+# a Metal4 riser from a track at y1 to a track at y2, or to a capacitor's
+# tab where top is 0
+proc mirror::riser {x y1 y2 {top 1}} {
+    lay::stack 2 4 $x $y1
+    lay::wire metal4 0.3 $x $y1 $x $y2
+    if {$top} {
+        lay::stack 2 4 $x $y2
     }
-}
-
-proc mirror::wire {layer net w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    paint $layer $net [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc mirror::via {n net x y} {
-    lay::via $n $x $y
-    set lower [lindex {{} metal1 metal2 metal3 metal4} $n]
-    set upper [lindex {{} metal2 metal3 metal4 metal5} $n]
-    foreach layer [list $lower $upper] {
-        paint $layer $net [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    }
-}
-
-# via1 under via2, Metal2 drawn up to its minimum area
-proc mirror::via12 {net x y} {
-    via 1 $net $x $y
-    via 2 $net $x $y
-    paint metal2 $net [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.45}]
-}
-
-proc mirror::track {net y x1 x2} {
-    wire metal2 $net 0.3 $x1 $y $x2 $y
-}
-
-# metal3 down or up to a track
-proc mirror::drop {net x y1 y2} {
-    wire metal3 $net 0.2 $x $y1 $x $y2
-    via 2 $net $x $y2
-}
-
-# first clear offset for a metal3 riser
-proc mirror::clear_x {net x y1 y2 offsets} {
-    variable shapes
-    foreach dx $offsets {
-        set xa [expr {$x + $dx - 0.15 - 0.25}]
-        set xb [expr {$x + $dx + 0.15 + 0.25}]
-        set ya [expr {min($y1, $y2) - 0.4}]
-        set yb [expr {max($y1, $y2) + 0.4}]
-        set ok 1
-        foreach s $shapes {
-            lassign $s layer other sx1 sy1 sx2 sy2
-            if {$layer ne "metal3" || $other eq $net} continue
-            if {$sx1 < $xb && $sx2 > $xa && $sy1 < $yb && $sy2 > $ya} {
-                set ok 0
-                break
-            }
-        }
-        if {$ok} {
-            return $dx
-        }
-    }
-    error "no clear riser for $net at $x"
-}
-
-# gate pad up to a track, moved sideways in metal1 past other nets' drops
-proc mirror::rise {net gx gy y {offsets {0 0.5 -0.5 1.0 -1.0 1.3 -1.3}}} {
-    set dx [clear_x $net $gx $gy $y $offsets]
-    set x [expr {$gx + $dx}]
-    if {$dx != 0} {
-        lay::wire metal1 0.3 $gx $gy $x $gy
-    }
-    via12 $net $x $gy
-    wire metal3 $net 0.2 $x $gy $x $y
-    via 2 $net $x $y
-    return $x
-}
-
-# Kit MOS generator with guard ring as in lay::mos, each strip wired on
-# its own: {tie NET Y} runs Metal2 down to the body's track at Y with a via
-# on the ring, {drop NET Y} runs Metal3 down to a track at Y, {none} leaves
-# the strip as drawn. Abutted units share ring sides without joining buses.
-proc mirror::unit {name type w l nf x0 y0 strips} {
-    set p [expr {$l + $lay::pitch_extra}]
-    lassign [lay::generate $name $type $w $l $nf $x0 $y0] x1 y1
-    set yv [expr {$y0 + 0.66 + min(0.105, ($w - 0.14) / 2.0)}]
-    # The lone bottom bar of a short single finger and a 0.3 um strip hold
-    # less than the Metal1 area (M1.d). The bar is drawn out towards the
-    # ring sides, the first strip's pad towards the left side, and the
-    # second strip, always a tie here, is joined to the right side.
-    if {$nf == 1 && $l < 0.5} {
-        lay::rect metal1 [expr {$x0 + 0.26}] [expr {$y0 + 0.29}] [expr {$x1 - 0.26}] [expr {$y0 + 0.45}]
-    }
-    if {$w < 0.4} {
-        lay::rect metal1 [expr {$x0 + 0.26}] [expr {$yv - 0.11}] [expr {$x0 + 0.695}] [expr {$yv + 0.11}]
-        lay::rect metal1 [expr {$x0 + 0.875}] [expr {$yv - 0.105}] [expr {$x1 + 0.08}] [expr {$yv + 0.105}]
-    }
-    set xs {}
-    set tied 0
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$x0 + 0.51 + $k * $p}]
-        lappend xs $x
-        set spec [lindex $strips $k]
-        switch [lindex $spec 0] {
-            tie {
-                lassign $spec - net y
-                via 1 $net $x $yv
-                wire metal2 $net 0.2 $x $y $x $yv
-                via 1 $net $x [expr {$y0 - 0.025}]
-                set tied 1
-            }
-            drop {
-                lassign $spec - net y
-                via12 $net $x $yv
-                drop $net $x $yv $y
-            }
-        }
-    }
-    if {$tied} {
-        lay::rect metal1 [expr {$x0 - 0.08}] [expr {$y0 - 0.13}] [expr {$x1 + 0.08}] [expr {$y0 + 0.08}]
-    }
-    set gx [expr {($x0 + $x1) / 2.0}]
-    set gy [expr {$y1 + 0.45}]
-    lay::rect metal1 [expr {$gx - 0.15}] [expr {$y1 - 0.45}] [expr {$gx + 0.15}] [expr {$gy + 0.15}]
-    return [dict create xs $xs yv $yv gate [list $gx $gy] ring [list $x0 $y0 $x1 $y1]]
-}
-
-# dummy gate to the outer ring side
-proc mirror::gate_to_ring {unit side} {
-    lassign [dict get $unit gate] gx gy
-    lassign [dict get $unit ring] x0 y0 x1 y1
-    set x [expr {$side eq "left" ? $x0 : $x1}]
-    lay::wire metal1 0.3 $gx $gy $x $gy
-    lay::rect metal1 [expr {$x - 0.08}] [expr {$y1 - 0.6}] [expr {$x + 0.08}] [expr {$gy + 0.15}]
-}
-
-# diode connection, strip to gate bar
-proc mirror::strip_to_gate {unit k} {
-    set x [lindex [dict get $unit xs] $k]
-    set y1 [lindex [dict get $unit ring] 3]
-    lay::rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.73}] [expr {$x + 0.30}] [expr {$y1 - 0.30}]
-}
-
-# metal4 pin pad over a stack from metal2 or metal3
-proc mirror::pin {net from x y} {
-    if {$from == 2} {
-        via 2 $net $x $y
-        paint metal3 $net [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
-    }
-    via 3 $net $x $y
-    lay::rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    lay::label metal4 $x $y $net
-}
-
-# shapes of different nets closer than the rule
-proc mirror::check {{space 0.21}} {
-    variable shapes
-    set n [llength $shapes]
-    set found 0
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $shapes $i] la na ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $shapes $j] lb nb bx1 by1 bx2 by2
-            if {$la ne $lb || $na eq $nb} continue
-            if {$ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space} {
-                puts "mirror: $la $na {$ax1 $ay1 $ax2 $ay2} near $nb {$bx1 $by1 $bx2 $by2}"
-                incr found
-            }
-        }
-    }
-    return $found
 }
 
 proc draw_mirror {} {
-    set mirror::shapes {}
     load mirror
-    set sides {A R B}
+    set t {tie}
 
-    # trunk columns
-    set xc 34.5
-    set trunk_left {VSS 2.0 VDD 2.9 PB 3.7 ENI 4.4 GAIN_A 5.1 X_R 5.8 X_A 6.5}
-    set trunk {}
-    foreach {net x} $trunk_left {
-        dict set trunk L$net $x
-        dict set trunk R$net [expr {2 * $xc - $x}]
+    # cascode wells
+    mirror::well A 14.46 22.52 17.0
+    mirror::well R 35.32 43.38 17.6
+    mirror::well B 65.48 56.18 17.0
+    foreach x {18.49 69.51} name {OUTA OUTB} {
+        lay::wire metal3 0.3 $x 5.2 $x 0.5
+        lay::via 2 $x 5.2
+        lay::pin $name 3 $x 0.5
     }
-    # right side: GAIN_B, GAIN_R, X_B in place of GAIN_A, X_R, X_A
-    foreach {left right} {GAIN_A GAIN_B X_R GAIN_R X_A X_B} {
-        dict set trunk R$right [dict get $trunk R$left]
-        dict unset trunk R$left
-    }
-    set xr [expr {2 * $xc}]
-    set pins {}
+    lay::track 5.2 15.85 21.13
+    lay::track 5.2 36.0 41.99
+    lay::track 5.2 66.87 72.15
+    # each well's ring up to its X track
+    lay::wire metal1 0.3 14.46 14.9 14.46 18.8
+    lay::via 1 14.46 18.8
+    lay::wire metal1 0.3 35.32 14.9 35.32 19.4
+    lay::via 1 35.32 19.4
+    lay::wire metal1 0.3 73.54 14.9 73.54 20.0
+    lay::via 1 73.54 20.0
 
-    # row heights
-    set y_pad 0.3
-    set y_pb 1.5
-    set y_shield 2.2
-    set y0c 4.15
-    set y1c [expr {$y0c + 9.18}]
-    set gyc [expr {$y1c + 0.45}]
-    set y0g [expr {$gyc + 3.76 + 0.2}]
-    set y1g [expr {$y0g + 9.18}]
-    set gyg [expr {$y1g + 0.45}]
-    set y0m [expr {$gyg + 3.16 + 0.2}]
-    set y1m [expr {$y0m + 9.18}]
-    set gym [expr {$y1m + 0.45}]
-    set y0n [expr {$gym + 7.36 + 0.2}]
-    set ycap [expr {$y0n + 12.0}]
+    # main devices: one active area of 14 fingers, D A B R R B A D, two
+    # fingers to each drain; the dummy fingers have VDD on both strips
+    set main [list $t $t {down 18.8} $t {down 20.0} $t {down 19.4} $t {down 19.4} $t {down 20.0} $t {down 18.8} $t $t]
+    lay::dev xmain pmos 8 1 14 33.83 20.6 $main 30.6 1
 
-    # channel tracks
-    set ch_gc [dict create VDD [expr {$y0g - 0.55}] GAIN_A [expr {$y0g - 1.15}] \
-        GAIN_R [expr {$y0g - 1.75}] GAIN_B [expr {$y0g - 2.35}] X_R [expr {$y0g - 2.95}]]
-    set ch_mg [dict create VDD [expr {$y0m - 0.55}] X_A [expr {$y0m - 1.15}] \
-        X_R [expr {$y0m - 1.75}] X_B [expr {$y0m - 2.35}]]
-    set ch_nm {}
-    set k 1
-    foreach net {VDD VSS NB TAIL_A TAIL_R TAIL_B GAIN_A GAIN_R GAIN_B PB ENI} {
-        dict set ch_nm $net [expr {$y0n + 0.05 - 0.6 * $k}]
-        incr k
-    }
-    set ch_top {}
-    set k 0
-    foreach net {NB ENI ENIB PB VSS} {
-        dict set ch_top $net [expr {$y0n + 6.5 + 0.6 * $k}]
-        incr k
-    }
+    # small PMOS devices left of the main row: bias and side A
+    lay::dev xpbup pmos 1 0.13 1 2.6 20.6 {{up 30.6} tie} 31.2
+    lay::dev xup pmos 0.3 0.13 1 4.93 20.6 {{down 18.2} tie} 31.2
+    lay::dev xreplica pmos 1.5 1 1 7.26 20.6 {{down 18.2} tie} {}
+    # diode: drain strip to the gate bar
+    lay::rect metal1 7.64 22.55 8.07 22.98
+    lay::dev xbias pmos 4 2 2 10.46 20.6 {tie {up 31.8} tie} 30.6
+    lay::dev xload_A pmos 1 1 1 17.04 20.6 {{down 17.0} tie} 30.6
+    lay::dev xfeed_A pmos 1 1 1 20.24 20.6 {{down 18.8} tie} 30.6
+    lay::dev xgainup_A pmos 0.5 0.13 1 23.44 20.6 {{down 17.0} tie} 31.2
+    lay::dev xmainup_A pmos 0.3 0.13 1 25.77 20.6 {{down 18.8} tie} 31.2
 
-    # Cascodes: A left, ref in the middle, B right. Each n-well is on its
-    # own X, so the wells are kept more than 1.8 um apart (NW.b1).
-    set wc 8.06
-    set gap 4.0
-    set casc {}
-    set xcasc [dict create A [expr {$xc - 1.5 * $wc - $gap}] R [expr {$xc - 0.5 * $wc}] \
-        B [expr {$xc + 0.5 * $wc + $gap}]]
-    foreach s $sides {
-        dict set casc $s [lay::mos xcasc_$s pmos 64 0.5 8 [dict get $xcasc $s] $y0c 1]
-    }
-    set y_sbus [expr {$y0c - 0.55}]
-    set y_dbus [expr {$y0c - 1.25}]
+    # right of the main row: sides R and B
+    lay::dev xload_R pmos 1 1 1 54.97 20.6 {{down 17.6} tie} 30.6
+    lay::dev xfeed_R pmos 1 1 1 58.17 20.6 {{down 19.4} tie} 30.6
+    lay::dev xgainup_R pmos 0.5 0.13 1 61.37 20.6 {{down 17.6} tie} 31.2
+    lay::dev xmainup_R pmos 0.3 0.13 1 63.7 20.6 {{down 19.4} tie} 31.2
+    lay::dev xload_B pmos 1 1 1 66.03 20.6 {{down 17.0} tie} 30.6
+    lay::dev xfeed_B pmos 1 1 1 69.23 20.6 {{down 20.0} tie} 30.6
+    lay::dev xgainup_B pmos 0.5 0.13 1 72.43 20.6 {{down 17.0} tie} 31.2
+    lay::dev xmainup_B pmos 0.3 0.13 1 74.76 20.6 {{down 20.0} tie} 31.2
 
-    # Gain stages in 12 units of w=8 l=1 nf=2, the ref in the middle and A
-    # and B each symmetric about it, so that the three share one centroid.
-    set order {D A B A B R R R R B A B A D}
-    set wu [expr {2 * 1.38 + 1.02}]
-    set x0g [expr {$xc - 7 * $wu}]
-    set i 0
-    set gain_x {}
-    foreach s $order {
-        set x0 [expr {$x0g + $i * $wu}]
-        set vdd [list tie VDD [dict get $ch_gc VDD]]
-        if {$s eq "D"} {
-            set u [mirror::unit xgain_d$i pmos 8 1 2 $x0 $y0g [list $vdd $vdd $vdd]]
-            mirror::gate_to_ring $u [expr {$i == 0 ? "left" : "right"}]
-        } else {
-            set u [mirror::unit xgain_$s$i pmos 8 1 2 $x0 $y0g \
-                [list $vdd [list drop GAIN_$s [dict get $ch_gc GAIN_$s]] $vdd]]
-            dict lappend gain_x $s $u
-        }
-        incr i
+    # NMOS row: each side's fold, sink and cut, and the bias in the middle
+    foreach side {A R B} x {16.0 33.0 73.5} {
+        lay::dev xfold_$side nmos 4 0.5 1 $x 33.0 {{up 43.0} {down 32.4}} 43.0
+        lay::dev xfoldl_$side nmos 1 1 1 [expr {$x + 2.9}] 33.0 {{down 32.4} tie} 43.0
+        lay::dev xsink_$side nmos 4 0.5 1 [expr {$x + 6.3}] 33.0 {{up 43.6} {down 32.4}} 43.0
+        lay::dev xsinkl_$side nmos 1 1 1 [expr {$x + 9.2}] 33.0 {{down 32.4} {down 32.4}} 43.0
+        lay::dev xcut_$side nmos 1 0.13 1 [expr {$x + 12.6}] 33.0 {{down 32.4} tie} 44.8
+        # FOLDL, SINKL and TAIL on one line, in three pieces
+        lay::track 32.4 [expr {$x + 1.39}] [expr {$x + 3.41}]
+        lay::track 32.4 [expr {$x + 7.69}] [expr {$x + 9.71}]
+        lay::track 32.4 [expr {$x + 11.09}] [expr {$x + 13.11}]
     }
-    set x1g [expr {$x0g + 14 * $wu}]
+    lay::dev xdiode nmos 8 1 2 48.6 33.0 {{up 44.2} {down 32.4} {up 44.2}} 44.2
+    lay::dev xdiodel nmos 4 4 1 53.38 33.0 {{down 32.4} tie} 44.2
+    lay::dev xbsink nmos 8 1 2 59.78 33.0 {{up 46.0} {down 32.4} {up 46.0}} 44.2
+    lay::dev xbsinkl nmos 4 4 1 64.56 33.0 {{down 32.4} tie} 44.2
+    lay::dev xoff nmos 0.5 0.13 1 70.96 33.0 {{up 44.2} tie} 45.4
+    lay::track 32.4 50.49 53.89
+    lay::track 32.4 61.67 65.07
 
-    # Main devices as one device of 12 fingers (w=8 l=1), two fingers to a
-    # drain strip in the order A B R R B A, so that the sides share one
-    # centroid; one-finger dummies at both ends.
-    set x0m [expr {$xc - 6 * 1.38 - 0.51 - 2.4}]
-    set vdd [list tie VDD [dict get $ch_mg VDD]]
-    set dl [mirror::unit xmain_dl pmos 8 1 1 $x0m $y0m [list $vdd $vdd]]
-    mirror::gate_to_ring $dl left
-    set strips {}
-    set pairs {A B R R B A}
-    for {set k 0} {$k <= 12} {incr k} {
-        if {$k % 2 == 0} {
-            lappend strips $vdd
-        } else {
-            set s [lindex $pairs [expr {$k / 2}]]
-            lappend strips [list drop X_$s [dict get $ch_mg X_$s]]
-        }
-    }
-    set main [mirror::unit xmain pmos 8 1 12 [expr {$x0m + 2.4}] $y0m $strips]
-    set dr [mirror::unit xmain_dr pmos 8 1 1 [expr {$x0m + 2.4 + 17.58}] $y0m [list $vdd $vdd]]
-    mirror::gate_to_ring $dr right
-    set x1m [expr {$x0m + 2.4 + 17.58 + 2.4}]
-    lassign [dict get $main gate] gx gy
-    mirror::rise PB $gx $gy [dict get $ch_nm PB]
+    # capacitors: A and R compensation, the VBG bypass, B compensation
+    mirror::cap xcomp_A 0.5 19.7 46.6
+    mirror::cap xcomp_R 22.7 38.6 46.6
+    mirror::cap xbypass 44.9 64.0 47.2
+    mirror::cap xcomp_B 67.1 79.0 46.6
 
-    # X pull-ups
-    set xmu [dict create A [expr {$x0m - 5.66}] R [expr {$x0m - 3.33}] B [expr {$x1m + 1.8}]]
-    foreach s $sides {
-        set u [mirror::unit xmainup_$s pmos 0.3 0.13 1 [dict get $xmu $s] $y0m \
-            [list [list drop X_$s [dict get $ch_mg X_$s]] $vdd]]
-        lassign [dict get $u gate] gx gy
-        mirror::rise ENI $gx $gy [dict get $ch_nm ENI]
-    }
+    # channel WM
+    lay::track 16.4 25.79 30.96
+    lay::track 16.4 46.65 49.41
+    lay::track 16.4 57.04 62.21
+    lay::track 17.0 17.55 23.95
+    lay::track 17.0 66.54 79.0
+    lay::track 17.6 38.6 61.88
+    lay::track 18.2 5.44 64.0
+    lay::track 18.8 14.46 50.9
+    lay::track 19.4 35.32 64.21
+    lay::track 20.0 39.86 75.27
 
-    # gain gates, after the main drains so that the risers clear them
-    foreach s $sides {
-        foreach u [dict get $gain_x $s] {
-            lassign [dict get $u gate] gx gy
-            mirror::rise X_$s $gx $gy [dict get $ch_mg X_$s]
-        }
-    }
+    # channel MN
+    lay::track 30.6 0.3 70.43
+    lay::track 31.2 0.9 75.525
+    lay::track 31.8 13.35 32.0
 
-    # cascode gates
-    foreach s $sides {
-        lassign [dict get [dict get $casc $s] gate] gx gy
-        mirror::rise GAIN_$s $gx $gy [dict get $ch_gc GAIN_$s]
-    }
+    # channel NC
+    lay::track 43.0 16.51 30.96
+    lay::track 43.0 33.51 47.6
+    lay::track 43.0 57.04 83.9
+    lay::track 43.6 19.7 22.81
+    lay::track 43.6 38.6 39.81
+    lay::track 43.6 79.0 80.31
+    lay::track 44.2 32.0 71.47
+    lay::track 44.8 12.0 86.865
+    lay::track 45.4 0.3 71.725
+    lay::track 46.0 60.29 64.0
+    lay::track 46.6 1.0 89.0
+    lay::track 47.2 1.8 88.2
 
-    # The sinks and the two halves of the bias diode form one matched row
-    # (A, diode, ref, diode, B), with the switches beside it.
-    set vss [list tie VSS [dict get $ch_nm VSS]]
-    set pvdd [list tie VDD [dict get $ch_nm VDD]]
-    set wn 5.78
-    set wd 3.4
-    set ws 1.53
-    set row {
-        pmos xtailup_A 0.3 0.13 TAIL_A ENI
-        pmos xgainup_A 0.5 0.13 GAIN_A ENI
-        pmos xpbup 1 0.13 PB ENI
-        pmos xbias 1 1 NB PB
-        gap
-        nmos xoff 0.5 0.13 NB ENIB
-        nmos xcut_R 1 0.13 TAIL_R ENI
-        nmos xcut_A 1 0.13 TAIL_A ENI
-        sink A
-        diode 1
-        sink R
-        diode 2
-        sink B
-        nmos xcut_B 1 0.13 TAIL_B ENI
-        gap
-        pmos xgainup_R 0.5 0.13 GAIN_R ENI
-        pmos xtailup_R 0.3 0.13 TAIL_R ENI
-        pmos xgainup_B 0.5 0.13 GAIN_B ENI
-        pmos xtailup_B 0.3 0.13 TAIL_B ENI
+    # risers
+    mirror::riser 36.0 5.2 30.6
+    mirror::riser 30.96 16.4 43.0
+    mirror::riser 47.6 16.4 43.0
+    mirror::riser 57.04 16.4 43.0
+    mirror::riser 19.7 17.0 48.1 0
+    mirror::riser 38.6 17.6 48.1 0
+    mirror::riser 79.0 17.0 48.1 0
+    mirror::riser 64.0 18.2 48.1 0
+    lay::stack 2 4 64.0 46.0
+    lay::stack 2 4 19.7 43.6
+    lay::stack 2 4 38.6 43.6
+    lay::stack 2 4 79.0 43.6
+    mirror::riser 32.0 31.8 44.2
+    mirror::riser 12.0 31.2 44.8
+
+    # supplies: the PMOS rings joined along the bottom of their row, the
+    # NMOS rings likewise, and both taken to Metal3 at the sides
+    lay::rect metal1 1.65 20.47 88.35 20.68
+    lay::rect metal1 0.85 32.87 89.15 33.08
+    foreach x {1.8 88.2} {
+        lay::stack 1 3 $x 20.6
+        lay::wire metal3 0.3 $x 20.6 $x 47.2
+        lay::via 2 $x 47.2
+        lay::pin VDD 3 $x 20.6
     }
-    # row width
-    set width 0
-    set last ""
-    set items {}
-    set rest $row
-    while {[llength $rest]} {
-        set kind [lindex $rest 0]
-        switch $kind {
-            pmos - nmos {
-                set item [lrange $rest 0 5]
-                set rest [lrange $rest 6 end]
-                set wi [expr {[lindex $item 3] == 1 ? 2.4 : $ws}]
-            }
-            sink - diode {
-                set item [lrange $rest 0 1]
-                set rest [lrange $rest 2 end]
-                set wi [expr {$kind eq "sink" ? $wn : $wd}]
-            }
-            gap {
-                set item gap
-                set rest [lrange $rest 1 end]
-                set wi 1.5
-            }
-        }
-        # Sinks and diode halves abut, their rings being of one height. PMOS
-        # rings are 0.8 um apart, so that their n-wells merge (NW.b).
-        if {$last ni {"" gap} && $kind ne "gap" && !($last in {sink diode} && $kind in {sink diode})} {
-            set width [expr {$width + ($kind eq "pmos" ? 0.8 : 1.0)}]
-        }
-        lappend items [list $item $width $wi]
-        set width [expr {$width + $wi}]
-        set last $kind
-    }
-    set x0n [expr {$xc - $width / 2.0}]
-    set nb_gates {}
-    foreach it $items {
-        lassign $it item off wi
-        set x0 [expr {$x0n + $off}]
-        switch [lindex $item 0] {
-            pmos - nmos {
-                lassign $item type name w l drain gate
-                set body [expr {$type eq "pmos" ? $pvdd : $vss}]
-                set u [mirror::unit $name $type $w $l 1 $x0 $y0n \
-                    [list [list drop $drain [dict get $ch_nm $drain]] $body]]
-                lassign [dict get $u gate] gx gy
-                mirror::rise $gate $gx $gy [dict get $ch_top $gate]
-            }
-            sink {
-                set s [lindex $item 1]
-                set tail [list drop TAIL_$s [dict get $ch_nm TAIL_$s]]
-                set u [mirror::unit xsink_$s nmos 4 2 2 $x0 $y0n \
-                    [list $tail [list drop GAIN_$s [dict get $ch_nm GAIN_$s]] $tail]]
-                lappend nb_gates $u
-            }
-            diode {
-                set u [mirror::unit xdiode_[lindex $item 1] nmos 4 2 1 $x0 $y0n \
-                    [list [list drop NB [dict get $ch_nm NB]] $vss]]
-                mirror::strip_to_gate $u 0
-                lappend nb_gates $u
-            }
-        }
-    }
-    set x1n [expr {$x0n + $width}]
-    foreach u $nb_gates {
-        lassign [dict get $u gate] gx gy
-        mirror::rise NB $gx $gy [dict get $ch_top NB]
+    foreach x {1.0 89.0} {
+        lay::stack 1 3 $x 33.0
+        lay::wire metal3 0.3 $x 33.0 $x 46.6
+        lay::via 2 $x 46.6
+        lay::pin VSS 3 $x 33.0
     }
 
-    # compensation capacitors, top plate out past the bottom plate
-    set wcap 15.2
-    set capgap 3.0
-    set x0cap [expr {$xc - 1.5 * $wcap - $capgap}]
-    set ys [expr {$ycap - 1.4}]
-    set cap_stub {}
-    foreach s $sides k {0 1 2} corner {2.0 13.2 13.2} stub {0 -0.8 0} {
-        set cx [expr {$x0cap + $k * ($wcap + $capgap)}]
-        lay::box_um $cx $ycap $cx $ycap
-        magic::gencell sg13g2::cap_cmim xcomp_$s w 14 l 14 wmax 40 lmax 40
-        set sx [expr {$cx + $corner}]
-        lay::rect metal6 [expr {$sx - 1.0}] [expr {$ys - 0.8}] [expr {$sx + 1.0}] [expr {$ycap + 2.5}]
-        lay::rect via5 [expr {$sx - 0.45}] [expr {$ys - 0.45}] [expr {$sx + 0.45}] [expr {$ys + 0.45}]
-        mirror::via 4 GAIN_$s $sx $ys
-        lay::rect metal4 [expr {$sx - 0.3}] [expr {$ys - 0.3}] [expr {$sx + 0.3}] [expr {$ys + 0.3}]
-        mirror::via 3 GAIN_$s $sx $ys
-        set y [expr {$ys + $stub}]
-        mirror::wire metal3 GAIN_$s 0.3 $sx $ys $sx $y
-        mirror::paint metal3 GAIN_$s [expr {$sx - 0.15}] [expr {$y - 0.3}] [expr {$sx + 0.15}] [expr {$y + 0.3}]
-        mirror::via 2 GAIN_$s $sx $y
-        dict set cap_stub $s [list $sx $y]
-        # The bottom plate reaches VSS through a Metal5 tab, because Via4 may
-        # not touch the plate (MIM.i).
-        set vx [expr {$cx + 7.6}]
-        set vy [expr {$ycap - 0.6}]
-        lay::rect metal5 [expr {$vx - 0.5}] [expr {$ycap - 1.1}] [expr {$vx + 0.5}] [expr {$ycap + 0.1}]
-        mirror::via 4 VSS $vx $vy
-        lay::rect metal4 [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$vx + 0.3}] [expr {$vy + 0.3}]
-        mirror::via 3 VSS $vx $vy
-        mirror::drop VSS $vx $vy [dict get $ch_top VSS]
-    }
-    lassign [dict get $cap_stub A] sx y
-    mirror::track GAIN_A $y [dict get $trunk LGAIN_A] $sx
-    foreach s {R B} {
-        lassign [dict get $cap_stub $s] sx y
-        mirror::track GAIN_$s $y $sx [dict get $trunk RGAIN_$s]
-    }
-
-    # cascode sources and outputs
-    foreach s {A B} {
-        lassign [dict get [dict get $casc $s] sbus] cx0 cx1 y
-        if {$s eq "A"} {
-            mirror::track X_A $y [dict get $trunk LX_A] $cx0
-        } else {
-            mirror::track X_B $y $cx1 [dict get $trunk RX_B]
-        }
-        lassign [dict get [dict get $casc $s] dbus] cx0 cx1 y
-        set x [expr {($cx0 + $cx1) / 2.0}]
-        mirror::wire metal3 OUT$s 0.3 $x $y $x $y_pad
-        mirror::pin OUT$s 3 $x $y_pad
-        dict set pins OUT$s [list [list [format %.3f $x] [format %.3f $y_pad]]]
-    }
-    # ref source through the gap between A and ref
-    lassign [dict get [dict get $casc R] sbus] cx0 cx1 y
-    set xg [expr {$cx0 - $gap / 2.0}]
-    mirror::track X_R [dict get $ch_gc X_R] [dict get $trunk LX_R] $xg
-    mirror::via 2 X_R $xg [dict get $ch_gc X_R]
-    mirror::drop X_R $xg [dict get $ch_gc X_R] $y
-    mirror::track X_R $y $xg $cx0
-    # The ref drain is PB. A VSS line runs between the output drain buses
-    # and the PB line below them.
-    lassign [dict get [dict get $casc R] dbus] cx0 cx1 y
-    mirror::drop PB $xc $y $y_pb
-    mirror::track PB $y_pb [dict get $trunk LPB] [dict get $trunk RPB]
-    mirror::track VSS $y_shield [dict get $trunk LVSS] [dict get $trunk RVSS]
-    set xpb [expr {[dict get $xcasc A] - 1.5}]
-    set pb_bottom {}
-    foreach x [list $xpb [expr {2 * $xc - $xpb}]] {
-        mirror::drop PB $x $y_pad $y_pb
-        mirror::pin PB 3 $x $y_pad
-        lappend pb_bottom [list [format %.3f $x] [format %.3f $y_pad]]
-    }
-
-    # tracks
-    foreach net {VDD GAIN_A GAIN_R GAIN_B} {
-        set y [dict get $ch_gc $net]
-        switch $net {
-            VDD {mirror::track VDD $y [dict get $trunk LVDD] [dict get $trunk RVDD]}
-            GAIN_A {mirror::track GAIN_A $y [dict get $trunk LGAIN_A] [expr {$x1g - 0.5}]}
-            default {mirror::track $net $y [expr {$x0g + 0.5}] [dict get $trunk R$net]}
-        }
-    }
-    foreach net {VDD X_A X_R X_B} {
-        set y [dict get $ch_mg $net]
-        switch $net {
-            VDD {mirror::track VDD $y [dict get $trunk LVDD] [dict get $trunk RVDD]}
-            X_B {mirror::track X_B $y [expr {$x0g + 0.5}] [dict get $trunk RX_B]}
-            default {mirror::track $net $y [dict get $trunk L$net] [expr {$x1g - 0.5}]}
-        }
-    }
-    dict for {net y} $ch_nm {
-        switch $net {
-            VDD {
-                mirror::track VDD $y [dict get $trunk LVDD] [expr {$x0n + 9.0}]
-                mirror::track VDD $y [expr {$x1n - 9.2}] [dict get $trunk RVDD]
-            }
-            VSS - PB - ENI {mirror::track $net $y [dict get $trunk L$net] [dict get $trunk R$net]}
-            GAIN_A {mirror::track GAIN_A $y [dict get $trunk LGAIN_A] [expr {$x1n - 0.5}]}
-            GAIN_R - GAIN_B {mirror::track $net $y [expr {$x0n + 0.5}] [dict get $trunk R$net]}
-            default {mirror::track $net $y [expr {$x0n + 0.5}] [expr {$x1n - 0.5}]}
-        }
-    }
-    dict for {net y} $ch_top {
-        switch $net {
-            NB {mirror::track NB $y [expr {$x0n + 0.5}] [expr {$x1n - 0.5}]}
-            PB {mirror::track PB $y [dict get $trunk LPB] [expr {$x0n + 9.0}]}
-            ENIB {mirror::track ENIB $y 0.3 [expr {$xr - 0.3}]}
-            default {mirror::track $net $y [dict get $trunk L$net] [dict get $trunk R$net]}
-        }
-    }
-
-    # trunks
-    set ylo [dict create VSS $y_shield VDD [dict get $ch_gc VDD] PB $y_pb ENI [expr {$y0g + 5.8}] \
-        GAIN_A [dict get $ch_gc GAIN_A] GAIN_R [dict get $ch_gc GAIN_R] GAIN_B [dict get $ch_gc GAIN_B] \
-        X_A $y_sbus X_R [dict get $ch_gc X_R] X_B $y_sbus]
-    set yhi [dict create VSS [dict get $ch_top VSS] VDD [dict get $ch_nm VDD] PB [dict get $ch_nm PB] \
-        ENI [dict get $ch_top ENI] GAIN_A [lindex [dict get $cap_stub A] 1] \
-        GAIN_R [lindex [dict get $cap_stub R] 1] GAIN_B [lindex [dict get $cap_stub B] 1] \
-        X_A [dict get $ch_mg X_A] X_R [dict get $ch_mg X_R] X_B [dict get $ch_mg X_B]]
-    dict set yhi LPB [dict get $ch_top PB]
-    # side pins
-    set pin_y [dict create VSS [expr {$y0g + 1.0}] VDD [expr {$y0g + 2.6}] \
-        PB [expr {$y0g + 4.2}] ENI [expr {$y0g + 5.8}]]
-    dict for {key x} $trunk {
-        set side [string index $key 0]
-        set net [string range $key 1 end]
-        set y1 [dict get $ylo $net]
-        set y2 [expr {[dict exists $yhi $key] ? [dict get $yhi $key] : [dict get $yhi $net]}]
-        set w [expr {$net in {VDD VSS} ? 0.5 : 0.3}]
-        mirror::wire metal3 $net $w $x $y1 $x $y2
-        # vias to the net's tracks
-        foreach s $mirror::shapes {
-            lassign $s layer other sx1 sy1 sx2 sy2
-            if {$layer ne "metal2" || $other ne $net} continue
-            set y [expr {($sy1 + $sy2) / 2.0}]
-            if {$sx1 <= $x && $sx2 >= $x && $y >= $y1 - 0.01 && $y <= $y2 + 0.01 && $sy2 - $sy1 < 0.35} {
-                lay::via 2 $x $y
-            }
-        }
-        if {[dict exists $pin_y $net]} {
-            set y [dict get $pin_y $net]
-            set xe [expr {$side eq "L" ? 0.3 : $xr - 0.3}]
-            mirror::track $net $y $x $xe
-            lay::via 2 $x $y
-            mirror::pin $net 2 $xe $y
-            dict lappend pins $net [list [format %.3f $xe] [format %.3f $y]]
-        }
-    }
-    foreach xe [list 0.3 [expr {$xr - 0.3}]] {
-        mirror::pin ENIB 2 $xe [dict get $ch_top ENIB]
-        dict lappend pins ENIB [list [format %.3f $xe] [format %.3f [dict get $ch_top ENIB]]]
-    }
-    dict set pins PB [concat $pb_bottom [dict get $pins PB]]
-
-    if {[mirror::check]} {
-        error "mirror: nets too close"
-    }
-    select top cell
-    set bbox {}
-    foreach v [box values] {
-        lappend bbox [format %.3f $v]
-    }
-    return [dict create pins $pins bbox $bbox]
+    # ports at the left edge
+    lay::pin PB 2 0.3 30.6
+    lay::pin ENI 2 0.9 31.2
+    lay::pin ENIB 2 0.3 45.4
 }
