@@ -45,39 +45,39 @@ proc draw_comp {} {
     set a 2.2
     set yq 2.3
     set yn [expr {$yq + 12.8}]
-    set yp [expr {$yn + 7.1}]
+    set yp [expr {$yn + 8.1}]
     set px [expr {$a + 5.6}]
-    set right [expr {$a + 26.35}]
+    set right [expr {$a + 32.74}]
     set xr [expr {$right - $edge}]
 
     # vertical runs between the rows; where one passes a row, the devices
     # beside it sit 1 um apart, so that it keeps 0.21 um from both drain buses
     set xtail [expr {$a - 0.9}]
     set xn1 [expr {$a + 7.26}]
-    set xn2 [expr {$a + 16.42}]
-    set xx [expr {$a + 19.07}]
-    set xout [expr {$a + 22.21}]
-    set xenib [expr {$a + 23.765}]
-    set xeni [expr {$a + 25.13}]
+    set xn2 [expr {$a + 20.68}]
+    set xx [expr {$a + 25.46}]
+    set xout [expr {$a + 28.6}]
+    set xenib [expr {$a + 30.155}]
+    set xeni [expr {$a + 31.52}]
 
     # input pair, D A B B A D in one well tied to the tail; every unit in
     # one orientation, 0.6 um apart so that the drain buses stay apart
     set units {}
     for {set k 0} {$k < 6} {incr k} {
-        set x0 [expr {$px + 2.25 * $k}]
-        lappend units [lay::mos pair$k pmos 4 0.25 1 $x0 $yp]
+        set x0 [expr {$px + 2.5 * $k}]
+        lappend units [lay::mos pair$k pmos 8 0.5 1 $x0 $yp]
     }
-    lay::rect nwell [expr {$px - 0.46}] [expr {$yp - 0.46}] [expr {$px + 12.9 + 0.46}] [expr {$yp + 5.64}]
-    comp::dummy $px $yp 4
-    comp::dummy [expr {$px + 11.25}] $yp 4
+    lay::rect nwell [expr {$px - 0.46}] [expr {$yp - 0.46}] [expr {$px + 14.4 + 0.46}] [expr {$yp + 9.64}]
+    comp::dummy $px $yp 8
+    comp::dummy [expr {$px + 12.5}] $yp 8
 
     # tail bus, pair sources and rings
-    lay::wire metal2 0.3 $xtail [expr {$yp - 0.55}] [expr {$px + 12.9}] [expr {$yp - 0.55}]
+    lay::wire metal2 0.3 $xtail [expr {$yp - 0.55}] [expr {$px + 14.4}] [expr {$yp - 0.55}]
     lay::stack 2 3 $xtail [expr {$yp - 0.55}]
 
     # pair drains: n2 on the upper track, n1 below it
-    set yn2 [expr {$yn + 5.2}]
-    set yn1 [expr {$yn + 4.6}]
+    set yn2 [expr {$yn + 6.2}]
+    set yn1 [expr {$yn + 5.6}]
     foreach k {1 2 3 4} net {n1 n2 n2 n1} {
         set xd [lindex [dict get [lindex $units $k] dx] 0]
         set yt [expr {$net eq "n1" ? $yn1 : $yn2}]
@@ -87,7 +87,7 @@ proc draw_comp {} {
 
     # pair gates: INP on Metal2 over units 1 and 4, INN on Metal1 between 2 and 3
     set gy [lindex [dict get [lindex $units 1] gate] 1]
-    set ya [expr {$yp + 6.3}]
+    set ya [expr {$yp + 10.3}]
     set ginp {}
     foreach k {1 4} {
         set gx [lindex [dict get [lindex $units $k] gate] 0]
@@ -101,14 +101,14 @@ proc draw_comp {} {
     lay::wire metal1 0.3 $g2 $gy $g3 $gy
 
     # INN crosses the INP line once, at unit 2
-    set yinn [expr {$yp + 7.1}]
+    set yinn [expr {$yp + 11.1}]
     lay::stack 1 3 $g2 $gy
     lay::wire metal3 0.2 $g2 $gy $g2 $yinn
     lay::wire metal3 0.3 $edge $yinn $xr $yinn
 
     # INP rises straight from the middle of its gate line to the top edge
-    set xc [expr {$px + 6.45}]
-    set ytop [expr {$yp + 7.8}]
+    set xc [expr {$px + 7.2}]
+    set ytop [expr {$yp + 11.8}]
     lay::wire metal2 0.3 $xc $ya $xc $ytop
 
     # NMOS row, the two load devices side by side in one orientation
@@ -116,16 +116,17 @@ proc draw_comp {} {
         offtail 0.3 0.13 3.1
         enin    0.3 0.13 5.23
         offn1   0.3 0.13 7.76
-        load1   1   0.25 9.89
-        load2   1   0.25 12.14
-        offn2   0.3 0.13 14.39
-        gain    1   0.25 16.92
-        outn    0.5 0.13 19.57
-        offout  0.3 0.13 21.70
+        load1   4   1    9.89
+        load2   4   1    14.27
+        offn2   0.3 0.13 18.65
+        gain    4   1    21.18
+        outn    0.5 0.13 25.96
+        offout  0.3 0.13 28.09
     }
     set n [dict create]
     foreach {name w l x} $nrow {
-        dict set n $name [lay::mos $name nmos $w $l 1 [expr {$a + $x}] $yn]
+        set nf [expr {$w > 1 ? 2 : 1}]
+        dict set n $name [lay::mos $name nmos $w $l $nf [expr {$a + $x}] $yn]
         if {$l < 0.2} {
             comp::fill [dict get $n $name] $w
         }
@@ -163,7 +164,7 @@ proc draw_comp {} {
 
     # VSS line between the pair's tracks and the second stage, tied to the
     # outer NMOS rings, so that INP never runs next to x or OUT
-    set yshield [expr {$yn + 4.0}]
+    set yshield [expr {$yn + 5.0}]
     lay::wire metal2 0.3 $edge $yshield $xr $yshield
     foreach xs [list [dict get $n offtail left] [dict get $n offout right]] {
         lay::wire metal1 0.16 $xs [expr {$yn + 0.6}] $xs $yshield
@@ -171,7 +172,7 @@ proc draw_comp {} {
     }
 
     # ENIB line and the NMOS gates on it
-    set yenib [expr {$yn + 3.4}]
+    set yenib [expr {$yn + 4.4}]
     lay::wire metal2 0.3 $edge $yenib $xr $yenib
     foreach name {offtail enin offn1 offn2 offout} {
         lassign [dict get $n $name gate] gx gy
@@ -183,9 +184,9 @@ proc draw_comp {} {
     set prow {
         tail   pmos 64  1    8 0
         source pmos 16  1    2 12.66
-        offx   pmos 0.3 0.13 1 17.04
-        outp   pmos 2   0.13 1 19.57
-        enip   pmos 0.3 0.13 1 23.0
+        offx   pmos 0.3 0.13 1 23.43
+        outp   pmos 2   0.13 1 25.96
+        enip   pmos 0.3 0.13 1 29.39
     }
     set p [dict create]
     foreach {name type w l nf x} $prow {
@@ -195,7 +196,7 @@ proc draw_comp {} {
         }
     }
     # one well over the row, closing the gaps left for the vertical runs
-    lay::rect nwell [expr {$a - 0.46}] [expr {$yq - 0.46}] [expr {$a + 24.53 + 0.46}] [expr {$yq + 9.64}]
+    lay::rect nwell [expr {$a - 0.46}] [expr {$yq - 0.46}] [expr {$a + 30.92 + 0.46}] [expr {$yq + 9.64}]
     set ydp [expr {$yq - 1.25}]
     set ysp [expr {$yq - 0.55}]
 
