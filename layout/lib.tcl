@@ -87,15 +87,13 @@ proc lay::generate {name type w l nf x0 y0 {conn 1}} {
     return [list [expr {$x0 + $nf * ($l + $pitch_extra) + 1.02}] [expr {$y0 + $w + 1.18}]]
 }
 
-# Place a MOS device. type is nmos or pmos, W the total width, nf the
-# fingers (w per finger is W/nf), (x0, y0) the lower-left centre line of its
-# ring. tie is 1 where the source is the body: each source strip then meets
-# the ring's bottom side through a via. Returns a dict:
-#   sbus {x1 x2 y}   centre line of the Metal2 source bus, 0.3 um wide
-#   dbus {x1 x2 y}   centre line of the Metal3 drain bus, 0.3 um wide
-#   gate {x y}       centre of the 0.3 um Metal1 pad above the ring
-#   ring {x1 y1 x2 y2} centre lines of the ring
-#   left, right      x of the ring's side contacts (its body)
+# A MOS device with its buses. type is nmos or pmos, W the total width, nf
+# the fingers (w per finger is W/nf), (x0, y0) the lower-left centre line of
+# its ring. Sources (odd strips) meet a Metal2 bus 0.55 below the ring,
+# drains (even strips) a Metal3 bus 1.25 below it, both 0.3 wide and as long
+# as the ring plus 0.15 at each end, and the gate pad (0.3 wide) is centred
+# 0.45 above the ring's top. tie is 1 where the source is the body: each
+# source strip then meets the ring's bottom side through a via.
 proc lay::mos {name type W l nf x0 y0 {tie 1}} {
     variable pitch_extra
     variable sbus_gap
@@ -112,8 +110,6 @@ proc lay::mos {name type W l nf x0 y0 {tie 1}} {
         # the ring's bottom side, widened outwards to hold a via
         lay::rect metal1 [expr {$x0 - 0.08}] [expr {$y0 - 0.13}] [expr {$x1 + 0.08}] [expr {$y0 + 0.08}]
     }
-    set sx {}
-    set dx {}
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + 0.51 + $k * $p}]
         lay::via 1 $x $yv
@@ -122,27 +118,19 @@ proc lay::mos {name type W l nf x0 y0 {tie 1}} {
             if {$tie} {
                 lay::via 1 $x [expr {$y0 - 0.025}]
             }
-            lappend sx $x
         } else {
             lay::via 2 $x $yv
             # the Metal2 between the two vias is drawn up the strip to meet
             # the minimum Metal2 area, 0.144 um2
             lay::rect metal2 [expr {$x - 0.145}] [expr {$yv - 0.105}] [expr {$x + 0.145}] [expr {$yv + 0.40}]
             lay::wire metal3 0.2 $x $yd $x $yv
-            lappend dx $x
         }
     }
-    set xa [expr {$x0 + 0.51}]
-    set xb [expr {$x0 + 0.51 + $nf * $p}]
-    # buses span the ring so that other devices can join them at its ends
     lay::rect metal2 [expr {$x0 - 0.15}] [expr {$ys - $bus_w / 2}] [expr {$x1 + 0.15}] [expr {$ys + $bus_w / 2}]
     lay::rect metal3 [expr {$x0 - 0.15}] [expr {$yd - $bus_w / 2}] [expr {$x1 + 0.15}] [expr {$yd + $bus_w / 2}]
     # the gate bar rises through the top of the ring, which has no contacts
-    set gx [expr {($xa + $xb) / 2.0}]
-    set gy [expr {$y1 + 0.45}]
-    lay::rect metal1 [expr {$gx - 0.15}] [expr {$y0 + $w + 0.73}] [expr {$gx + 0.15}] [expr {$gy + 0.15}]
-    return [dict create sbus [list $x0 $x1 $ys] dbus [list $x0 $x1 $yd] gate [list $gx $gy] \
-        ring [list $x0 $y0 $x1 $y1] left $x0 right $x1 sx $sx dx $dx]
+    set gx [expr {($x0 + $x1) / 2.0}]
+    lay::rect metal1 [expr {$gx - 0.15}] [expr {$y0 + $w + 0.73}] [expr {$gx + 0.15}] [expr {$y1 + 0.6}]
 }
 
 # A MOS device wired strip by strip, for rows whose strips belong to several
