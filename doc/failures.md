@@ -486,6 +486,17 @@ ss_cold, -40 C.
 - **N-well gaps between switches.** PMOS switch rings placed 1 um apart left 0.08 um between their
   n-wells, under the 0.62 um of NW.b. Fix: the rings are 0.8 um apart, so the wells of one net merge, and
   the X pull-ups keep more than 0.62 um of well space to the main row.
+- **End dummies on the shared gate bar were kept by LVS.** In the first cut of the replica-biased
+  mirror the dummy fingers at the ends of the main row and of each gain device were under the
+  generator's joined gate bars (conn_gates 1), so their drain and source were on one net (VDD, or the
+  side's X) but their gate was on PB or VBG. `signoff extract` of the mirror alone counted 26 PMOS
+  devices against 22 in the schematic, one extra for the main row and one for each well. Fix: these two
+  devices are generated with separate gate pads, a Metal1 bar joins the inner fingers' pads, and each
+  dummy's pad is joined to its outer strip, so that every terminal of a dummy is on one net.
+- **Total width drawn per finger.** The bias diode and sink (16 um in two fingers) and the bias device
+  (8 um in two fingers) were first given their total width as the width of each finger, and the same
+  match found 16 um fingers. Fix: the device procedure of `layout/lib.tcl` that wires each strip takes
+  the width of one finger, as the kit generator does.
 
 ## Drawn core
 
