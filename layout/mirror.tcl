@@ -1,15 +1,3 @@
-# Rows from the bottom: the cascode wells, the main and small PMOS devices,
-# the NMOS devices, the capacitors. Metal2 tracks run in the channels
-# between the rows, strips reach them on Metal3 and gates on Metal1, and
-# Metal4 risers join a net's tracks in different channels.
-#
-# bottom channel    OUT and PB 5.2
-# channel WM        FOLD 16.4, GAIN A and B 17.0, GAIN R 17.6, VBG 18.2,
-#                   X A 18.8, X R 19.4, X B 20.0
-# channel MN        PB 30.6, ENI 31.2, NB 31.8, local NMOS nets 32.4
-# channel NC        FOLD 43.0, GAIN 43.6, NB 44.2, ENI 44.8, ENIB 45.4,
-#                   VBG 46.0, VSS 46.6, VDD 47.2
-
 namespace eval mirror {}
 
 # One side's well on its X node: the cascode of 8 fingers and the gain
@@ -56,6 +44,17 @@ proc mirror::riser {x y1 y2 {top 1}} {
     }
 }
 
+# Rows from the bottom: the cascode wells, the main and small PMOS devices,
+# the NMOS devices, the capacitors. Metal2 tracks run in the channels
+# between the rows, strips reach them on Metal3 and gates on Metal1, and
+# Metal4 risers join a net's tracks in different channels.
+#
+# bottom channel    OUT and PB 5.2
+# channel WM        FOLD 16.4, GAIN A and B 17.0, GAIN R 17.6, VBG 18.2,
+#                   X A 18.8, X R 19.4, X B 20.0
+# channel MN        PB 30.6, ENI 31.2, NB 31.8, local NMOS nets 32.4
+# channel NC        FOLD 43.0, GAIN 43.6, NB 44.2, ENI 44.8, ENIB 45.4,
+#                   VBG 46.0, VSS 46.6, VDD 47.2
 proc draw_mirror {} {
     load mirror
     set t {tie}
