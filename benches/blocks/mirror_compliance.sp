@@ -63,6 +63,10 @@ vhold rampa2 0 0.2
 
 .nodeset v(fg)=0.7 v(pb)=0.7 v(fg2)=0.7 v(pb2)=0.7
 
+* the sweep's first point is the operating point, which at the deck's reltol
+* left the ramp current 0.19 % off at tt, -40 C
+.options reltol=1e-5
+
 .control
 save i(vramp) v(vdd) v(xmir.xref.x) v(xmir.xouta.x) v(xmir.ga) v(xmir.gb) v(xmir.gref)
 + v(xmir.xouta.tail) v(xmir.xoutb.tail) v(xmir.xref.tail) @n.xmir.xref.xcasc.nsg13_lv_pmos[ids]

@@ -307,6 +307,11 @@ ss_cold, -40 C.
 
 ## Benches and simulation
 
+- **Compliance sweep's first point.** `make mirror-compliance` read a ratio error of 0.19 % at tt,
+  -40 C, 1.08 V, all of it at the ramp's 0 V point, which is the sweep's operating point: swept from
+  0.4 V down, the same point read 0.006 %. At the deck's reltol of 5e-5 the operating point left the ramp
+  current 43 nA off. Fix: the bench runs at reltol 1e-5, and reads 0.005 % at ss_cold and 0.006 % at tt,
+  -40 C.
 - **Sub-circuits hidden from signoff.** `lg_rcasc` instantiates the mirror's sides and bias, which were
   sub-circuits inside `ip/mirror.spice`, and signoff stopped with "unknown subckt", because it supplies
   only the cells that the configuration lists. Fix: `mirror_side` and `mirror_bias` are leaf cells of
