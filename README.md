@@ -9,8 +9,9 @@ A current I = VREF/R, set by a V-to-I converter across a trimmed resistor string
 2 pF capacitors in turn. When a ramp crosses VREF its comparator flips the latch, which steers the
 current to the other capacitor and resets the first, so each half period is R·C plus the comparator and
 latch delays. VREF cancels to first order. The mirror is a symmetric regulated cascode: every side,
-the reference included, has its own common-source gain stage that holds the mirror device's VSD near
-2 VDS(sat), so the charging current holds while the ramp climbs and the supply sags.
+the reference included, has its own common-gate gain device, biased one replica VSG below VDD, that
+holds the mirror device's VSD near 1.6 VDS(sat), so the charging current holds while the ramp climbs and
+the supply sags.
 
 ```
  VREF ─[RC]─┬──────────────[RC]──────────┬───────────────┐
@@ -108,7 +109,7 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 | V-to-I | `ip/vtoi_amp.spice` | two-stage Miller op-amp, PMOS inputs in their own well, NMOS follower in weak inversion |
 | string | `ip/rstring.spice` | rppd with an rhigh share, R0 = 0.717·Rn and 64 steps of 0.81 %, Kelvin sensed |
 | start-up | `ip/startup.spice` | kicks the follower gate while no current flows, raises the no-current flag |
-| mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs |
+| mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs, each with a common-gate gain device folded onto the cascode gate; a replica at 2.7 times the mirror device's current density sets the gain devices' gate (VBG) |
 | capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch, 9 fF supply compensation from the reset line |
 | comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
 | latch | `ip/srlatch.spice` | reset-dominant latch, held reset while disabled or while the power-on clear is asserted, reset winning when both comparator outputs are active, one make-before-break driver pair a capacitor |
@@ -121,29 +122,36 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 
 The core (mirror, steering and reset switches, both capacitors, both comparators) is drawn in Magic by
 `layout/core.tcl`, which places one cell for each block. Each cell is drawn by its own script with the
-kit's device generators and the wiring procedures of `layout/lib.tcl`. Every MOS device comes with a guard
-ring (the mirror's abutted units share ring sides), its strips leave it downwards on Metal2 and Metal3,
-and the cells are joined on Metal3 and Metal4 in the channels between them.
+kit's device generators and the procedures of `layout/lib.tcl`, and every coordinate is written in the
+script as a number. Every MOS device has its own guard ring. Its strips leave on Metal2 and Metal3 to
+tracks in the channels between the rows, and its gate rises on Metal1. The mirror joins a net's tracks in
+different channels with Metal4 risers, and the cells are joined on Metal3 and Metal4 in the channels
+between them.
 
 | cell | script | placement |
 |---|---|---|
-| mirror | `layout/mirror.tcl` | main devices in one row of 12 fingers, A B R R B A, and gain stages in one row of 12 units, A B A B R R R R B A B A, each row with a dummy at both ends; each cascode in its own n-well on its X node; sinks and the bias diode in one row; the three compensation capacitors on top |
+| mirror | `layout/mirror.tcl` | from the bottom: one n-well a side on its X node (A, reference, B), each holding the cascode and the common-gate gain device, whose four fingers have a dummy finger at each end; the main devices in one active area of 14 fingers, D A B R R B A D, with the bias device and the small PMOS devices beside it; the NMOS fold, sink and cut devices of each side and the bias diode and sink; the three compensation capacitors and the VBG bypass on top |
 | tcap | `layout/tcap.tcl` | the 2 pF capacitor over the switches and the dump resistor, whose VSS bottom plate screens them from the ramp; the 9 fF compensation beside it |
-| comp | `layout/comp.tcl` | input pair A B B A in one n-well on the tail, with a dummy at both ends; load pair side by side; a VSS line between the pair and the second stage |
+| comp | `layout/comp.tcl` | input pair A B B A of 8/0.5 µm units in one n-well on the tail, with a dummy at both ends; load pair and gain device, 4/1 µm in two fingers, side by side; a VSS line between the pair and the second stage |
 
-The mirror sits above the two capacitors and is centred on them, so that OUTA and OUTB reach them along
-mirror-image paths. The capacitors sit side by side in one orientation, each with its comparator below it
-and its ramp dropping straight into the comparator's input. The switch lines of capacitor B run down the
-channel between the capacitors, away from both ramps. The supply rails run on Metal3 at both sides, and
-the ports are on Metal4 at the left and bottom edges.
+A dummy finger has its gate, drain and source on one net, so LVS drops it, and every matched finger of
+the mirror has the same drain area. Side B's well is drawn mirrored, so that OUTA and OUTB leave the
+mirror at mirror-image places. The mirror sits above the two capacitors with its axis of symmetry on the
+axis of their IOUT pins, so that OUTA and OUTB reach them along mirror-image paths. The capacitors sit
+side by side in one orientation, each with its comparator below it and its ramp dropping straight into
+the comparator's input. The switch lines of capacitor B run down the channel between the capacitors, away
+from both ramps. The supply rails run on Metal3 at both sides, and the ports are on Metal4 at the left
+and bottom edges.
 
 Magic writes no EXTBlock layer over an rppd body, so `layout/extblock.py` adds it to the GDS that signoff
 reads. `layout/rules.py` measures LU.b and the wide-metal spacing rules on the GDS, with the values read
-from the kit's rule deck. `doc/layout.png` is drawn from the GDS by `layout/plot.py` (`make layout-plot`).
+from the kit's rule deck. `doc/layout.png` is drawn from the GDS by `layout/plot.py` (`make layout-plot`),
+with the cells, ports, ramps and mirror outputs labelled.
 
-The drawn core covers 16 267 µm² and carries 734 fF of extracted wiring capacitance (signoff's
-`core.area_um2` and `core.wiring_fF` in the clean-clone CI run at 1cafc74). In `signoff extract` of
-the same layout the ramps carry 14.02 and 14.10 fF of wiring, of which 10.37 fF on each is to VSS.
+The drawn core covers 16 328 µm² and carries 654 fF of extracted wiring capacitance (signoff's
+`core.area_um2` and `core.wiring_fF` in `signoff run signoff/core.toml` at commit 61f9e76). In
+`signoff extract` of the same layout the ramps carry 15.28 and 15.36 fF of wiring, of which 10.51 fF on
+each is to VSS.
 
 ![layout of the core](doc/layout.png)
 
