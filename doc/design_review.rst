@@ -701,3 +701,66 @@ until the forced reset takes over at about 0.61 V at ss, -40 °C, on either ramp
 whole-circuit runs were repeated: ss_cold at code 2 ran at the second try, and ff_hot at 1.08 V,
 125 °C, code 50 at the third.
 
+
+Findings on the signed-off IP
+-----------------------------
+
+The signed-off IP at commit f6c02dd was reviewed block by block with runs outside CI (R29 to R38), and
+whole-circuit runs on its extracted core at points that no bench used (R44 to R46). R42 comes from the
+review of plan revision 4. R32 to R35 and R38 concern the model, the reset test and the records and
+are not covered here yet. Each figure names its run, and "schematic" or "extracted" its view of the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R29
+     - The mirror devices leave saturation at every 125 °C corner: VSD 0.155 V against VDS(sat) 0.187 V
+       at ff_hot, code 56, because VSD was the VSG of a weak-inversion gain stage.
+     - serious
+     - Each side's gain device is common-gate, with its gate (VBG) one VSG of a replica below VDD, so
+       VSD of the mirror device is the difference of two gate voltages at different current densities
+       and tracks its VDS(sat). The replica's and the fold's sinks are self-cascode pairs, VBG has a
+       0.6 pF bypass, and a 1/32 copy of PB feeds the gain device's current into X.
+     - ``vsd`` (project rows ``vsd_ratio`` at least 1.3 and ``vsd_ratio_max`` at most 2.5, every corner
+       at -40 and 125 °C, codes 0 and 63 and a quarter current, both ramp levels and output states).
+       ``signoff sim ... vsd`` at commit ba0aea6: smallest ratio 1.587 and 1.583 at tt (-40, 125 °C),
+       1.573 and 1.573 at ss_cold, 1.580 and 1.583 at ff_hot; largest 1.744. ``make mirror-compliance``
+       (schematic): ratio error 0.005 % at ss_cold and 0.006 % at tt, -40 °C, 1.08 V, cascode gate
+       0.391 and 0.425 V, sink VDS 0.390 and 0.424 V. ``make mirror-headroom EXTRACTED=1`` at commit
+       61f9e76: largest VSD 0.238 V over whole periods at ss_cold (at most 0.40), cascode gate at least
+       0.366 V, gain-stage sink at least 0.365 V. Met.
+   * - R30
+     - The reference side's loop at PB, where the diode loop and the cascode loop close together, was
+       not judged (57.6 to 59.6° with an ideal sink).
+     - serious
+     - ``lg_rcasc`` opens PB as a third break, fed by the real V-to-I converter and string, and prints
+       the worst of its three breaks as ``pm_rcasc``.
+     - ``signoff sim ... lg_rcasc --schematic``, the break at PB at tt, ss_cold and ff_hot: 74.9, 76.4
+       and 67.4° with the previous mirror (its netlists of commit 3cc2f67 under the bench of ba0aea6),
+       82.0, 83.6 and 87.3° with the new one (ba0aea6); at a quarter current (``make lg-rcasc
+       QUARTER=1``) 78.2, 79.2 and 73.3° before and 85.2, 85.9 and 90.8° after. The worst of the three
+       breaks is now the reference cascode's gate: 71.9, 71.8 and 80.6°, and 77.8, 77.7 and 83.3° at a
+       quarter current. Met, with the 60° design target.
+   * - R36
+     - The main mirror's dummies stood in separate active areas, so only A's end fingers saw the active
+       edge (2.72 against 1.52 µm² of drain area).
+     - minor
+     - The main devices are one active area of 14 fingers, D A B R R B A D, and each gain device has a
+       dummy finger at each end. A dummy has gate, drain and source on one net.
+     - ``signoff run signoff/core.toml`` at 61f9e76: LVS matches 95 devices and 12 ports, and every
+       matched finger of A, B and R extracts 1.52 µm² of drain area. The extracted ``duty_mismatch``
+       is in the CI run of ``doc/ci_time.md``. Fixed.
+   * - R37
+     - The layout scripts searched riser offsets, kept a shape database and ran their own spacing check.
+     - minor
+     - Every cell script writes its coordinates as numbers. DRC and LVS are signoff's, and LU.b and the
+       wide-metal rules stay in ``layout/rules.py``.
+     - The layout Tcl fell from 1 383 to 905 lines. ``make gds rules`` and ``signoff run
+       signoff/core.toml`` pass: DRC clean, LVS match, ``core_duty`` 49.67 to 49.83 %, planted fault
+       ``mirror_via`` caught. Fixed.
