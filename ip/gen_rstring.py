@@ -36,7 +36,7 @@ STEP = 0.0095
 
 # base R0 at typical, 27 C, and the temperature coefficient of every piece,
 # which tilts R against the drift of the comparator and latch delays
-BASE_OHMS = 10215.0
+BASE_OHMS = 9835.0
 TC = -112e-6
 BASE_SEGMENTS = 8
 BASE_RPPD_WIDTH = 2.0
