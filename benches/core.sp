@@ -34,6 +34,9 @@ cw_rstb rstb 0 4f
 
 .options noopiter
 .ic v(q)=0 v(xcore.rampa)=0 v(xcore.rampb)=0
+* the switch-line pairs hold their own state, and left free they can settle
+* with both capacitors charging, so that both comparators trip together
+.ic v(chga)={vdd} v(rsta)=0 v(chgb)=0 v(rstb)={vdd}
 
 .control
 save v(vdd) v(q) v(clk) v(xcore.rampa) v(xcore.rampb)

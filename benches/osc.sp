@@ -45,6 +45,9 @@ xreadyload ready_load ready vdd 0 sg13g2_inv_1
 
 * latch reset, both ramps empty
 .ic v(xdut.porb)={vdd} v(xdut.q)=0 v(xdut.xcore.rampa)=0 v(xdut.xcore.rampb)=0
+* the switch-line pairs hold their own state, and left free they can settle
+* with both capacitors charging, so that both comparators trip together
+.ic v(xdut.chga)={vdd} v(xdut.rsta)=0 v(xdut.chgb)=0 v(xdut.rstb)={vdd}
 
 .control
 save v(clk) v(vdd) i(vdd)

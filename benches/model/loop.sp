@@ -47,6 +47,9 @@ xclkload clk_load clk vdd 0 sg13g2_inv_1
 
 .options noopiter
 .ic v(q)=0 v(xcore.rampa)=0 v(xcore.rampb)=0
+* the switch-line pairs hold their own state, and left free they can settle
+* with both capacitors charging, so that both comparators trip together
+.ic v(chga)={vdd} v(rsta)=0 v(chgb)=0 v(rstb)={vdd}
 
 .control
 save v(xcore.rampa) v(xcore.rampb) v(set) v(rst) v(rsta) v(rstb) v(clk) v(vrefc) v(vdd)

@@ -307,6 +307,14 @@ ss_cold, -40 C.
 
 ## Benches and simulation
 
+- **Both capacitors charging from the `.ic` state.** `make mc-trim EXTRACTED=1` stopped with "frequency
+  does not fall with the code": seed 14 at ff_hot read 21.44 MHz at code 53 against 19.94 MHz at 28.
+  The `.ic` set Q and both ramps but not the switch lines, whose cross-coupled pairs hold their own
+  state, and the operating point left both capacitors charging. Both ramps reached VREF within a
+  nanosecond of each other, CLK gave a 0.17 ns runt, and the first measured period was 30.35 ns. With
+  two periods measured after one settling period the runt reached the figure. Fix: the `.ic` also sets
+  CHGA and RSTB high and RSTA and CHGB low in `osc`, `mirror_headroom`, `core` and the model's loop
+  deck. The same run then reads 63.0 ns for both periods, 15.87 MHz.
 - **Compliance sweep's first point.** `make mirror-compliance` read a ratio error of 0.19 % at tt,
   -40 C, 1.08 V, all of it at the ramp's 0 V point, which is the sweep's operating point: swept from
   0.4 V down, the same point read 0.006 %. At the deck's reltol of 5e-5 the operating point left the ramp
