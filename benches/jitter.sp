@@ -17,7 +17,7 @@ xcvrefc vrefc 0 cap_cmim w=51.6u l=51.6u
 * current reference at code 28 and the mirror
 xamp vdd 0 vrefa sense force iin fg pb enib vtoi_amp
 xstring force sense 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 rstring
-xstart vdd 0 pb fg eni enib nocur startup
+xstart vdd 0 pb fg eni enib eni nocur startup
 xnocurload nocur_load nocur vdd 0 sg13g2_inv_1
 xmirror vdd 0 pb outa outb eni enib mirror
 rw_iin iin pb 5

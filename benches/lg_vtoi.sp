@@ -34,7 +34,7 @@ cw_pb pb 0 20f
 * a gate, so voltage injection alone gives the loop gain and keeps the load.
 xamp vdd 0 vrefa sense_amp force iin fg pb enib vtoi_amp
 vinject sense_amp sense dc 0 ac 1
-xstart vdd 0 pb fg eni enib nocur startup
+xstart vdd 0 pb fg eni enib eni nocur startup
 xnocur nocur_load nocur vdd 0 sg13g2_inv_1
 
 * string at code 28 (C3 and F4), selects through 1 kOhm

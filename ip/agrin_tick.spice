@@ -10,7 +10,7 @@ xcvrefc VREFC VSS cap_cmim w=51.6u l=51.6u
 * current reference
 xamp VDD VSS VREFA SENSE FORCE IIN FG PB ENIB vtoi_amp
 xstring FORCE SENSE VSS C0 C1 C2 C3 C4 C5 C6 C7 F0 F1 F2 F3 F4 F5 F6 F7 rstring
-xstart VDD VSS PB FG ENI ENIB NOCUR startup
+xstart VDD VSS PB FG ENI ENIB REFOK NOCUR startup
 
 * timing core
 xcore VDD VSS PB VREFC ENI ENIB CHGA RSTA CHGB RSTB SET RST core
@@ -22,8 +22,9 @@ xcontrol VDD VSS EN CLK NOCUR PORB T0 T1 T2 T3 T4 T5 C0 C1 C2 C3 C4 C5 C6 C7
 + F0 F1 F2 F3 F4 F5 F6 F7 READY ENI ENIB osc_ctrl
 
 * power-on clear, biased by the internal enable so that a falling EN still
-* waits for the CLK fall
-xpor VDD VSS ENI VREFA PORB READY por
+* waits for the CLK fall; its VREF-present test also allows the start-up
+* block's second kick
+xpor VDD VSS ENI VREFA PORB REFOK READY por
 
 * wire estimates: the follower's drain to the mirror's reference side, the
 * switch lines from the latch to the core, and the reference to the core
@@ -39,7 +40,9 @@ cw_pb PB VSS 20f
 cw_eni ENI VSS 20f
 cw_enib ENIB VSS 20f
 cw_q Q VSS 5f
-* the clear and the filtered VREF run about 80 um to the power-on clear
+* the clear, the VREF-present line and the filtered VREF run about 80 um
+* between the power-on clear and its neighbours
 cw_porb PORB VSS 10f
+cw_refok REFOK VSS 10f
 cw_vrefpor VREFA VSS 10f
 .ends agrin_tick

@@ -1,18 +1,25 @@
-.subckt por VDD VSS ENI VREF PORB READY
+.subckt por VDD VSS ENI VREF PORB REFOK READY
 
 * local enable, minimum inverter
 xenbn enb ENI VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xenbp enb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * divider, 4.6 Mohm of rhigh in 2.96 kohm/um, 260 nA at 1.2 V
-* The sense tap sits at 0.326 VDD, so the supply is good above 0.920 V. With
-* the top piece shorted it sits at 0.341 VDD and falls back at 0.880 V. The
-* present tap sits at 0.152 VDD.
-xhyst hyst holdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrhyst VDD hyst VSS rhigh w=0.5u l=68u b=0
-xrtop hyst sense VSS rhigh w=0.5u l=986u b=0
-xrmid sense present VSS rhigh w=0.5u l=272u b=0
+* The sense tap sits at 0.309 VDD, so the supply is good above 0.972 V. While
+* the supply comparator reads good the top piece is shorted, the tap sits at
+* 0.316 VDD and the supply falls back at 0.948 V. The guard tap sits at 0.644
+* VDD, 0.660 VDD with the top piece shorted, and the present tap at 0.152
+* VDD. Every test keeps its own hysteresis, so no loop closes through the
+* clear.
+xhyst hyst supbad VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrhyst VDD hyst VSS rhigh w=0.5u l=38u b=0
+xrtop hyst guard VSS rhigh w=0.5u l=519u b=0
+xrguard guard sense VSS rhigh w=0.5u l=524u b=0
+xrmid sense present VSS rhigh w=0.5u l=245u b=0
 xrbot present bottom VSS rhigh w=0.5u l=238u b=0
+* About 25 fF from VDD to the sense tap matches the divider's own time
+* constant, so the tap follows a 10 us ramp within a few mV.
+xcsense VDD sense cap_cmim w=4u l=4u
 * The switch is at the bottom so that the disabled divider rests at VDD. On
 * enable the present tap, next to the switch, falls first and the sense tap
 * comes down from above, so the release does not wait for the divider's own
@@ -28,60 +35,124 @@ xbiassw vsw enb VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 xbiasp pbias pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xrbias pbias VSS VSS rhigh w=0.5u l=2200u b=0
 
+* NMOS bias for the guard, Ib/4 from a quarter-length copy into two units,
+* so that every NMOS unit below carries Ib/8
+xnbiasp nbias pbias vsw VDD sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnbiasn1 nbias nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnbiasn2 nbias nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * coarse detector: det = 2 Ib * 4.1 Mohm = 1.27 (VDD - VSG)
 * det passes the inverter threshold near 1.65 VSG, 0.53 to 0.84 V over the
-* corners, below the comparators' threshold and above 0.4 V. With the clear
-* released, a quarter Ib more lowers it by about 7 % for hysteresis.
+* corners, below the comparators' threshold and above 0.4 V. It can only
+* assert the clear. Once detlow is low, Ib/16 more into det lowers its
+* threshold by about 2 %, a hysteresis local to the inverter.
 xdetp det pbias vsw VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrdet det VSS VSS rhigh w=0.5u l=1400u b=0
-xdethyst dethyst holdb vsw VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdetextra det pbias dethyst VDD sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* holds the extra source at det while the clear is asserted, so that it does
-* not float
-xdethold dethyst holdb det VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdethyst dethyst detlow vsw VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdetextra det pbias dethyst VDD sg13_lv_pmos w=0.15u l=32u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* holds the extra source at det while detlow is high, so that it does not float
+xdethold dethyst detlow det VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdetoff det enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdetin detlow det VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdetip detlow det VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* supply comparator, suplow high while the sense tap is below VREF
-* tail and second stage Ib/2 each. The pair sits in weak inversion in its own
-* well, so it still steers with 0.3 V inputs at 0.85 V and ss, -40 C. The
-* gain device matches the load, so the second stage trips at balance.
-xsuptail stail pbias vsw VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsupa sa sense stail stail sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsupb sb VREF stail stail sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsuploada sa sa VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsuploadb sb sa VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsupgain suplow sb VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsupsource suplow pbias vsw VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* supply comparator, supgood high while the sense tap is above VREF
+* Tail 2 Ib and second stage Ib, with small devices on its inner nodes, so
+* that on a 10 us ramp it follows the tap within about 15 mV. The pair sits
+* in weak inversion in its own well, so it still steers with 0.3 V inputs at
+* 0.85 V and ss, -40 C. The sense tap drives the output side, so a falling
+* supply raises sb and the gain device pulls supgood down with several times
+* the bias current; only the release waits for the Ib source.
+xsuptail1 stail pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsuptail2 stail pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsupa sa VREF stail stail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsupb sb sense stail stail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsuploada sa sa VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsuploadb sb sa VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsupgain supgood sb VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsupsource supgood pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * disabled outputs go low: pulled high they would feed vsw back through the
 * second-stage source and bias the block with ENI low
 xsupoff sb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsupon suplow enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsupon supgood enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* complement for the divider's short
+xsupbadn supbad supgood VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsupbadp supbad supgood VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* reference comparator, reflost high while VREF is below the present tap
-* same sizes as the supply comparator
+* reference comparator, refgood high while VREF is above the present tap,
+* oriented as the supply comparator. Tail Ib/2. Its release waits for the
+* present tap to come down from VDD after enable, so the second stage
+* carries Ib to keep the settling within 300 ns.
 xreftail rtail pbias vsw VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefa ra VREF rtail rtail sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrefb rb present rtail rtail sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrefloada ra ra VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrefloadb rb ra VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrefgain reflost rb VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrefsource reflost pbias vsw VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrefa ra present rtail rtail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefb rb VREF rtail rtail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefloada ra ra VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrefloadb rb ra VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrefgain refgood rb VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrefsource refgood pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xrefoff rb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrefon reflost enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrefon refgood enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* output NOR, PORB high only when all three agree
-* Without bias det rests at VSS through its resistor, detlow is high and the
-* wide pull-down holds PORB below 0.3 VDD in subthreshold from 0.05 V up.
-xnorn1 PORB suplow VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnorn2 PORB reflost VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnorn3 PORB detlow VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnorp1 n1 suplow VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnorp2 n2 reflost n1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnorp3 PORB detlow n2 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* guard, gdbad high while the supply is below about 0.7 to 0.95 V over the
+* corners, whatever VREF's value. A PMOS diode from gy to VSS in its own well
+* carries Ib/8 at the density of the bias diode, so gy is a VSG that hardly
+* moves with temperature, and an NMOS pair holds it against the guard tap;
+* their low threshold leaves room for the PMOS mirror at 0.7 V. The gy side
+* is eight times wider, which adds nUT ln 8 and lifts the guard at 125 C.
+* With VREF at a quarter of VDD the guard stays above the supply at which the
+* clock leaves its range. On enable the tap comes down from VDD and gy from
+* the copy's first, larger current, so the guard reads a good supply from
+* the start. Tail 3 Ib/8, sink Ib/4. Every NMOS tail and sink is one Ib/8
+* unit.
+xgdcopy gy pbias vsw VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgddiode VSS VSS gy gy sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgdtail1 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdtail2 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdtail3 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgda gda guard gtail VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgdb gdb gy gtail VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.36p ad=1.36p ps=11.36u pd=11.36u
+xgdloada gda gda vsw VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdloadb gdb gda vsw VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdgain gdbad gdb vsw VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* while gdbad is high, Ib/16 more out of gdb holds the guard at a low supply,
+* about 2 % of hysteresis; the source of the switch rests at VSS otherwise
+xgdhsw gdb gdbad ghn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdhsink ghn nbias VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgdsink1 gdbad nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdsink2 gdbad nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdoff gdbad enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* while disabled both mirror nodes rest at VDD, so the gain device starts off
+* and the enabled guard does not report a low supply before it has compared
+xgdpreset gda ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdpresetb gdb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdinvn gdgood gdbad VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgdinvp gdgood gdbad VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* hysteresis and READY clamp drive
+* release: PORB high only when all three tests pass and the detector is past
+* its threshold. Without bias det rests at VSS through its resistor, detlow
+* is high and the wide pull-down holds PORB below 0.3 VDD in subthreshold
+* from 0.05 V up.
+xbadn1 bad supgood badm1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=2.28u pd=2.28u
+xbadn2 badm1 refgood badm2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=2.28u pd=2.28u
+xbadn3 badm2 gdgood VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=2.28u pd=2.28u
+xbadp1 bad supgood VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbadp2 bad refgood VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbadp3 bad gdgood VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnorn1 PORB bad VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnorn2 PORB detlow VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnorp1 n1 bad VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnorp2 PORB detlow n1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* VREF present for the start-up block, held low without bias by the wide
+* pull-down on detlow, as PORB is
+xrefbadn refbad refgood VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrefbadp refbad refgood VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrokn1 REFOK refbad VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrokn2 REFOK detlow VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrokp1 rokm refbad VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=2.28u pd=2.28u
+xrokp2 REFOK detlow rokm VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=2.28u pd=2.28u
+
+* READY clamp drive
 xholdn holdb PORB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xholdp holdb PORB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

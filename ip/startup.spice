@@ -1,4 +1,4 @@
-.subckt startup VDD VSS PB FG ENI ENIB NOCUR
+.subckt startup VDD VSS PB FG ENI ENIB REFOK NOCUR
 
 * current sense, a quarter-unit copy from PB, if 11.9 at full current
 xsense sense PB VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -10,17 +10,40 @@ xsink1 sense VDD sink VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98
 xsink2 sink ENI VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xclear sense ENIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* no-current flag and kick gate
+* no-current flag and its complement, minimum logic
 xflagn NOCUR sense VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xflagp NOCUR sense VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
-xgaten kick NOCUR VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xgatep kick NOCUR VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xflown flowing NOCUR VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xflowp flowing NOCUR VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+* first kick only: used is set once current has flowed after EN and cleared
+* while disabled, a latch of two minimum NOR gates. Without VREF the
+* amplifier turns the kicked current off again, and a kick on every raised
+* flag would hunt, so a second kick waits for REFOK (VREF present, from the
+* power-on clear).
+xusedn1 used ENIB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xusedn2 used unused VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xusedp1 usedtop ENIB VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xusedp2 used unused usedtop VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xunusedn1 unused flowing VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xunusedn2 unused used VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xunusedp1 unusedtop flowing VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xunusedp2 unused used unusedtop VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+* kick gate, low while NOCUR and (unused or REFOK), sized as the inverter it
+* replaces
+xgaten1 kickn NOCUR gatemid VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgaten2 gatemid unused VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgaten3 gatemid REFOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgatep1 kickn NOCUR VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xgatep2 gatetop unused VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xgatep3 kickn REFOK gatetop VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * kick into FG, if 31 per device. Once released, k1 is pulled to VSS, so the
 * device next to FG has FG as its source and its gate 0.7 V above it, and the
 * upper device leaks into VSS instead of FG. This keeps FG clean at 125 C.
-xkick1 k1 kick VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbleed k1 kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkick2 k2 kick k1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkick1 k1 kickn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbleed k1 kickn VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkick2 k2 kickn k1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkicken FG ENIB k2 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends startup

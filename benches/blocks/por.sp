@@ -31,20 +31,23 @@ rvref vref_source vref 10k
 xrvrefa vref vrefa 0 rhigh w=0.5u l=7.3u b=0
 xcvrefa vrefa 0 cap_cmim w=36.5u l=36.5u
 
-xdut vdd 0 eni vrefa porb ready por
+xdut vdd 0 eni vrefa porb refok ready por
 
-* loads: the control logic's input cell, READY into one kit cell, and the wires
+* loads: the control logic's input cell, the start-up block's gate on REFOK,
+* READY into one kit cell, and the wires
 xload load 0 porb cells 0 sg13g2_nor2b_1
 cw_porb porb 0 10f
+xrefokload refok_load refok cells 0 sg13g2_inv_1
+cw_refok refok 0 10f
 xreadyload ready_load ready cells 0 sg13g2_inv_1
 cw_ready ready 0 10f
 * the logic's NOR2 drives READY, low until 16 CLK edges after the release
 xreadydrive ready cells cells cells 0 sg13g2_nor2_1
 
 .control
-save v(vdd) v(porb) v(eni) i(vdd)
+save v(vdd) v(porb) v(refok) v(eni) i(vdd)
 tran 1n 11.44m 0 0.2u
-write por.raw v(vdd) v(porb) v(eni) i(vdd)
+write por.raw v(vdd) v(porb) v(refok) v(eni) i(vdd)
 
 * a release below 0.3 V is no logic level and counts only against the lowest valid supply
 let high = (v(porb) gt (0.5 * v(vdd))) * (v(vdd) gt 0.3)
@@ -62,6 +65,9 @@ let rise = vecmin(supply * high * window + 10 * (1 - high * window))
 let bad = (1 - valid_low) * window * (supply lt (rise - 0.01)) * (supply gt 0.05)
 let lowest_medium = vecmax(supply * bad)
 let rise_1ms = rise
+* REFOK counts from 0.4 V, where the start-up block can kick
+let refok_high = (v(refok) gt (0.5 * v(vdd))) * (v(vdd) gt 0.4)
+let refok_rise = vecmin(supply * refok_high * window + 10 * (1 - refok_high * window))
 let window = (time ge 1.35m) * (time lt 11.4m)
 let rise = vecmin(supply * high * window + 10 * (1 - high * window))
 let bad = (1 - valid_low) * window * (supply lt (rise - 0.01)) * (supply gt 0.05)
@@ -94,6 +100,11 @@ if rise_1ms < never
   echo "rise_1ms_v = $&rise_1ms"
 else
   echo "rise_1ms_v = nan"
+end
+if refok_rise < never
+  echo "refok_1ms_v = $&refok_rise"
+else
+  echo "refok_1ms_v = nan"
 end
 if rise_10ms < never
   echo "rise_10ms_v = $&rise_10ms"

@@ -28,8 +28,16 @@ xpbload4 vdd pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u 
 cw_pb pb 0 20f
 
 xamp vdd 0 vrefa sense force iin fg pb enib vtoi_amp
-xstart vdd 0 pb fg eni enib nocur startup
+xstart vdd 0 pb fg eni enib refok nocur startup
 xnocur nocur_load nocur vdd 0 sg13g2_inv_1
+
+* the power-on clear gives REFOK; a supply source of its own keeps it out of
+* the measured currents
+vporsupply vdd_por 0 {vdd}
+xpor vdd_por 0 eni vrefa porb refok ready por
+xporbload porb_load porb vdd_por 0 sg13g2_inv_1
+xreadydrive ready vdd_por vdd_por vdd_por 0 sg13g2_nor2_1
+cw_refok refok 0 10f
 
 * string at code 28 (C3 and F4), selects through 1 kOhm; its ground pin is metered
 rselect vdd select 1k
@@ -38,16 +46,16 @@ xstring force sense string_vss deselect deselect deselect select deselect desele
 + deselect deselect deselect deselect select deselect deselect deselect rstring
 vstring string_vss 0 0
 
-* leakage fixture: a second start-up block, enabled, with PB and FG held at
-* the values that the transient ends on. Its own supply keeps it out of the
-* EN-low current.
+* leakage fixture: a second start-up block, enabled with VREF present, with
+* PB and FG held at the values that the transient ends on. Its own supply
+* keeps it out of the EN-low current.
 vholdsupply vdd_hold 0 {vdd}
 rhold vdd_hold hold 1k
 xholdi holdi hold vdd_hold 0 sg13g2_buf_1
 xholdb holdb hold vdd_hold 0 sg13g2_inv_1
 vpbhold pbhold 0 0.75
 vfghold fghold 0 0.6
-xleak vdd_hold 0 pbhold fghold holdi holdb nocur_hold startup
+xleak vdd_hold 0 pbhold fghold holdi holdb holdi nocur_hold startup
 
 .ic v(en)=0 v(fg)=0 v(pb)={vdd} v(iin)={vdd} v(force)=0 v(sense)=0
 * disabled mirror: its floating internal nodes start at VDD

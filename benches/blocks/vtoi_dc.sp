@@ -29,7 +29,7 @@ xpbload3 vdd pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u 
 xpbload4 vdd pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 xamp vdd_amp 0 vrefa sense force iin fg pb enib vtoi_amp
-xstart vdd 0 pb fg eni enib nocur startup
+xstart vdd 0 pb fg eni enib eni nocur startup
 xnocur nocur_load nocur vdd 0 sg13g2_inv_1
 
 * string at code 28 (C3 and F4), selects through 1 kOhm; its ground pin is metered

@@ -20,7 +20,7 @@ xamp vdd 0 vrefa sense force iin fg pb enib vtoi_amp
 xstring force sense string_vss deselect deselect deselect select deselect deselect deselect deselect
 + deselect deselect deselect deselect select deselect deselect deselect rstring
 vstring string_vss 0 0
-xstart vdd 0 pb fg eni enib nocur startup
+xstart vdd 0 pb fg eni enib eni nocur startup
 rw_iin iin pb 5
 cw_pb pb 0 20f
 xcore vdd 0 pb vrefc eni enib chga rsta chgb rstb set rst core
