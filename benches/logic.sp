@@ -25,7 +25,7 @@ ben en 0 v=v(vdd)*v(level)
 * VREF-present threshold of its power-on clear as a fraction of the supply
 .param vref_present=0.15
 .model oscillator agrin_tick_model vref_present={vref_present}
-nosc vdd 0 eni vref clk nocur porb oscillator
+nosc vdd 0 eni vref clk nocur porb vdd oscillator
 
 * control logic in Icarus; its inputs are high above half the supply and its
 * outputs swing to the supply

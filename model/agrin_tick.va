@@ -1,11 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module agrin_tick_model(vdd, vss, eni, vref, clk, nocur, porb);
+module agrin_tick_model(vdd, vss, eni, vref, clk, nocur, porb, clear_n);
     inout vdd, vss;
-    input eni, vref;
+    input eni, vref, clear_n;
     output clk, nocur, porb;
-    electrical vdd, vss, eni, vref, clk, nocur, porb;
+    electrical vdd, vss, eni, vref, clk, nocur, porb, clear_n;
 
     // ramps in volts; the other states run from 0 to 1
     electrical ramp_a, ramp_b, comp_a, comp_b, latch, clock, flag, clear;
@@ -28,6 +28,9 @@ module agrin_tick_model(vdd, vss, eni, vref, clk, nocur, porb);
     parameter real por_hysteresis = 0.04 from [0:inf);
     parameter real vref_present = 0.15 from (0:1);
     parameter real por_delay = 50e-9 from (0:inf);
+    // 1: the latch is released by clear_n (a power-on clear outside the
+    // model) in place of the model's own clear, which porb still reports
+    parameter integer external_clear = 0 from [0:1];
 
     // edges and switches
     parameter real clk_edge = 0.1e-9 from (0:inf);
@@ -63,7 +66,10 @@ module agrin_tick_model(vdd, vss, eni, vref, clk, nocur, porb);
         I(clear) <+ ddt(por_delay / `M_LN2 * V(clear));
 
         // the latch runs only while enabled and released
-        run = enable * rise(V(clear) - 0.5, 0.02);
+        if (external_clear)
+            run = enable * rise(V(clear_n, vss) - 0.5 * supply, 0.02);
+        else
+            run = enable * rise(V(clear) - 0.5, 0.02);
 
         // comparators: ramp against VREF plus offset, then a first-order lag
         I(comp_a) <+ V(comp_a) - rise(V(ramp_a, vss) - V(vref, vss) - comp_offset, comp_width);

@@ -19,7 +19,7 @@ rvref vref_source vref 10k
 veni eni_source 0 pwl(0 0 10n 0 11n {vdd})
 reni eni_source eni 1k
 
-ntick vdd 0 eni vref clk nocur porb tick
+ntick vdd 0 eni vref clk nocur porb vdd tick
 .model tick agrin_tick_model r={r} k={k} c={c} vtoi_offset={vtoi_offset} comp_offset={comp_offset}
 + comp_delay={comp_delay} latch_delay={latch_delay} start_level={start_level}
 cclk clk 0 50f

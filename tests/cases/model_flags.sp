@@ -9,7 +9,7 @@ rvref vref_source vref 10k
 veni eni_source 0 pwl(0 0 0.1u 0 0.101u 1.2 2.5u 1.2 2.501u 0 3u 0 3.001u 1.2)
 reni eni_source eni 1k
 
-ntick vdd 0 eni vref clk nocur porb tick
+ntick vdd 0 eni vref clk nocur porb vdd tick
 .model tick agrin_tick_model
 .options reltol=1e-5
 
