@@ -2,7 +2,7 @@
 
     python3 -m meas.post osc [RUN_DIR]      freq_mhz, duty_pct, idd_ua
     python3 -m meas.post startup [RUN_DIR]  t_first_edge_ns
-    python3 -m meas.post power_ramp [RUN_DIR]  READY against the CLK edges on a supply ramp (READY may stay low)
+    python3 -m meas.post novref [RUN_DIR]      kicks, no-current flag and supply current with VREF absent
     python3 -m meas.post vref_loss [RUN_DIR]   READY and CLK after VREF is lost at 2 us
     python3 -m meas.post vref_return [RUN_DIR] the same, and CLK and READY after VREF is back at 4 us
     python3 -m meas.post headroom [RUN_DIR]    mirror VSD, cascode gates and sink VDS over whole periods
@@ -58,23 +58,29 @@ def startup(table, vdd):
     return {"t_first_edge_ns": delay * 1e9}
 
 
-def half_rail_edges(time, value, supply, direction, floor=0.3):
-    """Crossings of half the (moving) supply while the supply is above floor."""
-    times = wave.crossings(time, value - 0.5 * supply, 0.0, direction)
-    return times[np.interp(times, time, supply) > floor]
+# the no-current flag must hold still this long after EN, and the current is
+# averaged over the last microsecond of the run
+STEADY_AFTER = 1e-6
+IDLE_WINDOW = 1e-6
 
 
-def power_ramp(table, vdd):
+def novref(table, vdd):
+    """Start-up with VREF absent: kicks after EN, late flips of the no-current flag, supply current."""
     time = raw.trace(table, "time")
-    supply = raw.trace(table, "v(vdd)")
-    clk = half_rail_edges(time, raw.trace(table, "v(clk)"), supply, +1)
-    ready = half_rail_edges(time, raw.trace(table, "v(ready)"), supply, +1)
-    # READY that never rises counts every edge of the run and is reported as such
-    ready_at = ready[0] if len(ready) else np.inf
-    return {"clk_edges_before_ready": float(np.sum(clk < ready_at)),
-            "ready_rose": float(len(ready) > 0),
-            "t_ready_us": ready_at * 1e6 if len(ready) else float("nan"),
-            "t_first_clk_us": clk[0] * 1e6 if len(clk) else float("nan")}
+    enable = wave.crossings(time, raw.trace(table, "v(en)"), 0.5 * vdd, +1)
+    if len(enable) == 0:
+        raise wave.WaveError("EN never rises")
+    kicks = wave.crossings(time, raw.trace(table, "v(xstart.kickn)"), 0.5 * vdd, -1)
+    flag = raw.trace(table, "v(nocur)")
+    flips = np.concatenate([wave.crossings(time, flag, 0.5 * vdd, +1), wave.crossings(time, flag, 0.5 * vdd, -1)])
+    if time[-1] - enable[0] < STEADY_AFTER + IDLE_WINDOW:
+        raise wave.WaveError("the run ends too soon after EN")
+    current = -raw.trace(table, "i(vsupply)")
+    return {"kicks": float(np.sum(kicks > enable[0])),
+            "nocur_flips_late": float(np.sum(flips > enable[0] + STEADY_AFTER)),
+            "nocur_end_v": float(flag[-1]),
+            "refok_max_v": float(np.max(raw.trace(table, "v(refok)")[time > enable[0]])),
+            "idd_ua": wave.average(time, current, time[-1] - IDLE_WINDOW, time[-1]) * 1e6}
 
 
 LOSS_AT = 2e-6
@@ -160,7 +166,7 @@ def headroom(table, vdd):
     return figures
 
 
-BENCHES = {"osc": osc, "startup": startup, "power_ramp": power_ramp, "vref_loss": vref_loss,
+BENCHES = {"osc": osc, "startup": startup, "novref": novref, "vref_loss": vref_loss,
            "vref_return": vref_return, "headroom": headroom}
 
 

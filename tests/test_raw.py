@@ -115,34 +115,42 @@ def test_post_startup_without_enable_fails(tmp_path):
         post.startup(raw.read(tmp_path / "startup.raw"), 1.2)
 
 
-def ramp_table(ready_edge):
-    """A 10 us supply ramp, a 16 MHz clock from 12 us and READY rising at ready_edge (or never)."""
-    time = np.linspace(0, 16e-6, 160001)
-    supply = np.clip(time / 10e-6, 0, 1) * 1.2
-    clk = np.where((time > 12e-6) & ((time - 12e-6) % 62.5e-9 < 31.25e-9), supply, 0.0)
-    ready = np.where(time > ready_edge, supply, 0.0)
-    return {"time": time, "v(vdd)": supply, "v(clk)": clk, "v(ready)": ready}
+def novref_table(kicks, flips_late, current):
+    """EN at 100 ns, kicks 20 ns apart from 110 ns, the flag flipping at 1.5 us and later as asked."""
+    time = np.linspace(0, 3e-6, 30001)
+    enable = np.where(time > 100e-9, 1.2, 0.0)
+    kickn = np.full_like(time, 1.2)
+    for index in range(kicks):
+        start = 110e-9 + 20e-9 * index
+        kickn[(time > start) & (time < start + 10e-9)] = 0.0
+    flag = np.full_like(time, 1.2)
+    for index in range(flips_late):
+        flag[time > 1.5e-6 + 0.2e-6 * index] = 0.0 if index % 2 == 0 else 1.2
+    return {"time": time, "v(en)": enable, "v(xstart.kickn)": kickn, "v(nocur)": flag,
+            "v(refok)": np.zeros_like(time), "i(vsupply)": -np.full_like(time, current)}
 
 
-def test_power_ramp_counts_edges_before_ready():
-    figures = post.power_ramp(ramp_table(12e-6 + 17 * 62.5e-9 - 10e-9), 1.2)
-    assert figures["clk_edges_before_ready"] == 17
-    assert figures["ready_rose"] == 1
-    assert figures["t_ready_us"] == pytest.approx(13.05, abs=0.01)
+def test_novref_counts_kicks_and_late_flips():
+    figures = post.novref(novref_table(1, 0, 4.2e-6), 1.2)
+    assert figures["kicks"] == 1
+    assert figures["nocur_flips_late"] == 0
+    assert figures["nocur_end_v"] == pytest.approx(1.2)
+    assert figures["idd_ua"] == pytest.approx(4.2)
+    figures = post.novref(novref_table(3, 2, 60e-6), 1.2)
+    assert figures["kicks"] == 3
+    assert figures["nocur_flips_late"] == 2
+    assert figures["idd_ua"] == pytest.approx(60.0)
 
 
-def test_power_ramp_with_ready_low_counts_every_edge():
-    figures = post.power_ramp(ramp_table(np.inf), 1.2)
-    assert figures["ready_rose"] == 0
-    assert figures["clk_edges_before_ready"] == 64
-    assert np.isnan(figures["t_ready_us"])
-
-
-def test_power_ramp_without_ready_fails():
-    table = ramp_table(np.inf)
-    del table["v(ready)"]
+def test_novref_without_enable_or_flag_fails():
+    table = novref_table(1, 0, 4.2e-6)
+    table["v(en)"] = np.zeros_like(table["time"])
+    with pytest.raises(wave.WaveError):
+        post.novref(table, 1.2)
+    table = novref_table(1, 0, 4.2e-6)
+    del table["v(nocur)"]
     with pytest.raises(raw.RawError):
-        post.power_ramp(table, 1.2)
+        post.novref(table, 1.2)
 
 
 def return_table(restart):
