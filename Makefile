@@ -143,17 +143,12 @@ $(REVIEW)/en_low-%/figures.txt: rtl
 	  --param setb=$(call en_low_bit,3,$*) --run $(@D) > $@.part
 	mv $@.part $@
 
-# VREF cases: 0 present, 1 at 0 V, 2 a quarter of VDD, 3 arriving 2 us after the ramp.
-# RISES=1m adds the 1 ms ramps, which take hours with the 1 ns step ceiling.
-RISES ?= 10u
-VREF_CASES ?= 0 1 2 3
-
-power-ramp: rtl
-	status=0; for corner in ss_cold ff_hot; do for rise in $(RISES); do for case in $(VREF_CASES); do \
-	  folder=$(REVIEW)/power_ramp-$$corner-$$rise-vref$$case; \
-	  $(call deck,benches/review/power_ramp.sp,$$corner,--param rise=$$rise --param vrefcase=$$case,$$folder) \
-	    && $(PYTHON) -m meas.post power_ramp $$folder || status=1; \
-	done; done; done; exit $$status
+# supply ramps of 10 us, 100 us and 1 ms and dips to 0.8 V with EN tied high,
+# at tt, ss_cold and ff_hot, with each VREF case (meas.power_ramp); the
+# 100 us and 1 ms ramps take the timing loop from the model fitted at the
+# corner, and every run of the list must finish at its first try
+power-ramp: rtl $(OSDI)
+	$(PYTHON) -m meas.power_ramp $(VIEW_FLAG) --jobs 2 --run $(REVIEW)/power_ramp
 
 # the latch must leave the state with both comparator outputs active
 both-inputs: rtl
@@ -239,24 +234,28 @@ push-terms:
 	  done; \
 	done; done; exit $$status
 
+# the start-up block with VREF present, then with VREF at 0 V, where it must
+# kick once and leave the no-current flag raised
+startup-kick:
+	status=0; for corner in tt ss_cold ff_hot; do \
+	  $(call deck,benches/blocks/startup_kick.sp,$$corner,,$(RUN)/startup-kick-$$corner) || status=1; \
+	  $(call deck,benches/blocks/startup_novref.sp,$$corner,,$(RUN)/startup-novref-$$corner) > /dev/null \
+	    && $(PYTHON) -m meas.post novref $(RUN)/startup-novref-$$corner || status=1; \
+	done; exit $$status
+
 # block benches
-comp-delay outbuf-edge vtoi-dc startup-kick rstring-tc:
+comp-delay outbuf-edge vtoi-dc rstring-tc:
 	for corner in tt ss_cold ff_hot; do \
 	  $(call deck,benches/blocks/$(subst -,_,$@).sp,$$corner,,$(RUN)/$@-$$corner) || exit 1; \
 	done
 
 # power-on clear: each corner at both temperature ends with each VREF case,
-# two runs at a time, then the table of all of them
-POR_POINTS := ss_cold:ss:1.08:-40 ss_cold:ss:1.08:125 ff_hot:ff:1.32:-40 ff_hot:ff:1.32:125 \
-	tt:sf:1.2:-40 tt:sf:1.2:125 tt:fs:1.2:-40 tt:fs:1.2:125 tt:tt:1.2:27
-POR_CASES := 0 1 2 3
-
+# two runs at a time, then the table of every run of the list, which fails
+# on a run that is lost, stopped at a try or off a target of the block
 por:
-	@for point in $(POR_POINTS); do for case in $(POR_CASES); do echo "$$point $$case"; done; done | \
-	  xargs -P 2 -L 1 sh -c 'set -- $$(echo $$0 | tr : " ") $$1; \
-	    folder=$(REVIEW)/por-$$2-$$4-vref$$5; rm -rf $$folder; mkdir -p $$folder; \
-	    $(PYTHON) -m meas.deck benches/blocks/por.sp --corner $$1 --process $$2 --vdd $$3 --temp $$4 \
-	      --param vrefcase=$$5 --run $$folder > $$folder/figures.txt 2>&1 || true'
+	$(PYTHON) -m meas.por --jobs | xargs -P 2 -L 1 sh -c 'folder=$(REVIEW)/$$5; rm -rf $$folder; mkdir -p $$folder; \
+	  $(PYTHON) -m meas.deck benches/blocks/por.sp --corner $$0 --process $$1 --vdd $$2 --temp $$3 \
+	    --param vrefcase=$$4 --run $$folder > $$folder/figures.txt 2>&1; echo $$? > $$folder/status'
 	$(PYTHON) -m meas.por $(REVIEW)
 
 # the drawn core: Magic draws it from layout/core.tcl into build/gds, the
