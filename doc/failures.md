@@ -16,6 +16,11 @@ or the extracted core.
   follows FG through the Miller capacitor, and the kick took 197 ns. Fix: back to a PMOS kick (3.3 ns).
 - **Noise run singular.** The `.noise` run of `rstring_tc` warned of a singular matrix at ss_cold. Fix:
   the noise run uses its own resistors that carry no current.
+- **Kick and flag hunted without VREF.** With EN high and VREF at 0 V the amplifier turned each kicked
+  current off again, the flag rose and the kick fired again, every 22 ns at 1.2 V and tt, and the
+  supply drew 62.6 uA on average with peaks of 134 uA (runs kept outside the project, on the netlists of
+  commit 3cc2f67). Fix: the kick fires once after EN, and again only while the power-on clear reports
+  VREF present (REFOK). A latch of two NOR gates remembers that current has flowed since EN.
 
 ## Mirror and timing capacitors
 
