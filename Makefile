@@ -144,11 +144,14 @@ $(REVIEW)/en_low-%/figures.txt: rtl
 	mv $@.part $@
 
 # supply ramps of 10 us, 100 us and 1 ms and dips to 0.8 V with EN tied high,
-# at tt, ss_cold and ff_hot, with each VREF case (meas.power_ramp); the
-# 100 us and 1 ms ramps take the timing loop from the model fitted at the
-# corner, and every run of the list must finish at its first try
+# with each VREF case (meas.power_ramp); the slow ramps take the timing loop
+# from the model fitted at the corner, and every run of the list must finish
+# at its first try
+RAMP_CORNERS ?= tt ss_cold ff_hot
+
 power-ramp: rtl $(OSDI)
-	$(PYTHON) -m meas.power_ramp $(VIEW_FLAG) --jobs 2 --run $(REVIEW)/power_ramp
+	$(PYTHON) -m meas.power_ramp $(VIEW_FLAG) --jobs 2 $(foreach corner,$(RAMP_CORNERS),--corner $(corner)) \
+	  --run $(REVIEW)/power_ramp
 
 # the latch must leave the state with both comparator outputs active
 both-inputs: rtl

@@ -33,7 +33,10 @@ agrin-tick supply ramps with the timing loop from the model and the power-on cle
 .csparam ready_low={0.2}
 
 * timing loop of the model at the corner's fit (model.fit), its latch held by
-* the transistors' clear
+* the transistors' clear. The comparators' tanh is ten times wider than the
+* default and CLK's edge is near the buffer's, because with the defaults the
+* runs stopped with "timestep too small" at a CLK fall within a few periods
+* of the release. Neither moves the period.
 .param r=13.87e3
 .param k=1
 .param c=2.115p
@@ -87,6 +90,7 @@ xcontrol vdd 0 en clk nocur porb t0 t1 t2 t3 t4 t5 c0 c1 c2 c3 c4 c5 c6 c7
 nosc vdd 0 eni vrefc clk model_nocur model_porb porb oscillator
 .model oscillator agrin_tick_model external_clear=1 r={r} k={k} c={c} vtoi_offset={vtoi_offset}
 + comp_offset={comp_offset} comp_delay={comp_delay} latch_delay={latch_delay} start_level={start_level}
++ comp_width=5m clk_edge=0.3n
 
 * wire estimates as on the IP
 cw_pb pb 0 20f
