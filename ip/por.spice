@@ -7,14 +7,14 @@ xenbp enb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * divider, 4.6 Mohm of rhigh in 2.96 kohm/um, 260 nA at 1.2 V
 * The sense tap sits at 0.309 VDD, so the supply is good above 0.972 V. While
 * the supply comparator reads good the top piece is shorted, the tap sits at
-* 0.316 VDD and the supply falls back at 0.948 V. The guard tap sits at 0.644
-* VDD, 0.660 VDD with the top piece shorted, and the present tap at 0.152
+* 0.316 VDD and the supply falls back at 0.948 V. The guard tap sits at 0.610
+* VDD, 0.625 VDD with the top piece shorted, and the present tap at 0.152
 * VDD. Every test keeps its own hysteresis, so no loop closes through the
 * clear.
 xhyst hyst supbad VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrhyst VDD hyst VSS rhigh w=0.5u l=38u b=0
-xrtop hyst guard VSS rhigh w=0.5u l=519u b=0
-xrguard guard sense VSS rhigh w=0.5u l=524u b=0
+xrtop hyst guard VSS rhigh w=0.5u l=572u b=0
+xrguard guard sense VSS rhigh w=0.5u l=471u b=0
 xrmid sense present VSS rhigh w=0.5u l=245u b=0
 xrbot present bottom VSS rhigh w=0.5u l=238u b=0
 * About 25 fF from VDD to the sense tap matches the divider's own time
@@ -93,17 +93,20 @@ xrefsource refgood pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p p
 xrefoff rb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrefon refgood enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* guard, gdbad high while the supply is below about 0.7 to 0.95 V over the
+* guard, gdbad high while the supply is below about 0.75 to 0.95 V over the
 * corners, whatever VREF's value. A PMOS diode from gy to VSS in its own well
-* carries Ib/8 at the density of the bias diode, so gy is a VSG that hardly
-* moves with temperature, and an NMOS pair holds it against the guard tap;
-* their low threshold leaves room for the PMOS mirror at 0.7 V. The gy side
-* is eight times wider, which adds nUT ln 8 and lifts the guard at 125 C.
-* With VREF at a quarter of VDD the guard stays above the supply at which the
-* clock leaves its range. On enable the tap comes down from VDD and gy from
-* the copy's first, larger current, so the guard reads a good supply from
-* the start. Tail 3 Ib/8, sink Ib/4. Every NMOS tail and sink is one Ib/8
-* unit.
+* carries Ib/8 at the density of the bias diode, so gy is a VSG, and an NMOS
+* pair holds it against the guard tap; their low threshold leaves room for
+* the PMOS mirror at 0.7 V. The gy side is eight times wider, which adds
+* nUT ln 8 and lifts the guard at 125 C. With VREF at a quarter of VDD the
+* guard asserts the clear on a falling supply, so its tap is set for a fall
+* above the supply at which the clock leaves its range at tt. The long
+* diode and the wide pair hold gy up while the bias falls with the supply,
+* which keeps that fall within a few mV of the static one on a 10 us slope;
+* a short diode and a small pair let the fall come 76 mV late at tt. On
+* enable the tap comes down from VDD and gy from the copy's first, larger
+* current, so the guard reads a good supply from the start. Tail 3 Ib/8,
+* sink Ib/4. Every NMOS tail and sink is one Ib/8 unit.
 xgdcopy gy pbias vsw VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgddiode VSS VSS gy gy sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgdtail1 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -221,6 +221,42 @@ ss_cold, -40 C.
   current, which floated while the clear was asserted (now held at det). The stops look like those of
   the whole circuit at a comparator edge (below): a regenerative edge entered with a step at the
   ceiling. Not fixed yet; listed.
+- **Timestep too small at the release, with the model around it.** The supply-ramp testbench with the
+  model's timing loop (`benches/review/power_ramp_model.sp`) stopped at the release at every try: at
+  tt on a 100 us ramp all five tries stopped at 81.26 to 81.55 us, within a CLK period of the first
+  CLK edges, and on a 10 us ramp with VREF late the first try stopped at the tenth CLK fall, each time
+  with "trouble with node" on a different node (en, vref, xpor.holdb). With the model's clock held
+  off (its clear input at VSS) the same deck went through the release without a stop, so the stops
+  come with the clock. A 0.5 mV comparator width and a 0.1 ns CLK edge in the model are the steepest
+  parts of the deck. With a 5 mV width, or with a 0.3 ns edge, the runs went through the release and
+  21 CLK periods (100 us ramp) and READY (10 us ramp with VREF late). A reltol of 1e-3, which cut the
+  steps per CLK period from 510 to 143, stopped again (at 81.55 and 81.36 us, also with 20 fF on EN).
+  Fix: the testbench sets a 5 mV width and a 0.3 ns edge. The block-bench stops (above) have no model
+  in them, so this is not their cause. In the present set of 36 `por` runs, ff, 125 C with VREF
+  present stopped once more at the first try.
+
+- **Released by the detector with VREF following the supply.** With VREF at a quarter of VDD the sense
+  tap (0.326 VDD) is always above VREF and VREF always above the present tap, so both comparators
+  read good at every supply and the coarse detector alone released the clear, at 0.527 to 0.839 V over
+  the `por` points, and READY rose at 0.839 V on a 10 us ramp at ss_cold on the extracted core. Fix:
+  the detector only asserts the clear, and the release also needs a guard that compares a PMOS VSG
+  (gy) with a tap of the divider and does not read VREF.
+- **Guard below the clock's range at tt.** With the guard tap at 0.644 VDD and VREF at a quarter of
+  VDD, the whole circuit falling at 0.12 V/us from 0.91 V at tt ran until the clear at 0.770 V, and
+  the periods before it rose from 61.3 ns to 65.0 ns, 4.5 % above 62.2 ns, below about 0.79 V
+  (`benches/review/power_floor.sp`, schematic). Fix: the guard tap at 0.610 VDD.
+- **Guard late on fast ramps.** On a 10 us ramp gy charges from 0 V with Ib/8 through about 80 fF, so
+  with VREF at a quarter of VDD the guard read good from 0.63 V at ss, -40 C, and the clear was
+  released from 0.728 to 0.774 V, for 0.43 us (`por`), before the guard caught up. That is shorter
+  than the 16 CLK cycles that READY waits. Later in the same ramp gy rose about 25 mV above its settled
+  value while the pair's output gdb swung up, likely through the wide gy device's gate-drain
+  capacitance, and the guard held the clear until 1.053 V (block with internal nodes saved, ss, -40 C,
+  VREF present). So with VREF present the release on the 10 us ramp came at 1.024 to 1.057 V at fs and
+  ss, above the 1.00 V target, while every 1 ms and 10 ms release stayed within 0.971 to 0.974 V
+  (`make por`). A 4 um diode at Ib/2 and a pair of 0.3 and 2.4 um settle gy within about 0.3 us and
+  removed the early release (0.996 V at ss, -40 C on the 10 us ramp with VREF at a quarter of VDD), but
+  the fall on a 10 us slope then came at 0.715 V at tt against 0.791 V on a 1 ms fall, below the
+  clock's range. The long diode is kept, because the fall decides the clock's periods. Not fixed.
 
 ## Whole circuit
 
