@@ -146,12 +146,12 @@ $(REVIEW)/en_low-%/figures.txt: rtl
 # supply ramps of 10 us, 100 us and 1 ms and dips to 0.8 V with EN tied high,
 # with each VREF case (meas.power_ramp); the slow ramps take the timing loop
 # from the model fitted at the corner, and every run of the list must finish
-# at its first try
+# at its first try; WHOLE_ONLY=1 keeps the whole-circuit runs alone
 RAMP_CORNERS ?= tt ss_cold ff_hot
 
 power-ramp: rtl $(OSDI)
-	$(PYTHON) -m meas.power_ramp $(VIEW_FLAG) --jobs 2 $(foreach corner,$(RAMP_CORNERS),--corner $(corner)) \
-	  --run $(REVIEW)/power_ramp
+	$(PYTHON) -m meas.power_ramp $(VIEW_FLAG) $(if $(WHOLE_ONLY),--whole-only) --jobs 2 \
+	  $(foreach corner,$(RAMP_CORNERS),--corner $(corner)) --run $(REVIEW)/power_ramp
 
 # the latch must leave the state with both comparator outputs active
 both-inputs: rtl

@@ -424,14 +424,22 @@ def floor_runs(results, corner, vdd):
     reference = held[0] * 1e-9 if held else math.nan
     runs = []
     for case in (PRESENT, QUARTER):
-        rises = [result["figures"].get("ready_rise_v", math.nan) for result in results
-                 if result["run"].corner == corner and result["run"].engine == "model"
-                 and result["run"].shape == "up" and result["run"].ramp == 1e-3 and result["run"].case == case]
-        start = rises[0] + FLOOR_MARGIN if rises else math.nan
+        start = floor_start(results, corner, case)
         run = Run(corner, "floor", "fall", 0.0, case, reference=reference)
         run.params.update(floor_shape(start, vdd, case))
         runs.append(run)
     return runs
+
+
+def floor_start(results, corner, case):
+    """Just above READY's rise on the 1 ms model ramp, or on the 10 us whole-circuit ramp without it."""
+    for engine, ramp in (("model", 1e-3), ("whole", 10e-6)):
+        rises = [result["figures"].get("ready_rise_v", math.nan) for result in results
+                 if result["run"].corner == corner and result["run"].engine == engine
+                 and result["run"].shape == "up" and result["run"].ramp == ramp and result["run"].case == case]
+        if rises:
+            return rises[0] + FLOOR_MARGIN
+    return math.nan
 
 
 def floor_shape(start, vdd, case):
@@ -453,6 +461,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--extracted", action="store_true", help="the drawn core as extracted")
+    parser.add_argument("--whole-only", action="store_true",
+                        help="only the whole-circuit runs, with the falling runs started from the 10 us ramps")
     args = parser.parse_args(argv)
     corners = args.corner or list(CORNERS)
     root = Path(args.run)
@@ -463,7 +473,7 @@ def main(argv=None):
     models = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {pool.submit(model_parameters, corner, root / f"fit-{corner}", args.extracted): corner
-                   for corner in corners}
+                   for corner in ([] if args.whole_only else corners)}
         for future in concurrent.futures.as_completed(futures):
             corner = futures[future]
             try:
@@ -475,6 +485,8 @@ def main(argv=None):
     # against the period from its fitted equations, and the whole circuit's
     # against its held run at the corner
     runs = plan(corners)
+    if args.whole_only:
+        runs = [run for run in runs if run.engine in ("held", "whole")]
     for run in runs:
         if run.engine == "held":
             run.params.update(held_shape())
@@ -488,7 +500,8 @@ def main(argv=None):
             run.params["c"] = run.params["c"] * slow
             run.reference = period
     runs = [run for run in runs if run.engine != "model" or run.corner in models]
-    lost = [Run(corner, "model", "fit", 0.0, PRESENT) for corner in corners if corner not in models]
+    lost = [Run(corner, "model", "fit", 0.0, PRESENT) for corner in corners
+            if corner not in models and not args.whole_only]
 
     held = run_all([run for run in runs if run.engine == "held"], root, supplies, args)
     for run in runs:
@@ -499,6 +512,8 @@ def main(argv=None):
     # the 1 ms rises set the start of the falling runs, which go next
     first = [run for run in runs if run.engine == "model" and run.shape == "up" and run.ramp == 1e-3
              and run.case in (PRESENT, QUARTER)]
+    if args.whole_only:
+        first = [run for run in runs if run.engine == "whole"]
     results = held + run_all(first, root, supplies, args)
     floors = [run for corner in corners for run in floor_runs(results, corner, supplies[corner])]
     rest = sorted((run for run in runs if run.engine != "held" and run not in first), key=priority)

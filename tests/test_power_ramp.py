@@ -225,3 +225,13 @@ def test_whole_circuit_and_late_reference_runs_go_first():
     assert ordered[-1].shape in ("up", "dip", "down")
     assert power_ramp.priority(power_ramp.Run("tt", "model", "down", 1e-3, power_ramp.QUARTER)) < \
         power_ramp.priority(power_ramp.Run("tt", "model", "up", 1e-3, power_ramp.ZERO))
+
+
+def test_floor_starts_from_the_1ms_model_ramp_or_the_whole_circuit():
+    def result(engine, ramp, case, rise):
+        return {"run": power_ramp.Run("tt", engine, "up", ramp, case), "figures": {"ready_rise_v": rise}}
+    both = [result("whole", 10e-6, power_ramp.QUARTER, 0.95), result("model", 1e-3, power_ramp.QUARTER, 0.87)]
+    assert power_ramp.floor_start(both, "tt", power_ramp.QUARTER) == pytest.approx(0.89)
+    assert power_ramp.floor_start(both[:1], "tt", power_ramp.QUARTER) == pytest.approx(0.97)
+    assert math.isnan(power_ramp.floor_start(both, "tt", power_ramp.PRESENT))
+    assert math.isnan(power_ramp.floor_start(both, "ss_cold", power_ramp.QUARTER))
