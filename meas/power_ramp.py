@@ -58,8 +58,9 @@ FLOOR_MARGIN = 0.02
 FLOOR_HOLD = 150e-9
 FLOOR_RAMP = 10e-6
 FLOOR_END = 0.6
-# CLK edges after READY's rise on a rising ramp
-UP_EDGES = 2
+# CLK edges after READY's rise on a rising ramp; the run stops on the last
+# one before its full swing, so 3 leave one whole period after READY
+UP_EDGES = 3
 # READY's count after the release, with a margin
 READY_PERIODS = 17
 # Dips and falls run the model's clock this many times slower, because a
