@@ -70,7 +70,10 @@ def novref(table, vdd):
     enable = wave.crossings(time, raw.trace(table, "v(en)"), 0.5 * vdd, +1)
     if len(enable) == 0:
         raise wave.WaveError("EN never rises")
-    kicks = wave.crossings(time, raw.trace(table, "v(xstart.kickn)"), 0.5 * vdd, -1)
+    # the kick gate is armed while disabled, so a kick is an interval of the
+    # gate low with EN high, counted from its start
+    active = (raw.trace(table, "v(xstart.kickn)") < 0.5 * vdd) & (raw.trace(table, "v(en)") > 0.5 * vdd)
+    kicks = time[1:][active[1:] & ~active[:-1]]
     flag = raw.trace(table, "v(nocur)")
     flips = np.concatenate([wave.crossings(time, flag, 0.5 * vdd, +1), wave.crossings(time, flag, 0.5 * vdd, -1)])
     if time[-1] - enable[0] < STEADY_AFTER + IDLE_WINDOW:

@@ -142,6 +142,18 @@ def test_novref_counts_kicks_and_late_flips():
     assert figures["idd_ua"] == pytest.approx(60.0)
 
 
+def test_novref_counts_a_kick_armed_before_enable():
+    # the gate is low from the start and rises 30 ns after EN: one kick, from EN on
+    table = novref_table(0, 0, 4.2e-6)
+    table["v(xstart.kickn)"] = np.where(table["time"] < 130e-9, 0.0, 1.2)
+    assert post.novref(table, 1.2)["kicks"] == 1
+    # a second kick later in the run is counted too, and a gate low before EN alone is none
+    table["v(xstart.kickn)"][(table["time"] > 2e-6) & (table["time"] < 2.01e-6)] = 0.0
+    assert post.novref(table, 1.2)["kicks"] == 2
+    table["v(xstart.kickn)"] = np.where(table["time"] < 90e-9, 0.0, 1.2)
+    assert post.novref(table, 1.2)["kicks"] == 0
+
+
 def test_novref_without_enable_or_flag_fails():
     table = novref_table(1, 0, 4.2e-6)
     table["v(en)"] = np.zeros_like(table["time"])

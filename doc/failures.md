@@ -21,6 +21,11 @@ or the extracted core.
   supply drew 62.6 uA on average with peaks of 134 uA (runs kept outside the project, on the netlists of
   commit 3cc2f67). Fix: the kick fires once after EN, and again only while the power-on clear reports
   VREF present (REFOK). A latch of two NOR gates remembers that current has flowed since EN.
+- **Supply current without VREF at ff_hot.** With the single kick the flag holds still at every corner
+  (`make startup-kick`: one kick, no late flip), and the block draws 0.149 uA at tt and 0.047 uA at
+  ss_cold 1 us after the kick, but 29.5 uA at ff_hot, where the flag ends at 1.256 V of 1.32 V. The
+  flag's sense node then sits between the rails, so its inverters likely conduct through, fed by the
+  leakage of PB at 125 C. Not fixed; recorded.
 
 ## Mirror and timing capacitors
 
