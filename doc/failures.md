@@ -239,6 +239,14 @@ ss_cold, -40 C.
   Fix: the testbench sets a 5 mV width and a 0.3 ns edge. The block-bench stops (above) have no model
   in them, so this is not their cause. In the present set of 36 `por` runs, ff, 125 C with VREF
   present stopped once more at the first try.
+- **Supply-ramp target too slow and not robust.** Every CLK period with transistors costs about 10 s of
+  CPU, in the whole circuit and with the model alike, because the steps cluster at the edges (510 steps
+  a period at tt with the model). A rising run needs about 20 periods (16 for READY), so the full list
+  of `make power-ramp` (23 runs a corner) comes to roughly 100 CPU-minutes a corner, not the 20 that an
+  hour on two cores allows. Dips and falls therefore run the model's clock 100 times slower. With the
+  model, the 1 ms ramp at ss_cold with VREF present stopped at four tries in a row, at 0.561 ms (0.606 V)
+  and at 0.900 ms (the release), so the model runs are not yet usable at ss_cold. `make power-ramp
+  WHOLE_ONLY=1` runs the whole-circuit part alone. Not fixed.
 
 - **Released by the detector with VREF following the supply.** With VREF at a quarter of VDD the sense
   tap (0.326 VDD) is always above VREF and VREF always above the present tap, so both comparators
