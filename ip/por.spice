@@ -93,8 +93,8 @@ xrefsource refgood pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p p
 xrefoff rb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrefon refgood enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* guard, gdbad high while the supply is below about 0.75 to 0.95 V over the
-* corners, whatever VREF's value. A PMOS diode from gy to VSS in its own well
+* guard, gdbad high while the supply is below 0.80 to 0.97 V rising and 0.73
+* to 0.93 V falling over the corners, whatever VREF's value. A PMOS diode from gy to VSS in its own well
 * carries Ib/8 at the density of the bias diode, so gy is a VSG, and an NMOS
 * pair holds it against the guard tap; their low threshold leaves room for
 * the PMOS mirror at 0.7 V. The gy side is eight times wider, which adds
@@ -118,7 +118,8 @@ xgdloada gda gda vsw VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u p
 xgdloadb gdb gda vsw VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgdgain gdbad gdb vsw VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * while gdbad is high, Ib/16 more out of gdb holds the guard at a low supply,
-* about 2 % of hysteresis; the source of the switch rests at VSS otherwise
+* 30 to 75 mV of hysteresis over the corners; the source of the switch rests
+* at VSS otherwise
 xgdhsw gdb gdbad ghn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgdhsink ghn nbias VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgdsink1 gdbad nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
