@@ -94,19 +94,20 @@ xrefoff rb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 xrefon refgood enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * guard, gdbad high while the supply is below 0.80 to 0.97 V rising and 0.73
-* to 0.93 V falling over the corners, whatever VREF's value. A PMOS diode from gy to VSS in its own well
-* carries Ib/8 at the density of the bias diode, so gy is a VSG, and an NMOS
-* pair holds it against the guard tap; their low threshold leaves room for
-* the PMOS mirror at 0.7 V. The gy side is eight times wider, which adds
-* nUT ln 8 and lifts the guard at 125 C. With VREF at a quarter of VDD the
-* guard asserts the clear on a falling supply, so its tap is set for a fall
-* above the supply at which the clock leaves its range at tt. The long
-* diode and the wide pair hold gy up while the bias falls with the supply,
-* which keeps that fall within a few mV of the static one on a 10 us slope;
-* a short diode and a small pair let the fall come 76 mV late at tt. On
-* enable the tap comes down from VDD and gy from the copy's first, larger
-* current, so the guard reads a good supply from the start. Tail 3 Ib/8,
-* sink Ib/4. Every NMOS tail and sink is one Ib/8 unit.
+* to 0.93 V falling over the corners, whatever VREF's value. A PMOS diode
+* from gy to VSS in its own well carries Ib/8 at the density of the bias
+* diode, so gy is a VSG, and an NMOS pair holds it against the guard tap;
+* their low threshold leaves room for the PMOS mirror at 0.7 V. The gy side
+* is eight times wider, which adds nUT ln 8 and lifts the guard at 125 C.
+* With VREF at a quarter of VDD the guard asserts the clear on a falling
+* supply, so its tap is set for a fall above the supply at which the clock
+* leaves its range at tt. The long diode and the wide pair hold gy up while
+* the bias falls with the supply, which keeps that fall within a few mV of
+* the static one on a 10 us slope; a short diode and a small pair let the
+* fall come 76 mV late at tt. On enable the tap comes down from VDD and gy
+* from the copy's first, larger current, so the guard reads a good supply
+* from the start. Tail 3 Ib/8, sink Ib/4. Every NMOS tail and sink is one
+* Ib/8 unit.
 xgdcopy gy pbias vsw VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgddiode VSS VSS gy gy sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgdtail1 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
