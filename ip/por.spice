@@ -103,8 +103,8 @@ xrefon refgood enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.
 * supply, so its tap is set for a fall above the supply at which the clock
 * leaves its range at tt. The long diode and the wide pair hold gy up while
 * the bias falls with the supply, which keeps that fall within a few mV of
-* the static one on a 10 us slope; a short diode and a small pair let the
-* fall come 76 mV late at tt. On enable the tap comes down from VDD and gy
+* the static one on a 10 us slope at tt (a short diode and a small pair let
+* it come 76 mV late); at ss, -40 C it still comes about 130 mV late. On enable the tap comes down from VDD and gy
 * from the copy's first, larger current, so the guard reads a good supply
 * from the start. Tail 3 Ib/8, sink Ib/4. Every NMOS tail and sink is one
 * Ib/8 unit.

@@ -239,6 +239,12 @@ ss_cold, -40 C.
   Fix: the testbench sets a 5 mV width and a 0.3 ns edge. The block-bench stops (above) have no model
   in them, so this is not their cause. In the present set of 36 `por` runs, ff, 125 C with VREF
   present stopped once more at the first try.
+- **Guard late on a fast fall at ss_cold.** With VREF at a quarter of VDD the whole circuit falling at
+  0.12 V/us from 1.10 V at ss_cold ran until the clear at 0.787 V, against a static fall of the guard
+  at 0.915 V (`por`), and its periods passed +3 % of the 73.41 ns held at 1.08 V below 0.887 V and
+  reached +41.1 % at 0.808 V (`make power-ramp WHOLE_ONLY=1 RAMP_CORNERS=ss_cold`, schematic). The
+  guard's Ib/8 units carry too little current at ss, -40 C to follow that slope. With VREF present
+  the same fall ended at 0.925 V with the worst period +2.91 % at 0.937 V, inside the band. Not fixed.
 - **Supply-ramp target too slow and not robust.** Every CLK period with transistors costs about 10 s of
   CPU, in the whole circuit and with the model alike, because the steps cluster at the edges (510 steps
   a period at tt with the model). A rising run needs about 20 periods (16 for READY), so the full list
