@@ -30,11 +30,14 @@ xunusedn2 unused used VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 xunusedp1 unusedtop flowing VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xunusedp2 unused used unusedtop VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
-* kick gate, low while NOCUR and (unused or REFOK), sized as the inverter it
-* replaces
+* kick gate, low while enabled, NOCUR and (unused or REFOK), sized as the
+* inverter it replaces. ENI keeps it high while disabled, so that the kick
+* pair is off and the off enable switch next to FG has no supply across it.
 xgaten1 kickn NOCUR gatemid VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xgaten2 gatemid unused VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xgaten3 gatemid REFOK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgaten2 gatemid unused gatelow VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgaten3 gatemid REFOK gatelow VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgaten4 gatelow ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgatep4 kickn ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgatep1 kickn NOCUR VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xgatep2 gatetop unused VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xgatep3 kickn REFOK gatetop VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
