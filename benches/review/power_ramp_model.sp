@@ -36,7 +36,8 @@ agrin-tick supply ramps with the timing loop from the model and the power-on cle
 * the transistors' clear. The comparators' tanh is ten times wider than the
 * default and CLK's edge is near the buffer's, because with the defaults the
 * runs stopped with "timestep too small" at a CLK fall within a few periods
-* of the release. With both the period at tt stayed within 0.1 % of the fit.
+* of the release. With the 0.3 ns edge the period at tt stayed within 0.1 %
+* of the fit.
 .param r=13.87e3
 .param k=1
 .param c=2.115p
