@@ -271,33 +271,52 @@ def passive_rows(passives, voltages, sense):
 
 
 def problems(log):
-    """Lines of an ngspice log that fail a DC run, and the count of singular-matrix warnings."""
-    bad = [line.strip() for line in log.splitlines()
-           if re.search(r"\berror\b|abort|failed|timestep too small|iteration limit", line, re.I)]
-    return bad, sum("singular matrix" in line.lower() for line in log.splitlines())
+    """Lines of an ngspice log that fail a DC run."""
+    return [line.strip() for line in log.splitlines()
+            if re.search(r"\berror\b|abort|failed|timestep too small|iteration limit|singular matrix", line, re.I)]
 
 
 def run_dc(folder, text):
-    """Run the sensitivity deck once and return ngspice's output.
+    """Run a deck of the bench once and return ngspice's output.
 
-    Its threshold sweeps pass the comparators' trip points by gmin stepping,
-    which now and then warns of a singular matrix on the way and completes.
-    Such a warning is counted and passed; an error, an abort, a failed
-    analysis or measure, or a non-zero exit fails the run.
+    An error, an abort, a failed analysis or measure, a singular matrix, even
+    one that gmin stepping got past, or a non-zero exit fails the run.
     """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck.spiceinit(folder)
     (folder / "run.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(deck.KIT.parent))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    bad, warned = problems(log)
+    bad = problems(log)
     if done.returncode != 0 or bad:
         raise MismatchError(f"ngspice failed ({bad[0] if bad else f'exit {done.returncode}'}); see {folder}/run.log")
-    if warned:
-        print(f"{folder}: {warned} singular-matrix warnings in gmin stepping, every analysis completed",
-              file=sys.stderr)
     return done.stdout
+
+
+OP_VALUE = re.compile(r"^(\S+) = (\S+)$")
+
+
+def nodesets(output, per_line=6):
+    """.nodeset lines for every node voltage of a 'print all' after an op.
+
+    Branch currents and device quantities carry a '#' in their names.
+    """
+    found = []
+    for line in output.splitlines():
+        match = OP_VALUE.match(line.strip())
+        if not match or "#" in match.group(1) or match.group(1).startswith("@"):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MismatchError(f"unreadable operating point line '{line.strip()}'") from error
+        found.append(f"v({match.group(1)})={value:.6g}")
+    if not found:
+        raise MismatchError("the operating point gave no node voltage")
+    return [".nodeset " + " ".join(found[start:start + per_line]) for start in range(0, len(found), per_line)]
 
 
 def circuit(setting):
@@ -322,10 +341,12 @@ def shifted(setting):
     lines = control(devices, sigmas, setting.vdd).splitlines()
     # the string's node voltages come with the nominal operating point
     lines[1:1] = ["op", "let sense_v = v(sense)", 'echo "node sense $&sense_v"'] + node_lines(nodes)
-    folder = setting.run_dir / "shifts"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck.spiceinit(folder)
-    output = run_dc(folder, text + "\n".join(lines) + "\n")
+    # Every shifted op and sweep starts from the nominal op. From the deck's own
+    # nodesets alone each one took gmin stepping, which now and then passed a
+    # singular matrix on the way.
+    start = run_dc(setting.run_dir / "op", text + ".control\nop\nprint all\n.endc\n.end\n")
+    text += "\n".join(nodesets(start)) + "\n"
+    output = run_dc(setting.run_dir / "shifts", text + "\n".join(lines) + "\n")
     voltages = {}
     for line in output.splitlines():
         words = line.split()

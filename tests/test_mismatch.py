@@ -167,13 +167,24 @@ def test_control_shifts_each_way_and_restores():
     assert not math.isnan(mismatch.kit_sigmas()["sg13_lv_nmos", "delvto"])
 
 
-def test_log_problems_fail_and_warnings_pass():
-    good = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n"
-    assert mismatch.problems(good) == ([], 1)
-    for line in ("Error: no such vector tha", "op simulation(s) aborted", " meas dc tha when v(set)=0.6 rise=1 failed!",
-                 "doAnalyses: iteration limit reached"):
-        bad, _ = mismatch.problems(good + line + "\n")
-        assert bad == [line.strip()]
+def test_log_problems_fail_a_singular_matrix_too():
+    good = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert mismatch.problems(good) == []
+    for line in ("Warning: singular matrix:  check node x", "Error: no such vector tha", "op simulation(s) aborted",
+                 " meas dc tha when v(set)=0.6 rise=1 failed!", "doAnalyses: iteration limit reached"):
+        assert mismatch.problems(good + line + "\n") == [line.strip()]
+
+
+def test_nodesets_take_the_node_voltages_alone():
+    output = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+              "fg = 5.9120896986e-01\nxcore.xmirror.ga = 5.1421265686e-01\nvsupply#branch = -2.1e-04\n"
+              "n.xcore.xmirror.xbias.xbias.nsg13_lv_pmos#gp = 7.2876546346e-01\npb = 7.2876546346e-01\n")
+    lines = mismatch.nodesets(output, per_line=2)
+    assert lines == [".nodeset v(fg)=0.591209 v(xcore.xmirror.ga)=0.514213", ".nodeset v(pb)=0.728765"]
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.nodesets("vsupply#branch = -2.1e-04\n")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.nodesets("fg = 0.59x\n")
 
 
 def test_table_lists_the_largest_first_with_the_passives():
