@@ -16,6 +16,10 @@ or the extracted core.
   follows FG through the Miller capacitor, and the kick took 197 ns. Fix: back to a PMOS kick (3.3 ns).
 - **Noise run singular.** The `.noise` run of `rstring_tc` warned of a singular matrix at ss_cold. Fix:
   the noise run uses its own resistors that carry no current.
+- **V-to-I offset moved every charging current.** The 1 × 1 um first-stage mirror (3.9 mV sigma) and the
+  10 × 1 um pair gave 1.35 % sigma of the untrimmed frequency at tt (`make mismatch`). Fix: a 4 × 4 um
+  mirror and a 20 × 2 um pair, 0.37 %. `lg_vtoi` then gives 74.4 to 85.0 degrees and `startup` 159 to
+  267 ns over the three corners (`signoff sim --schematic`).
 
 ## Mirror and timing capacitors
 
@@ -87,6 +91,19 @@ or the extracted core.
   second stage left the rail only once the first stage had caught up. Fix: the second-stage source gives
   half the current of the gain device at balance, so the comparator trips early (static threshold
   -5.5 mV at tt, delay 1.09 ns).
+- **Comparator offset set the untrimmed frequency.** The first-cut loads and gain device (1 × 0.25 um,
+  a threshold sigma of 7.8 mV in the kit's mismatch library) and input pair (8 × 0.25 um, 1.6 mV) gave
+  each comparator an input offset of about 5.7 mV sigma. An offset moves the threshold of its own ramp,
+  so the two comparators spread the untrimmed frequency by 2.0 % sigma at tt, the largest share of
+  2.5 %, while the duty saw only their difference (`make mismatch`, schematic core). Fix: loads and gain
+  device 4 × 1 um and input pair 16 × 0.5 um, 0.58 % at tt and 0.59 % at ss_cold. The delay from a
+  10 mV/ns ramp rose from 1.09 to 2.91 ns at tt (`comp_delay`), its change from 1.08 to 1.32 V at
+  ss_cold, -40 C stayed at 0.10 ns, and the kickback onto VREFC rose from 1.0 to 2.4 mV (1.5 mV at the
+  crossing). A 32 × 0.5 um pair gave 3.06 ns and 4.3 mV, and with a 2 × 0.5 um gain device 2.69 ns
+  and 5.1 mV, so both were dropped. The slower comparator drifts the other way with temperature: with
+  the first string, code 28 at tt ran 0.55 % fast at -40 C and 1.10 % slow at 125 C against 27 C (whole
+  circuit, 1.2 V), which the string's tilt now takes up (see "Untrimmed frequency against the trim
+  range").
 
 ## Supply pushing
 
@@ -257,6 +274,29 @@ ss_cold, -40 C.
   24 runs of `make en-low` (tt, ff_hot, ss_cold) now reach a DC operating point by gmin stepping and
   run at the first try.
 
+- **Untrimmed frequency against the trim range.** The 16 mismatch seeds of the sign-off run spread code 28
+  from 15.43 to 17.18 MHz at tt (about 2.7 % sigma), and a part 2 sigma from nominal at ss_cold or
+  ff_hot could not be trimmed, with 8 and 7 codes left at the ends. `make mismatch` shifts every MOS
+  device of the V-to-I converter, the string and the schematic core by one sigma of the kit's threshold
+  and mobility mismatch and reads both charging currents and both comparator thresholds. At tt the
+  comparators gave 2.02 %, the V-to-I converter 1.35 %, the mirror 0.63 % and the string 0.15 %, 2.51 % in
+  all. With the comparator and V-to-I areas above, the table gives 0.94 % at tt (mirror 0.61 %,
+  comparators 0.58 %, V-to-I 0.37 %, string 0.18 %) and 1.05 % at ss_cold with the first string, and the
+  16 seeds of `osc` at tt span 15.97 to 16.42 MHz (0.84 % sigma, `signoff sim --schematic`). The mirror's
+  reference device is now the largest single term (0.50 % at tt, 0.62 % at ss_cold). Four seeds with
+  MOS mismatch alone ran within 0.18 % of the table's sum over their drawn values. A fixed unit could
+  not then reach process and three sigma with two codes to spare at both ends, because its step at the
+  bottom of the string must stay within 1 % of R, which held the span from code 2 to 61 to 1.59. Fix:
+  each coarse group of the string has its own unit, 0.95 % of R at the group's first tap, so the span
+  is 1.72 with steps of 0.89 to 0.95 % (1.78 from code 0 to 63). Every unit is 0.8 um long, where its
+  rppd heads give it the base's -112 ppm/K, so R has the same tilt at every code, and the tilt takes up
+  the slower comparator's drift. In `signoff sim --schematic` the trim takes code 30 at tt, 9 at
+  ss_cold and 52 at ff_hot (`trim`, 15.977, 15.931 and 16.014 MHz), the error after trim stays within
+  -0.89 and +0.06 % (`range`, worst at ss_cold, -40 C, 1.08 V), and pushing within -0.15 and
+  +1.04 %/V (`push`). `make mc-trim` trimmed its 16 seeds at codes 7 to 10 at ss_cold and 50 to 53 at
+  ff_hot, at least 7 codes from either end, and the spread of the codes (0.96 codes sigma at both)
+  leaves 5.3 and 8.8 codes to spare at three sigma.
+
 ## Benches and simulation
 
 - **Sub-circuits hidden from signoff.** `lg_rcasc` instantiates the mirror's sides and bias, which were
@@ -382,6 +422,27 @@ ss_cold, -40 C.
   with its trim search. ngspice names the first stop of such a run "Too many iterations without
   convergence" and the later ones "pause requested"; the run goes on from the stop. A counter of
   XSPICE gates in place of the repeated stops doubled the time points of the run.
+
+- **Trim search too costly for CI.** The shared trim search ran codes 0 and 63 for two periods and the
+  line's code and its neighbours for three, and every frequency run measured four periods after one
+  and a half from its `.ic` state, so `.ci/run` took 122 to 137 CPU-minutes and left no room for the
+  4 MHz range. Fix: the search runs code 28, then the code that the string's law gives from it and the
+  neighbour on the side of its error, and moves on only while the neighbour is nearer 16 MHz without
+  bracketing it. Each frequency run measures two periods between falling CLK edges after the first
+  period from its `.ic` state, and stops at the last of them. `make trim-check` took the code of full
+  four-period runs at tt, ss_cold and ff_hot on the schematic and on the extracted core, with three runs
+  of the search, and four on the extracted core at ff_hot. One `osc` run at tt on the extracted core
+  took 39 CPU-seconds against 78 (`signoff sim ... osc --corner tt --samples 0`), `trim` 118 against
+  295, `range` 926 against 1436 for its six points, `push` 378 against 760, `model` 67 against 109 and
+  `startup` 43 against 50.
+
+- **Mismatch bench passed singular matrices.** Every operating point and every threshold sweep of
+  `make mismatch` started from the deck's few nodesets and needed gmin stepping (1192 times in the run
+  at tt), which warned of a singular matrix at the mirror's cascode gate four times on the way, and
+  the bench passed those runs because the stepping completed. Fix: the bench first runs the nominal
+  operating point and sets every node from it as a nodeset of the shifted runs, and any singular
+  matrix now fails the run. The run at tt then needed no gmin stepping after the nominal point and gave
+  the same table (0.939 % sigma, `python3 -m meas.mismatch --corner tt`, schematic core).
 
 ## Device wiring and top level of the core layout
 
