@@ -281,9 +281,9 @@ ss_cold, -40 C.
   and mobility mismatch and reads both charging currents and both comparator thresholds. At tt the
   comparators gave 2.02 %, the V-to-I converter 1.35 %, the mirror 0.63 % and the string 0.15 %, 2.51 % in
   all. With the comparator and V-to-I areas above, the table gives 0.94 % at tt (mirror 0.61 %,
-  comparators 0.58 %, V-to-I 0.37 %, string 0.18 %) and 1.05 % at ss_cold with the first string, and the
+  comparators 0.58 %, V-to-I 0.37 %, string 0.18 %), 1.05 % at ss_cold and 0.82 % at ff_hot, and the
   16 seeds of `osc` at tt span 15.97 to 16.42 MHz (0.84 % sigma, `signoff sim --schematic`). The mirror's
-  reference device is now the largest single term (0.50 % at tt, 0.62 % at ss_cold). Four seeds with
+  reference device is now the largest single term (0.50 % at tt, 0.61 % at ss_cold, 0.38 % at ff_hot). Four seeds with
   MOS mismatch alone ran within 0.18 % of the table's sum over their drawn values. A fixed unit could
   not then reach process and three sigma with two codes to spare at both ends, because its step at the
   bottom of the string must stay within 1 % of R, which held the span from code 2 to 61 to 1.59. Fix:
