@@ -112,10 +112,11 @@ mirror-compliance:
 	$(call deck,benches/blocks/mirror_compliance.sp,tt,--temp -40 --vdd 1.08,$(REVIEW)/mirror_compliance-tt_cold)
 
 # whole circuit over whole periods, at code 28 and at the code that the trim
-# search takes at each corner (7 at ss_cold, 28 at tt); vsd_margin_mv is
+# search takes at each corner on the extracted core (10 at ss_cold, 31 at
+# tt); vsd_margin_mv is
 # signed against the plan's 0.40 V
 mirror-headroom: rtl
-	status=0; for point in "ss_cold 7" "ss_cold 28" "tt 28 --temp -40 --vdd 1.08"; do \
+	status=0; for point in "ss_cold 10" "ss_cold 28" "tt 31 --temp -40 --vdd 1.08"; do \
 	  set -- $$point; corner=$$1; code=$$2; shift 2; run=$(REVIEW)/mirror_headroom-$$corner$${1:+_cold}-$$code; \
 	  $(PYTHON) -m meas.deck benches/mirror_headroom.sp --corner $$corner --param code=$$code "$$@" --run $$run \
 	    && $(PYTHON) -m meas.post headroom $$run || status=1; \

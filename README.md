@@ -107,7 +107,7 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 | block | file | circuit |
 |---|---|---|
 | V-to-I | `ip/vtoi_amp.spice` | two-stage Miller op-amp, PMOS inputs in their own well, NMOS follower in weak inversion |
-| string | `ip/rstring.spice` | rppd with an rhigh share, R0 = 0.717·Rn and 64 steps of 0.81 %, Kelvin sensed |
+| string | `ip/rstring.spice` | rppd with an rhigh share, Kelvin sensed; R0 9.84 kΩ at typical, and one trim unit for each group of 8 codes at 0.95 % of R at the group's first tap (steps of 0.89 to 0.95 %, R(63)/R0 1.78); every piece at -112 ppm/K |
 | start-up | `ip/startup.spice` | kicks the follower gate while no current flows, raises the no-current flag |
 | mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs, each with a common-gate gain device folded onto the cascode gate; a replica at 2.7 times the mirror device's current density sets the gain devices' gate (VBG) |
 | capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch, 9 fF supply compensation from the reset line |
@@ -281,8 +281,10 @@ On a fresh machine with the tools below:
     make test     # what CI runs: logic build, string check, unit tests, signoff run, pending list
 
 More targets: `make point CORNER=ss VDD=1.08 TEMP=-40`, `make trim CORNER=ff`, `make mc` (16 fixed
-mismatch seeds), and the design-review benches (`make review`, or each of `mirror-compliance`,
-`mirror-headroom`, `latch-delay`, `ramp-start`, `latch-powerup`, `en-low`, `power-ramp`, `vref-loss`,
+mismatch seeds), `make mc-trim` (16 seeds trimmed at ss_cold and at ff_hot, with each code's margin to
+both ends of the string), `make mismatch CORNER=C` (each device's share of the untrimmed frequency's
+mismatch), and the design-review benches (`make review`, or each of `mirror-compliance`,
+`mirror-headroom`, `vsd`, `lg-rcasc`, `latch-delay`, `ramp-start`, `latch-powerup`, `en-low`, `power-ramp`, `vref-loss`,
 `duty-ends`, `en-fall`, `both-inputs`, `vref-impedance`), `make push-terms` (each term of the supply
 pushing), `make trim-check CORNER=C` (the trim search against full runs), `make crossings` (the blocks at
 the crossings of the corners) and `make por` for the power-on clear. A corner is one of tt, ss_cold and ff_hot, or its process name.
