@@ -732,9 +732,10 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        ``signoff sim ... vsd`` at commit ba0aea6: smallest ratio 1.587 and 1.583 at tt (-40, 125 °C),
        1.573 and 1.573 at ss_cold, 1.580 and 1.583 at ff_hot; largest 1.744. ``make mirror-compliance``
        (schematic): ratio error 0.005 % at ss_cold and 0.006 % at tt, -40 °C, 1.08 V, cascode gate
-       0.391 and 0.425 V, sink VDS 0.390 and 0.424 V. ``make mirror-headroom EXTRACTED=1`` at commit
-       61f9e76: largest VSD 0.238 V over whole periods at ss_cold (at most 0.40), cascode gate at least
-       0.366 V, gain-stage sink at least 0.365 V. Met.
+       0.391 and 0.425 V, sink VDS 0.390 and 0.424 V. ``make mirror-headroom`` (schematic, commit
+       64ea746, codes 10 and 28 at ss_cold and 31 at tt, -40 °C, 1.08 V): largest VSD 0.239 V over
+       whole periods (at most 0.40), cascode gate at least 0.364 V, gain-stage sink at least 0.364 V.
+       Met.
    * - R30
      - The reference side's loop at PB, where the diode loop and the cascode loop close together, was
        not judged (57.6 to 59.6° with an ideal sink).
@@ -764,3 +765,18 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
      - The layout Tcl fell from 1 383 to 905 lines. ``make gds rules`` and ``signoff run
        signoff/core.toml`` pass: DRC clean, LVS match, ``core_duty`` 49.67 to 49.83 %, planted fault
        ``mirror_via`` caught. Fixed.
+   * - R46
+     - Mismatch spread the untrimmed frequency by about 2.7 % σ at tt, so a part 2σ from nominal at
+       ss_cold or ff_hot could not be trimmed.
+     - serious
+     - ``make mismatch`` shifts each device by one σ of the kit's mismatch and prints its share. The
+       comparators (2.02 % at tt) and the V-to-I converter (1.35 %) dominated. Their loads, pairs and
+       mirror were enlarged (comparator loads and gain device 4 × 1 µm, pair 16 × 0.5 µm; V-to-I mirror
+       4 × 4 µm, pair 20 × 2 µm). Each coarse group of the string has its own unit, 0.95 % of R at its
+       first tap, and R0 is re-centred on the redrawn extracted core.
+     - ``make mismatch`` (schematic): 0.94 % σ at tt, 1.05 % at ss_cold, 0.82 % at ff_hot, the mirror's
+       reference device now the largest single term (0.50 % at tt). ``make mc-trim EXTRACTED=1`` at
+       commit 64ea746: codes 7 to 11 at ss_cold and 50 to 55 at ff_hot, at least 7 codes to spare at
+       each end for every seed (6.1 codes beyond 3σ at both corners), trimmed error within ±0.45 %.
+       ``make trim-check``: the search takes the code of full runs at tt, ss_cold and ff_hot on the
+       schematic and on the extracted core. Met.
