@@ -30,6 +30,9 @@ HYSTERESIS = (20.0, 60.0)
 LOWEST_VALID = 0.4
 SETTLE = 300.0
 IDD_TT = 1.0
+# the clock leaves its band below about 0.887 V at ss, -40 C, so the clear
+# must come above this on the 0.12 V/us fall
+FALL_FAST_SS_COLD = 0.89
 
 COLUMNS = [
     ("rise_10us_v", "10 us", "{:.3f}"),
@@ -43,6 +46,7 @@ COLUMNS = [
     ("settle_ns", "settle ns", "{:.0f}"),
     ("idd_ua", "on uA", "{:.3f}"),
     ("idd_off_na", "off nA", "{:.2f}"),
+    ("fall_fast_v", "fast fall", "{:.3f}"),
 ]
 
 
@@ -80,7 +84,7 @@ def result(run):
     if re.search(r"timestep too small|singular matrix|\berror\b", text, re.I):
         return {}, len(logs)
     found = deck.figures(text)
-    if "idd_off_na" not in found or "refok_1ms_v" not in found:
+    if "fall_fast_v" not in found or "refok_1ms_v" not in found:
         found = {}
     return found, len(logs)
 
@@ -114,6 +118,10 @@ def misses(figures, case, process, vdd, temp):
         missed.append("lowest_valid_v")
     if case != 1 and not figures["settle_ns"] <= SETTLE:
         missed.append("settle_ns")
+    if case != 1 and process == "ss" and temp == -40 and not figures["fall_fast_v"] >= FALL_FAST_SS_COLD:
+        missed.append("fall_fast_v")
+    if case == 1 and figures["fall_fast_v"] == figures["fall_fast_v"]:
+        missed.append("released at full supply without VREF")
     if process == "tt" and temp == 27 and not figures["idd_ua"] <= IDD_TT:
         missed.append("idd_ua")
     return missed

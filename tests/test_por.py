@@ -4,9 +4,10 @@ from meas import por
 
 GOOD = {"rise_10us_v": 0.99, "rise_1ms_v": 0.975, "refok_1ms_v": 0.66, "rise_10ms_v": 0.974,
         "fall_dip_v": 0.951, "rise_dip_v": 0.977, "hysteresis_mv": 26.0, "lowest_valid_v": 0.05,
-        "settle_ns": 204.0, "idd_ua": 0.92, "idd_off_na": 0.55}
+        "settle_ns": 204.0, "idd_ua": 0.92, "idd_off_na": 0.55, "fall_fast_v": 0.93}
 NEVER = dict(GOOD, rise_10us_v=math.nan, rise_1ms_v=math.nan, refok_1ms_v=math.nan, rise_10ms_v=math.nan,
-             rise_dip_v=math.nan, fall_dip_v=math.nan, hysteresis_mv=math.nan, settle_ns=math.nan)
+             rise_dip_v=math.nan, fall_dip_v=math.nan, hysteresis_mv=math.nan, settle_ns=math.nan,
+             fall_fast_v=math.nan)
 QUARTER = dict(GOOD, rise_10us_v=0.88, rise_1ms_v=0.84, rise_10ms_v=0.84)
 LATE = dict(GOOD, rise_10us_v=1.2, rise_1ms_v=1.2, refok_1ms_v=1.2, rise_10ms_v=1.2)
 BY_CASE = {0: GOOD, 1: NEVER, 2: QUARTER, 3: LATE}
@@ -97,3 +98,20 @@ def test_missed_targets():
     hungry = dict(GOOD, idd_ua=1.2)
     assert por.misses(hungry, 0, "tt", 1.2, 27) == ["idd_ua"]
     assert por.misses(hungry, 0, "ff", 1.32, 125) == []
+
+
+def test_fast_fall_at_ss_cold():
+    late = dict(QUARTER, fall_fast_v=0.787)
+    assert por.misses(late, 2, "ss", 1.08, -40) == ["fall_fast_v"]
+    assert por.misses(late, 2, "ss", 1.08, 125) == []
+    assert por.misses(late, 2, "tt", 1.2, 27) == []
+    assert por.misses(dict(QUARTER, fall_fast_v=0.90), 2, "ss", 1.08, -40) == []
+    assert por.misses(dict(GOOD, fall_fast_v=math.nan), 0, "ss", 1.08, -40) == ["fall_fast_v"]
+    assert por.misses(dict(NEVER, fall_fast_v=1.08), 1, "ss", 1.08, -40) == ["released at full supply without VREF"]
+
+
+def test_run_without_the_fall_has_no_figures(tmp_path, capsys):
+    short = {name: value for name, value in GOOD.items() if name != "fall_fast_v"}
+    every_run(tmp_path, replace={"por-tt-27-vref0": ([log(short)], 0)})
+    assert por.main([str(tmp_path)]) == 1
+    assert "1 lost or failed" in capsys.readouterr().out

@@ -1,13 +1,15 @@
-power-on clear on supply ramps of 10 us, 1 ms and 10 ms, a dip to 0.7 V, and an EN edge at full supply
+power-on clear on supply ramps of 10 us, 1 ms and 10 ms, a dip to 0.7 V, an EN edge at full supply and a fall at 0.12 V/us
 
 * 0: VREF present, 1: VREF at 0 V, 2: VREF at a quarter of VDD, 3: VREF after each supply ramp
 .param vrefcase=0
 
 * supply events
-* 10 us ramp at 0, 1 ms ramp at 60 us, dip at 1.08 ms, 10 ms ramp at 1.35 ms, EN low at 11.4 ms
-.param t_fast=0 t_medium=60u t_dip=1.08m t_slow=1.35m t_enable=11.4m
+* 10 us ramp at 0, 1 ms ramp at 60 us, dip at 1.08 ms, 10 ms ramp at 1.35 ms, EN low at 11.4 ms,
+* fall at 0.12 V/us to 0.6 V from 11.46 ms
+.param t_fast=0 t_medium=60u t_dip=1.08m t_slow=1.35m t_enable=11.4m t_fall=11.46m
+.param t_end={t_fall + (vdd - 0.6) / 0.12e6}
 vdd vdd 0 pwl(0 0 10u {vdd} 30u {vdd} 40u 0 60u 0 1.06m {vdd} 1.08m {vdd} 1.18m 0.7 1.2m 0.7
-+ 1.3m {vdd} 1.32m {vdd} 1.33m 0 1.35m 0 11.35m {vdd} 11.44m {vdd})
++ 1.3m {vdd} 1.32m {vdd} 1.33m 0 1.35m 0 11.35m {vdd} {t_fall} {vdd} {t_end} 0.6)
 
 * the kit cells of the bench follow the supply from a source of their own, so
 * that i(vdd) is the block's current alone
@@ -44,9 +46,10 @@ cw_ready ready 0 10f
 * the logic's NOR2 drives READY, low until 16 CLK edges after the release
 xreadydrive ready cells cells cells 0 sg13g2_nor2_1
 
+.csparam t_end={t_end}
 .control
 save v(vdd) v(porb) v(refok) v(eni) i(vdd)
-tran 1n 11.44m 0 0.2u
+tran 1n $&t_end 0 0.2u
 write por.raw v(vdd) v(porb) v(refok) v(eni) i(vdd)
 
 * a release below 0.3 V is no logic level and counts only against the lowest valid supply
@@ -88,6 +91,13 @@ meas tran idd_on avg i(vdd) from=11.43m to=11.44m
 meas tran idd_off avg i(vdd) from=11.405m to=11.42m
 let idd_ua = -idd_on * 1e6
 let idd_off_na = -idd_off * 1e9
+
+* fall at 0.12 V/us: the highest supply at which the clear is asserted, once
+* released at full supply
+let window = (time ge 11.455m) * (time lt 11.46m)
+let released = vecmin(high * window + (1 - window))
+let window = time ge 11.46m
+let fall_fast = vecmax(supply * (1 - high) * window)
 
 * a figure that never happened is printed as nan
 let never = 5
@@ -147,6 +157,11 @@ else
   echo "settle_ns = nan"
 end
 echo "idd_ua = $&idd_ua"
+if released
+  echo "fall_fast_v = $&fall_fast"
+else
+  echo "fall_fast_v = nan"
+end
 echo "idd_off_na = $&idd_off_na"
 .endc
 .end
