@@ -7,14 +7,14 @@ xenbp enb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * divider, 4.6 Mohm of rhigh in 2.96 kohm/um, 260 nA at 1.2 V
 * The sense tap sits at 0.309 VDD, so the supply is good above 0.972 V. While
 * the supply comparator reads good the top piece is shorted, the tap sits at
-* 0.316 VDD and the supply falls back at 0.948 V. The guard tap sits at 0.610
-* VDD, 0.625 VDD with the top piece shorted, and the present tap at 0.152
+* 0.316 VDD and the supply falls back at 0.948 V. The guard tap sits at 0.549
+* VDD, 0.562 VDD with the top piece shorted, and the present tap at 0.152
 * VDD. Every test keeps its own hysteresis, so no loop closes through the
 * clear.
 xhyst hyst supbad VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrhyst VDD hyst VSS rhigh w=0.5u l=38u b=0
-xrtop hyst guard VSS rhigh w=0.5u l=572u b=0
-xrguard guard sense VSS rhigh w=0.5u l=471u b=0
+xrtop hyst guard VSS rhigh w=0.5u l=668u b=0
+xrguard guard sense VSS rhigh w=0.5u l=375u b=0
 xrmid sense present VSS rhigh w=0.5u l=245u b=0
 xrbot present bottom VSS rhigh w=0.5u l=238u b=0
 * About 25 fF from VDD to the sense tap matches the divider's own time
@@ -35,19 +35,22 @@ xbiassw vsw enb VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 xbiasp pbias pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xrbias pbias VSS VSS rhigh w=0.5u l=2200u b=0
 
-* NMOS bias for the guard, Ib/4 from a quarter-length copy into two units,
-* so that every NMOS unit below carries Ib/8
+* NMOS bias for the guard, Ib/4 from a quarter copy into two units in
+* series, so that every NMOS unit below carries Ib/2 and the bias costs
+* little of the 1 uA budget
 xnbiasp nbias pbias vsw VDD sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnbiasn1 nbias nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnbiasn2 nbias nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnbiasn1 nbias nbias nbiasmid VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnbiasn2 nbiasmid nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* coarse detector: det = 2 Ib * 4.1 Mohm = 1.27 (VDD - VSG)
+* coarse detector: det = Ib * 8.2 Mohm = 1.27 (VDD - VSG)
 * det passes the inverter threshold near 1.65 VSG, 0.53 to 0.84 V over the
 * corners, below the comparators' threshold and above 0.4 V. It can only
 * assert the clear. Once detlow is low, Ib/16 more into det lowers its
-* threshold by about 2 %, a hysteresis local to the inverter.
-xdetp det pbias vsw VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrdet det VSS VSS rhigh w=0.5u l=1400u b=0
+* threshold by about 6 %, a hysteresis local to the inverter. One Ib rather
+* than two leaves the current to the guard.
+xdetp det pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrdet det detr VSS rhigh w=0.5u l=1400u b=0
+xrdet2 detr VSS VSS rhigh w=0.5u l=1400u b=0
 xdethyst dethyst detlow vsw VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdetextra det pbias dethyst VDD sg13_lv_pmos w=0.15u l=32u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * holds the extra source at det while detlow is high, so that it does not float
@@ -93,38 +96,38 @@ xrefsource refgood pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p p
 xrefoff rb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrefon refgood enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* guard, gdbad high while the supply is below 0.80 to 0.97 V rising and 0.73
-* to 0.93 V falling over the corners, whatever VREF's value. A PMOS diode
-* from gy to VSS in its own well carries Ib/8 at the density of the bias
-* diode, so gy is a VSG, and an NMOS pair holds it against the guard tap;
-* their low threshold leaves room for the PMOS mirror at 0.7 V. The gy side
-* is eight times wider, which adds nUT ln 8 and lifts the guard at 125 C.
-* With VREF at a quarter of VDD the guard asserts the clear on a falling
-* supply, so its tap is set for a fall above the supply at which the clock
-* leaves its range at tt. The long diode and the wide pair hold gy up while
-* the bias falls with the supply, which keeps that fall within a few mV of
-* the static one on a 10 us slope at tt (a short diode and a small pair let
-* it come 76 mV late); at ss, -40 C it still comes about 130 mV late. On enable the tap comes down from VDD and gy
-* from the copy's first, larger current, so the guard reads a good supply
-* from the start. Tail 3 Ib/8, sink Ib/4. Every NMOS tail and sink is one
-* Ib/8 unit.
-xgdcopy gy pbias vsw VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xgddiode VSS VSS gy gy sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* guard, gdbad high while the supply is below about 0.99 V rising at ss,
+* -40 C, whatever VREF's value. A PMOS diode from gy to VSS in its own well
+* carries Ib/4 at the density of the bias diode, so gy is a VSG, and an NMOS
+* pair holds it against the guard tap; their low threshold leaves room for
+* the PMOS mirror at 0.7 V. The gy side is twice as wide, which adds nUT ln 2
+* and about cancels the fall of the VSG with temperature. Eight times wider
+* lifted the guard at ss, 125 C to a release at 1.026 V, above the one at
+* -40 C, where it must be highest. With VREF at a quarter of VDD the guard
+* alone asserts the clear on a falling supply, so it must trip before the
+* clock leaves its band on a 0.12 V/us fall. At ss, -40 C the bias is then
+* near 60 nA and the pair needs about 0.5 us, so the tap sits for a release
+* just below 1.00 V and the hysteresis is small, and the fast fall still
+* clears above 0.89 V. Each NMOS unit carries Ib/2, the pair is short to keep
+* gdb light, and the gain device is wide and short, so that it outruns the
+* sink after a small swing of gdb. On enable the tap comes down from VDD and
+* gy from the copy's first, larger current, so the guard reads a good supply
+* from the start. Tail Ib, sink Ib/2.
+xgdcopy gy pbias vsw VDD sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgddiode VSS VSS gy gy sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgdtail1 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgdtail2 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgdtail3 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgda gda guard gtail VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xgdb gdb gy gtail VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.36p ad=1.36p ps=11.36u pd=11.36u
+xgda gda guard gtail VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgdb gdb gy gtail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgdloada gda gda vsw VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgdloadb gdb gda vsw VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgdgain gdbad gdb vsw VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* while gdbad is high, Ib/16 more out of gdb holds the guard at a low supply,
-* 30 to 75 mV of hysteresis over the corners; the source of the switch rests
-* at VSS otherwise
+xgdgain gdbad gdb vsw VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* while gdbad is high, about Ib/12 more out of gdb holds the guard at a low
+* supply, about 20 mV of hysteresis at ss, -40 C; the source of the switch
+* rests at VSS otherwise
 xgdhsw gdb gdbad ghn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgdhsink ghn nbias VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgdhsink ghn nbias VSS VSS sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xgdsink1 gdbad nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgdsink2 gdbad nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgdoff gdbad enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * while disabled both mirror nodes rest at VDD, so the gain device starts off
 * and the enabled guard does not report a low supply before it has compared
