@@ -292,7 +292,42 @@ ss_cold, -40 C.
   at 0.915 V (`por`), and its periods passed +3 % of the 73.41 ns held at 1.08 V below 0.887 V and
   reached +41.1 % at 0.808 V (`make power-ramp WHOLE_ONLY=1 RAMP_CORNERS=ss_cold`, schematic). The
   guard's Ib/8 units carry too little current at ss, -40 C to follow that slope. With VREF present
-  the same fall ended at 0.925 V with the worst period +2.91 % at 0.937 V, inside the band. Not fixed.
+  the same fall ended at 0.925 V with the worst period +2.91 % at 0.937 V, inside the band. A block
+  bench falling at 0.12 V/us showed two causes at ss, -40 C. The bias and every copy lose about a
+  third of their current over the fall, so gy drops about 40 mV with it, and the pair's output gdb
+  follows the input with a gain of only about 20, so the gain device needs about 0.5 us to outrun
+  its sink. Units of Ib/2 (tail Ib, gy at Ib/4, sink Ib/2), a short pair and a wide, short gain
+  device moved the clear from 0.774 to 0.857 V against a static fall at 0.939 V. The rest of the lag
+  is the pair's, so the tap was lowered to 0.549 VDD for a release just below 1.00 V at ss, -40 C.
+  The gy side, eight times wider, then put the release at 1.026 V at ss, 125 C, so it is now twice
+  as wide and the guard is highest at -40 C. The detector runs at Ib through 8.2 Mohm, which pays
+  for the guard's current, and the guard's NMOS bias is a quarter copy into two units in series.
+  Fix: in `make por` the fall now clears at 0.906 V at ss, -40 C with VREF at a quarter of VDD and
+  at 0.924 V with VREF present. The whole circuit falling at 0.108 V/us from 1.015 V at ss_cold
+  ran until the clear at 0.914 V with the worst period +2.03 % at 0.925 V (VREF at a quarter of VDD)
+  and until 0.926 V with +2.75 % at 0.942 V (VREF present), and at ff_hot from 0.990 V with VREF
+  present until 0.939 V with +0.36 % (`benches/review/power_floor.sp`, schematic). The same run at
+  ff_hot with VREF at a quarter of VDD, from 0.76 V and from 0.80 V, asserted the clear within 1 ns
+  of its start, before any CLK edge, and is not resolved.
+- **Guard below the clock's band at tt after the fix above.** With the tap at 0.549 VDD the whole
+  circuit falling at 0.12 V/us from 0.92 V at tt with VREF at a quarter of VDD ran until the clear at
+  0.793 V, and its worst period was +4.92 % at 0.803 V against 59.23 ns held at 1.2 V
+  (`benches/review/power_floor.sp`, schematic). The guard moves about 110 mV from tt to ss, -40 C
+  (1 ms release 0.881 V against 0.993 V in `make por`), more than the supply at which the clock
+  leaves its band (about 0.81 V at tt, 0.887 V at ss_cold). A higher tap would put the release at
+  ss, -40 C above 1.00 V. Not fixed. A guard that follows the clock's own limit, such as one on the
+  V-to-I loop's regulation (FG against the amplifier's top rail), is the next thing to try.
+- **Release on the 10 us ramp above 1.00 V.** With VREF present the release on the 10 us ramp comes
+  at 1.046 V at ss, -40 C, 1.028 V at ss, 125 C, 1.010 V at fs, -40 C and 1.001 V at fs, 125 C
+  (`make por`). At ss, -40 C the guard lags by about 0.5 us on either slope, so the 10 us release sits
+  about 50 mV above the 1 ms one (0.993 V) and the fast fall about 70 mV below the slow one. Both
+  targets (1.00 V on the rise, 0.89 V on the fall) can hold together only with a faster guard. Not
+  fixed.
+- **Stops in `make por` after the guard change.** In the set of 36 runs with the present guard, sf,
+  -40 C with VREF present stopped once, at 33.7 us on the fall after the 10 us ramp ("trouble with
+  node eni"), and tt with VREF at 0 V stopped three times at 1.2365 ms, in the rise out of the dip
+  ("trouble with node en"). Each ran at a later try. Both show the 2.5e-19 s step of the NaN stops
+  above. Not fixed.
 - **Supply-ramp target too slow and not robust.** Every CLK period with transistors costs about 10 s of
   CPU, in the whole circuit and with the model alike, because the steps cluster at the edges (510 steps
   a period at tt with the model). A rising run needs about 20 periods (16 for READY), so the full list
@@ -300,7 +335,8 @@ ss_cold, -40 C.
   hour on two cores allows. Dips and falls therefore run the model's clock 100 times slower. With the
   model, the 1 ms ramp at ss_cold with VREF present stopped at four tries in a row, at 0.561 ms (0.606 V)
   and at 0.900 ms (the release), so the model runs are not yet usable at ss_cold. `make power-ramp
-  WHOLE_ONLY=1` runs the whole-circuit part alone. Not fixed.
+  WHOLE_ONLY=1` runs the whole-circuit part alone. Not fixed. Neither the cost nor the stops with the
+  model were taken up with the present guard, and `make power-ramp` has not been run with it.
 
 - **Released by the detector with VREF following the supply.** With VREF at a quarter of VDD the sense
   tap (0.326 VDD) is always above VREF and VREF always above the present tap, so both comparators
