@@ -47,7 +47,7 @@ xcvrefc vrefc 0 cap_cmim w=51.6u l=51.6u
 .if (cut == 1)
 xopen vdd 0 pb vrefc eni enib chg rst rst chg set rstout lout lin rampa core_open
 xamp vdd 0 vrefa sense force iin fg pb enib vtoi_amp
-xstart vdd 0 pb fg eni enib nocur startup
+xstart vdd 0 pb fg eni enib eni nocur startup
 rw_iin iin pb 5
 cw_pb pb 0 20f
 vinj lin lout dc 0 ac 0
@@ -56,7 +56,7 @@ iinj 0 lin dc 0 ac 0
 .else
 xopen vdd 0 lin vrefc eni enib chg rst rst chg set rstout lout gref rampa core_open
 xamp vdd 0 vrefa sense force iin fg lin enib vtoi_amp
-xstart vdd 0 lin fg eni enib nocur startup
+xstart vdd 0 lin fg eni enib eni nocur startup
 rw_iin iin lout 5
 cw_pb lin 0 20f
 vinj lin lout dc 0 ac 0

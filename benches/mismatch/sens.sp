@@ -26,7 +26,7 @@ xstring force sense 0 deselect deselect deselect select deselect deselect desele
 + deselect deselect deselect deselect select deselect deselect deselect rstring
 rselect vdd select 1k
 rdeselect 0 deselect 1k
-xstart vdd 0 pb fg eni enib nocur startup
+xstart vdd 0 pb fg eni enib eni nocur startup
 rw_iin iin pb 5
 cw_pb pb 0 20f
 
