@@ -748,6 +748,20 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        QUARTER=1``) 78.2, 79.2 and 73.3° before and 85.2, 85.9 and 90.8° after. The worst of the three
        breaks is now the reference cascode's gate: 71.9, 71.8 and 80.6°, and 77.8, 77.7 and 83.3° at a
        quarter current. Met, with the 60° design target.
+   * - R31
+     - The power-on clear released below its threshold: the coarse detector released it alone, and
+       READY rose at 0.839 V on a 10 µs ramp at ss_cold (extracted core), with VREF at a quarter of VDD.
+     - serious
+     - The coarse detector only asserts the clear. The release needs the supply comparator, the
+       VREF-present comparator and a supply guard that does not read VREF's value (a PMOS VSG against a
+       tap at 0.549 VDD, each unit at half the bias current).
+     - ``make por`` (schematic, 36 runs at ss and ff and sf and fs at -40 and 125 °C and tt, four VREF
+       cases): release on 1 ms ramps 0.972 to 0.993 V and on 10 ms ramps 0.971 to 0.992 V with VREF
+       present, hysteresis 23.2 to 27.3 mV, settled within 295 ns of EN, 0.870 µA at tt. With VREF at
+       a quarter of VDD the clear is no longer released by the detector. **Missed**: on the 10 µs ramp
+       the release reaches 1.003 to 1.046 V at ss and fs, above the plan's 1.00 V, because the guard
+       lags the ramp by about 0.5 µs at ss, -40 °C. ``make power-ramp`` has not run whole: its runs
+       with the model stop (``por_release_stops``). Open in ``signoff/pending`` (``review_power_ramp``).
    * - R36
      - The main mirror's dummies stood in separate active areas, so only A's end fingers saw the active
        edge (2.72 against 1.52 µm² of drain area).
@@ -765,6 +779,34 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
      - The layout Tcl fell from 1 383 to 905 lines. ``make gds rules`` and ``signoff run
        signoff/core.toml`` pass: DRC clean, LVS match, ``core_duty`` 49.67 to 49.83 %, planted fault
        ``mirror_via`` caught. Fixed.
+   * - R42
+     - With VREF in proportion to VDD both comparators report good at every supply, so the release came
+       from the detector at 0.53 to 0.84 V.
+     - serious
+     - The supply guard, as in R31.
+     - ``make por`` with VREF at a quarter of VDD: on 1 ms ramps the release follows the guard, and on
+       the 0.12 V/µs fall at ss, -40 °C the clear comes at 0.906 V. Whole circuit falling from just
+       above the release (``benches/review/power_floor.sp``, schematic): ss_cold clear at 0.914 V,
+       worst period +2.03 %. **Missed** at tt: clear at 0.793 V, a period +4.92 % at 0.803 V. ff_hot
+       cleared at the start of its run, so it gave no period. Open (``review_power_ramp``).
+   * - R44
+     - In a dip from 1.2 to 0.8 V at tt, CLK ran four periods 16.8 % slow with READY high.
+     - serious
+     - The supply guard's fall, each unit at half the bias current, and a 0.12 V/µs fall in the
+       power-on clear's bench at every ``make por`` point.
+     - Whole circuit falling at 0.12 V/µs from just above the release with VREF present (schematic):
+       ss_cold clear at 0.926 V, worst period +2.75 %; tt 0.931 V, +0.87 %; ff_hot 0.939 V, +0.36 %.
+       The dips of ``make power-ramp`` use the model and stop. Met on the falls with VREF present; the
+       case with VREF at a quarter of VDD is R42.
+   * - R45
+     - With EN high and VREF absent the kick and the no-current flag hunted every 22 ns, 62.6 µA.
+     - serious
+     - The kick fires once after EN, and again only while the power-on clear reports VREF present
+       (REFOK); a latch of two NOR gates remembers that current has flowed since EN.
+     - ``make startup-kick`` (schematic): one kick at each corner, no late flip of the flag, kick within
+       1.66, 3.94 and 0.97 ns of EN at tt, ss_cold and ff_hot, leakage into FG 0.285 nA at ff_hot. The
+       block then draws 0.149 µA at tt and 0.047 µA at ss_cold, but 29.5 µA at ff_hot, where the flag
+       ends at 1.256 V of 1.32 V (``review_novref_current`` in ``signoff/pending``). Hunting fixed.
    * - R46
      - Mismatch spread the untrimmed frequency by about 2.7 % σ at tt, so a part 2σ from nominal at
        ss_cold or ff_hot could not be trimmed.
