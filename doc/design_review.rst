@@ -820,5 +820,6 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        reference device now the largest single term (0.50 % at tt). ``make mc-trim EXTRACTED=1`` at
        commit 64ea746: codes 7 to 11 at ss_cold and 50 to 55 at ff_hot, at least 7 codes to spare at
        each end for every seed (6.1 codes beyond 3σ at both corners), trimmed error within ±0.45 %.
-       ``make trim-check``: the search takes the code of full runs at tt, ss_cold and ff_hot on the
-       schematic and on the extracted core. Met.
+       ``make trim-check EXTRACTED=1`` (commit 64ea746 with the REFOK wiring of 35b7cc5): the search
+       takes codes 31, 10 and 53 at tt, ss_cold and ff_hot in 3 runs each, the codes of full
+       four-period runs. Met.

@@ -93,7 +93,7 @@ and in `doc/failures.md`.
 | EN | input | high to run. Low gives zero current, CLK low and READY low. A falling EN takes effect at the next CLK fall |
 | VREF | input | 0.3 V reference, filtered on the IP. The testbenches drive it from 10 kΩ |
 | T5 to T0 | input | trim code, static |
-| CLK | output | full-swing clock into 50 fF and one kit cell input. It starts once the power-on clear releases (supply above about 0.92 V with VREF present) and stops while the clear is asserted |
+| CLK | output | full-swing clock into 50 fF and one kit cell input. It starts once the power-on clear releases (supply above about 0.97 to 0.99 V on a slow ramp, with VREF present) and stops while the clear is asserted |
 | READY | output | rises on the 16th CLK cycle after EN. Cleared while EN is low, while no current flows, and while the power-on clear is asserted |
 
 ## Blocks
@@ -108,13 +108,13 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 |---|---|---|
 | V-to-I | `ip/vtoi_amp.spice` | two-stage Miller op-amp, PMOS inputs in their own well, NMOS follower in weak inversion |
 | string | `ip/rstring.spice` | rppd with an rhigh share, Kelvin sensed; R0 9.84 kΩ at typical, and one trim unit for each group of 8 codes at 0.95 % of R at the group's first tap (steps of 0.89 to 0.95 %, R(63)/R0 1.78); every piece at -112 ppm/K |
-| start-up | `ip/startup.spice` | kicks the follower gate while no current flows, raises the no-current flag |
+| start-up | `ip/startup.spice` | kicks the follower gate once after EN, and again only while REFOK reports VREF present; raises the no-current flag while no current flows |
 | mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs, each with a common-gate gain device folded onto the cascode gate; a replica at 2.7 times the mirror device's current density sets the gain devices' gate (VBG) |
 | capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch, 9 fF supply compensation from the reset line |
 | comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
 | latch | `ip/srlatch.spice` | reset-dominant latch, held reset while disabled or while the power-on clear is asserted, reset winning when both comparator outputs are active, one make-before-break driver pair a capacitor |
 | buffer | `ip/outbuf.spice` | two inverters |
-| power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good above 0.92 V) and VREF against a lower tap (VREF present), a self-biased detector below them, a NOR of the three, and a clamp on READY |
+| power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good) and VREF against a lower tap (VREF present, also sent to the start-up block as REFOK), a supply guard that compares a PMOS VSG with a tap at 0.549 VDD and does not read VREF, and a self-biased detector that only asserts the clear; the release needs both comparators and the guard. A clamp holds READY low |
 | control | `rtl/osc_ctrl.sv` | string decoders, the enable that waits for the CLK fall, two-flop synchroniser, READY counter |
 | levels | `ip/core.spice`, `ip/agrin_tick.spice` | the core (drawn, see Layout) and the whole IP |
 
