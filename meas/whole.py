@@ -11,7 +11,10 @@ a folder of its own. Only figures are printed on stdout.
 """
 
 import argparse
+import fcntl
+import hashlib
 import importlib.util
+import json
 import math
 import os
 import re
@@ -37,6 +40,9 @@ LOOP_DELAY = 2.6e-9
 SLOWEST_PERIOD = 1.0 / 13.3e6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
+# frequency runs shared between the benches and points of one build, keyed
+# by the deck's text and the files that it reads
+SHARED = ROOT / "build" / "shared_runs"
 STARTUP = ROOT / "benches" / "startup.sp"
 
 
@@ -92,11 +98,18 @@ class Setting:
         return self.deck_text(TEMPLATE, temp, vdd, self.osc_params(code, periods))
 
     def _run(self, code, temp, vdd, periods):
-        folder = self.run_dir / f"code{code}_{temp:g}C_{vdd:g}V_{periods}p"
-        table = self.simulate(TEMPLATE, folder, temp, vdd, self.osc_params(code, periods), "osc.raw")
-        found = osc_figures(table, vdd, periods)
-        print(f"code {code} at {temp:g} C, {vdd:g} V, {periods} periods: {found['freq_hz'] / 1e6:.4f} MHz",
-              file=sys.stderr)
+        # every point of range and push repeats the same 27 C trim search, so
+        # a run whose deck and files match one already made is read back
+        text = self.osc_deck(code, temp, vdd, periods)
+        name = f"code{code}_{temp:g}C_{vdd:g}V_{periods}p"
+
+        def run():
+            table = self.simulate(TEMPLATE, self.run_dir / name, temp, vdd, self.osc_params(code, periods), "osc.raw")
+            return osc_figures(table, vdd, periods)
+
+        found, shared = shared_run(SHARED, text, run)
+        print(f"code {code} at {temp:g} C, {vdd:g} V, {periods} periods: {found['freq_hz'] / 1e6:.4f} MHz"
+              f"{' (shared)' if shared else ''}", file=sys.stderr)
         return found
 
     def deck_text(self, template, temp, vdd, params):
@@ -115,6 +128,38 @@ class Setting:
         deck.spiceinit(folder)
         deck.tries(folder, self.deck_text(template, temp, vdd, params))
         return raw.read(folder / raw_name)
+
+
+def run_key(text):
+    """Digest of a deck and of every file that its .include and .lib lines name."""
+    digest = hashlib.sha256(text.encode())
+    for path in re.findall(r"(?im)^\s*\.(?:include|lib)\s+(\S+)", text):
+        digest.update(path.encode())
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()
+
+
+def shared_run(store, text, run):
+    """(figures, shared): run() once for each key, under a lock that parallel benches wait on."""
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    key = run_key(text)
+    result = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            try:
+                found = json.loads(result.read_text())
+            except ValueError as error:
+                raise deck.DeckError(f"garbled shared run {result}") from error
+            if not isinstance(found, dict) or set(found) != {"freq_hz", "duty", "idd"} or not all(math.isfinite(value) for value in found.values()):
+                raise deck.DeckError(f"garbled shared run {result}")
+            return found, True
+        found = run()
+        part = result.with_suffix(".part")
+        part.write_text(json.dumps(found))
+        part.rename(result)
+        return found, False
 
 
 def osc_figures(table, vdd, periods=PERIODS):
