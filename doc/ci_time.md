@@ -131,3 +131,40 @@ model's fit runs its loop deck at three currents, and 1028 s and 69 s at be2d9e7
 needs about an hour, and a host a quarter slower, as seen at 8d82c1e, would bring it to about
 170 CPU-minutes, within the aim of about 180.
 
+
+## Cheaper frequency runs
+
+Each frequency run now measures two periods between falling CLK edges after the first period from its
+`.ic` state and stops at the last of them, and the trim search runs code 28, the code that the string's
+law gives from it and one neighbour, and moves on only while the neighbour is nearer 16 MHz
+(`doc/failures.md`). `make trim-check` shows that it takes the code of full four-period runs at tt,
+ss_cold and ff_hot. Timed with `signoff sim ... --samples 0 -j 1` at tt on the extracted core of the
+time, before and after:
+
+| bench at tt | before | after |
+|---|---|---|
+| `osc`, one run | 78 s | 39 s |
+| `trim` | 293 s | 117 s |
+| `range`, six points | 1431 s | 922 s |
+| `push`, two temperatures | 758 s | 377 s |
+| `startup` | 49 s | 43 s |
+| `model` | 108 s | 67 s |
+
+Every point of `range` and `push` then still ran the same 27 °C search of three runs before its own
+runs. Frequency runs whose deck and included files are the same are now shared between the benches and
+points of one build (`build/shared_runs`, keyed by a digest of the deck and of every file that it
+includes, with a lock that parallel points wait on), so the search runs once a corner.
+
+| clean-clone `.ci/run` | wall time | CPU-minutes | repeated run folders |
+|---|---|---|---|
+| commit 35b7cc5, the repaired circuit and the cheaper runs | 20 min 7 s | 137.6 | 0 of 186 |
+| commit 053e935, frequency runs shared within a build | 13 min 7 s | 89.4 | 0 of 186 |
+
+Both ran on 8 cores with an empty HOME and ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on
+`signoff/agrin_tick.toml`, open only on the rows of the 4 MHz range, with the same sign-off table. The
+figures are those `.ci/run` printed at its end. The repaired circuit costs more a run than the one that
+was timed above: the new mirror adds 18 devices to the core (95 against 77 in LVS), and one `trim` at tt
+on the redrawn core took 169 s alone (`python3 -m meas.whole --extracted trim --corner tt`). Sharing the
+runs took 48 CPU-minutes off the whole run and left every figure of the sign-off as it was. At 89.4
+CPU-minutes a 2-core machine needs about 45 minutes, and the aim of about 180 CPU-minutes leaves about 90
+for the 4 MHz range's benches.
