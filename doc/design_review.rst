@@ -788,7 +788,11 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        the 0.12 V/µs fall at ss, -40 °C the clear comes at 0.906 V. Whole circuit falling from just
        above the release (``benches/review/power_floor.sp``, schematic): ss_cold clear at 0.914 V,
        worst period +2.03 %. **Missed** at tt: clear at 0.793 V, a period +4.92 % at 0.803 V. ff_hot
-       cleared at the start of its run, so it gave no period. Open (``review_power_ramp``).
+       cleared at the start of its run, so it gave no period; from 0.92 V it cleared at 0.782 V with
+       a worst period of +2.45 %. With the clear held off the clock leaves 3 % at 0.877, 0.826 and
+       0.748 V at ss_cold, tt and ff_hot, and at 0.78 V at tt the V-to-I loop still regulates, so a
+       regulation test would not guard it. Three attempts are in ``doc/failures.md``. Open
+       (``review_power_ramp``).
    * - R44
      - In a dip from 1.2 to 0.8 V at tt, CLK ran four periods 16.8 % slow with READY high.
      - serious

@@ -334,6 +334,32 @@ ss_cold, -40 C.
   leaves its band (about 0.81 V at tt, 0.887 V at ss_cold). A higher tap would put the release at
   ss, -40 C above 1.00 V. Not fixed. A guard that follows the clock's own limit, such as one on the
   V-to-I loop's regulation (FG against the amplifier's top rail), is the next thing to try.
+- **Where the clock leaves its band, and a regulation test.** The same fall at 0.12 V/us with VREF at a
+  quarter of VDD, run with PORB held high by a source so that the clear never comes
+  (`benches/review/power_floor.sp` with that source added, schematic), passes +3 % of the period held
+  at the corner's supply at 0.877 V at ss_cold, 0.826 V at tt and 0.748 V at ff_hot. The unchanged
+  bench from fixed starts (1.015, 0.92 and 0.92 V) cleared at 0.907, 0.793 and 0.782 V with worst
+  periods of +1.61, +4.55 and +2.45 %, so ss_cold and ff_hot keep about 30 mV and tt misses by
+  33 mV. Held at 0.78 V at tt (`benches/osc.sp` with VREF at a quarter of VDD and PORB held), the
+  V-to-I loop still regulates (SENSE 1.9 mV from VREFA, FG 0.29 V below VDD), while the periods are
+  3.3 % long: the clock leaves its band through delays and the smaller VREF, not through the loop, so
+  a test of FG against the amplifier's top rail would trip only below the point it must guard. Not
+  built.
+- **A faster guard, tried and not kept.** On the 0.12 V/us fall at tt, pbias lags its slow-fall value
+  by 10 mV, because the kit's model puts about 100 fF at each end of the 6.5 Mohm bias resistor, so
+  each copy loses about a quarter of its current and gy sits 10 mV low; the guard tap lags 3.5 mV.
+  About 150 fF from VDD to pbias and 40 fF from VDD to the guard tap moved the fast fall at tt from
+  0.794 to 0.809 V and the 10 us release at ss, -40 C from 1.043 to 1.027 V (VREF at a quarter of
+  VDD; `make por` whole with the change: every target as before except the same three 10 us
+  releases, now 1.004, 1.035 and 1.019 V, and 7 of 36 runs stopped at a first try against 2). A
+  third of the hysteresis current and a tap 1 % lower then gave 0.831 V at tt, but a 1.0015 V
+  release on a 100 us ramp at ss, -40 C with 17 mV of hysteresis there (block runs on shortened
+  stimuli). The guard's static release moves 0.12 V between ss, -40 C and tt, 27 C, which leaves no
+  room between the 1.00 V rise, 20 mV of hysteresis, the remaining lag of about 30 mV and the
+  0.826 V at which the clock leaves its band at tt; nor is the guard pair's mismatch (0.5 and 1 um by
+  0.5 um NMOS) in `make por`. The change was not kept. What remains is a guard whose threshold moves
+  less with process and temperature than a VSG over a tap (a reference of its own), or a clock that
+  holds its band to a lower supply. Not fixed; this is the third recorded attempt.
 - **Release on the 10 us ramp above 1.00 V.** With VREF present the release on the 10 us ramp comes
   at 1.046 V at ss, -40 C, 1.028 V at ss, 125 C, 1.010 V at fs, -40 C and 1.001 V at fs, 125 C
   (`make por`). At ss, -40 C the guard lags by about 0.5 us on either slope, so the 10 us release sits
