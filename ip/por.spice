@@ -5,21 +5,27 @@ xenbn enb ENI VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 xenbp enb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * divider, 4.6 Mohm of rhigh in 2.96 kohm/um, 260 nA at 1.2 V
-* The sense tap sits at 0.309 VDD, so the supply is good above 0.972 V. While
-* the supply comparator reads good the top piece is shorted, the tap sits at
-* 0.316 VDD and the supply falls back at 0.948 V. The guard tap sits at 0.549
-* VDD, 0.562 VDD with the top piece shorted, and the present tap at 0.152
-* VDD. Every test keeps its own hysteresis, so no loop closes through the
-* clear.
+* The sense tap sits at 0.306 VDD, so the supply is good above 0.982 V.
+* While the supply comparator reads good the top piece is shorted, the tap
+* sits at 0.313 VDD and the supply falls back at 0.958 V. On a fall of
+* 0.108 V/us at ss, -40 C the clock passes +3 % near 0.93 V with VREF
+* present, and with the tap at 0.309 VDD the comparator's lag put the clear
+* at 0.926 V, so both thresholds are now 1 % higher. The guard tap sits at
+* 0.549 VDD, 0.562 VDD with the top piece shorted, and the present tap at
+* 0.152 VDD. Every test keeps its own hysteresis, so no loop closes through
+* the clear.
 xhyst hyst supbad VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrhyst VDD hyst VSS rhigh w=0.5u l=38u b=0
 xrtop hyst guard VSS rhigh w=0.5u l=668u b=0
-xrguard guard sense VSS rhigh w=0.5u l=375u b=0
-xrmid sense present VSS rhigh w=0.5u l=245u b=0
+xrguard guard sense VSS rhigh w=0.5u l=380u b=0
+xrmid sense present VSS rhigh w=0.5u l=240u b=0
 xrbot present bottom VSS rhigh w=0.5u l=238u b=0
 * About 25 fF from VDD to the sense tap matches the divider's own time
 * constant, so the tap follows a 10 us ramp within a few mV.
 xcsense VDD sense cap_cmim w=4u l=4u
+* About 40 fF from VDD to the guard tap does the same for the guard, which
+* lagged its slow fall by 3.5 mV on a 0.12 V/us fall at tt.
+xcguard VDD guard cap_cmim w=5u l=5u
 * The switch is at the bottom so that the disabled divider rests at VDD. On
 * enable the present tap, next to the switch, falls first and the sense tap
 * comes down from above, so the release does not wait for the divider's own
@@ -34,6 +40,13 @@ xdivsw bottom ENI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xbiassw vsw enb VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbiasp pbias pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xrbias pbias VSS VSS rhigh w=0.5u l=2200u b=0
+* The bias resistor carries about 100 fF at each end in the kit's model, so
+* on a 0.12 V/us fall pbias lagged 10 mV, every copy lost about a quarter of
+* its current and the guard cleared 55 mV below its slow fall at tt. About
+* 150 fF from VDD takes pbias along with the supply. It hangs from VDD, not
+* vsw, so that enable still starts with pbias at VSS and the diode's large
+* first current (from vsw it stretched the settling to 650 ns at ss, -40 C).
+xcbias VDD pbias cap_cmim w=10u l=10u
 
 * NMOS bias for the guard, Ib/4 from a quarter copy into two units in
 * series, so that every NMOS unit below carries Ib/2 and the bias costs

@@ -42,6 +42,25 @@ xgatep1 kickn NOCUR VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=
 xgatep2 gatetop unused VDD VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xgatep3 kickn REFOK gatetop VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
+* reference off while VREF is absent: once the first kick has passed
+* (used), no current flows (NOCUR) and the power-on clear does not report
+* VREF (REFOK low), PB is held at VDD, so that no copy of PB carries current.
+* Without it the follower leaked about 3 uA at ff_hot with FG near FORCE,
+* its own current biased the amplifier's source device through PB and held
+* FG there, and every copy of PB drew about ten times that (33.7 uA in
+* all). When REFOK rises the hold lets go and the kick, which REFOK allows,
+* starts the loop. A 0.5 um switch leaks little into PB at 125 C while off,
+* and at ff_hot it holds PB 20 mV below VDD against the follower's leak.
+xrefokbn refokb REFOK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrefokbp refokb REFOK VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xholdn1 holdn used holdm1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xholdn2 holdm1 NOCUR holdm2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xholdn3 holdm2 refokb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xholdp1 holdn used VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xholdp2 holdn NOCUR VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xholdp3 holdn refokb VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xholdpb PB holdn VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * kick into FG, if 31 per device. Once released, k1 is pulled to VSS, so the
 * device next to FG has FG as its source and its gate 0.7 V above it, and the
 * upper device leaks into VSS instead of FG. This keeps FG clean at 125 C.

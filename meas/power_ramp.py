@@ -418,7 +418,10 @@ def floor_runs(results, corner, vdd):
     """Falling whole-circuit runs from just above the release of the 1 ms model ramp.
 
     One with VREF present and one at a quarter of VDD, each held against the
-    corner's held run, which a missing or failed run leaves undefined.
+    corner's held run, which a missing or failed run leaves undefined. A start
+    above the corner's supply (READY rising at the top of the 10 us ramp at
+    ss_cold) is held to that supply: from 1.10 V at ss_cold with VREF at a
+    quarter of VDD the run stopped at its first time point at every try.
     """
     held = [result["figures"].get("settled_ns", math.nan) for result in results
             if result["run"].corner == corner and result["run"].engine == "held"]
@@ -426,6 +429,8 @@ def floor_runs(results, corner, vdd):
     runs = []
     for case in (PRESENT, QUARTER):
         start = floor_start(results, corner, case)
+        if start > vdd:
+            start = vdd
         run = Run(corner, "floor", "fall", 0.0, case, reference=reference)
         run.params.update(floor_shape(start, vdd, case))
         runs.append(run)

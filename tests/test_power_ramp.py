@@ -235,3 +235,15 @@ def test_floor_starts_from_the_1ms_model_ramp_or_the_whole_circuit():
     assert power_ramp.floor_start(both[:1], "tt", power_ramp.QUARTER) == pytest.approx(0.97)
     assert math.isnan(power_ramp.floor_start(both, "tt", power_ramp.PRESENT))
     assert math.isnan(power_ramp.floor_start(both, "ss_cold", power_ramp.QUARTER))
+
+
+def test_floor_starts_no_higher_than_the_corners_supply():
+    held = {"run": power_ramp.Run("ss_cold", "held", "static", 0.0, power_ramp.PRESENT),
+            "figures": {"settled_ns": 71.4}}
+    rises = [{"run": power_ramp.Run("ss_cold", "whole", "up", 10e-6, case), "figures": {"ready_rise_v": rise}}
+             for case, rise in ((power_ramp.PRESENT, 1.08), (power_ramp.QUARTER, 0.95))]
+    present, quarter = power_ramp.floor_runs([held] + rises, "ss_cold", 1.08)
+    assert present.params["start"] == pytest.approx(1.08)
+    assert quarter.params["start"] == pytest.approx(0.97)
+    nothing, _ = power_ramp.floor_runs([held], "ss_cold", 1.08)
+    assert math.isnan(nothing.params["start"])

@@ -97,7 +97,7 @@ benches are in `doc/design_review.rst`, those of the power-on clear there and in
 | EN | input | high to run. Low gives zero current, CLK low and READY low. A falling EN takes effect at the next CLK fall |
 | VREF | input | 0.3 V reference, filtered on the IP. The testbenches drive it from 10 kΩ |
 | T5 to T0 | input | trim code, static |
-| CLK | output | full-swing clock into 50 fF and one kit cell input. It starts once the power-on clear releases (supply above about 0.97 to 0.99 V on a slow ramp, with VREF present) and stops while the clear is asserted |
+| CLK | output | full-swing clock into 50 fF and one kit cell input. It starts once the power-on clear releases (supply above about 0.98 to 0.99 V on a slow ramp, with VREF present) and stops while the clear is asserted |
 | READY | output | rises on the 16th CLK cycle after EN. Cleared while EN is low, while no current flows, and while the power-on clear is asserted |
 
 ## Blocks
@@ -112,7 +112,7 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 |---|---|---|
 | V-to-I | `ip/vtoi_amp.spice` | two-stage Miller op-amp, PMOS inputs in their own well, NMOS follower in weak inversion |
 | string | `ip/rstring.spice` | rppd with an rhigh share, Kelvin sensed; R0 9.84 kΩ at typical, and one trim unit for each group of 8 codes at 0.95 % of R at the group's first tap (steps of 0.89 to 0.95 %, R(63)/R0 1.78); every piece at -112 ppm/K |
-| start-up | `ip/startup.spice` | kicks the follower gate once after EN, and again only while REFOK reports VREF present; raises the no-current flag while no current flows |
+| start-up | `ip/startup.spice` | kicks the follower gate once after EN, and again only while REFOK reports VREF present; raises the no-current flag while no current flows; after the first kick, while no current flows and REFOK is low, holds PB at VDD so that no copy of PB draws current |
 | mirror | `ip/mirror.spice`, `ip/mirror_side.spice`, `ip/mirror_bias.spice` | symmetric regulated cascode, reference and two outputs, each with a common-gate gain device folded onto the cascode gate; a replica at 2.7 times the mirror device's current density sets the gain devices' gate (VBG) |
 | capacitor | `ip/tcap.spice` | 2 pF cap_cmim, NMOS steering pair into the ramp or a dump node, reset switch, 9 fF supply compensation from the reset line |
 | comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
