@@ -37,7 +37,7 @@ The core (mirror, steering and reset switches, both capacitors and both comparat
 locked row of `signoff/agrin_tick.toml` simulates its extracted netlist (capacitance only), with the
 rest of the IP as schematic (sg13_lv transistors, the kit's resistors and capacitors, junction areas
 and estimated wire loads, and the routed netlist of the logic as kit cells). The column "now" comes from
-`.ci/run` on a clean clone at commit 053e935, which ended SIGNOFF PASS on `signoff/core.toml` and
+`.ci/run` on a clean clone at commit 653d0c9, which ended SIGNOFF PASS on `signoff/core.toml` and
 SIGNOFF OPEN on `signoff/agrin_tick.toml`, open only on the rows of the 4 MHz range, which is not built
 yet. Its `signoff run signoff/agrin_tick.toml` covers the three corners (tt: 1.2 V, 27 °C; ss_cold: ss
 with res and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and cap bcs, 1.32 V, 125 °C), the points each
@@ -45,23 +45,23 @@ row names, and 16 fixed mismatch seeds at tt. The column "before" is the clean-c
 120ade6, before the repairs of the mirror, the string, the comparator and the power-on clear and before
 the core was redrawn.
 
-| row | limit | before (120ade6) | now (053e935) | status |
+| row | limit | before (120ade6) | now (653d0c9) | status |
 |---|---|---|---|---|
 | function_typ: frequency at code 28, tt | 15.2 to 16.8 MHz | 16.11 MHz | 16.46 MHz | met |
 | function: frequency at code 28, each corner | 12 to 21 MHz | 13.31 to 19.81 MHz | 13.66 (ss_cold) to 20.05 MHz (ff_hot) | met |
 | freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 15.974 MHz at code 29 | 16.034 MHz at code 31 (+0.21 %) | met |
-| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.49 to +0.38 % | -0.53 to +0.39 % | met |
-| freq_range_1pct (stretch) | ±1 % | -0.49 to +0.38 % | -0.53 to +0.39 % | met |
-| pushing at -40 and 125 °C | ±2 %/V | +0.01 to +1.61 %/V | -0.24 to +1.08 %/V | met |
+| freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.49 to +0.38 % | -0.53 to +0.38 % | met |
+| freq_range_1pct (stretch) | ±1 % | -0.49 to +0.38 % | -0.53 to +0.38 % | met |
+| pushing at -40 and 125 °C | ±2 %/V | +0.01 to +1.61 %/V | -0.59 to +1.09 %/V | met |
 | duty | 45 to 55 % | 49.64 to 49.77 % | 49.62 to 49.76 % | met |
-| duty_mismatch, 16 seeds | 45 to 55 % | 47.86 to 50.87 % | 49.07 to 50.45 % | met |
-| startup: first full-swing edge after EN | at most 1000 ns | 167 to 278 ns | 144 to 274 ns | met |
+| duty_mismatch, 16 seeds | 45 to 55 % | 47.86 to 50.87 % | 49.16 to 50.32 % | met |
+| startup: first full-swing edge after EN | at most 1000 ns | 167 to 278 ns | 151 to 257 ns | met |
 | pm_vtoi, the whole core as the load | at least 55° | 82.0 to 91.1° | 72.5 to 85.2° | met |
 | pm_rcasc, worst of output A, the reference side and PB | at least 55° | 77.3 to 83.6° (PB not opened) | 70.0 to 78.6° | met |
 | vsd_ratio, smallest VSD/VDS(sat) of the mirror devices, -40 and 125 °C (project row) | at least 1.3 | | 1.573 to 1.587 | met |
 | vsd_ratio_max, largest VSD/VDS(sat) (project row) | at most 2.5 | | 1.683 to 1.749 | met |
-| idd at tt | at most 400 µA | 198.7 µA | 226.3 µA | met |
-| model: Verilog-A model against the whole circuit at code 28, each corner | ±1 % | -0.030 to -0.016 % | -0.090 to -0.025 % | met |
+| idd at tt | at most 400 µA | 198.7 µA | 226.4 µA | met |
+| model: Verilog-A model against the whole circuit at code 28, each corner | ±1 % | -0.030 to -0.016 % | -0.090 to -0.020 % | met |
 | logic_bench: misses of the logic bench around the model | 0 | 0 in 112 checks | 0 | met |
 | logic_reset: unknown outputs after reset, RTL and routed netlist | 0 | 0 | 0 | met |
 | slack_setup, slack_hold: routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | 22.13 ns, 0.125 ns | 22.13 ns, 0.125 ns | met |
@@ -78,16 +78,18 @@ the core was redrawn.
 ff_hot on the extracted core, and the frequency runs of one build are shared between the benches and
 points that make the same run, so the search runs once a corner. `make trim-check EXTRACTED=1` shows that
 it picks the code of a search of full runs at each corner, and `make mc-trim EXTRACTED=1` that every one
-of 16 seeds at ss_cold and at ff_hot trims with at least 7 codes to spare. In the run at 053e935 none of
+of 16 seeds at ss_cold and at ff_hot trims with at least 7 codes to spare. In the run at 653d0c9 none of
 the 186 whole-circuit run folders held a repeat after "timestep too small" (the count is printed at the
-end of the sign-off), and `.ci/run` took 13 min 7 s and 89.4 CPU-minutes on 8 cores; the run at 35b7cc5,
-before the frequency runs were shared, gave the same figures in 20 min 7 s and 137.6 CPU-minutes
-(`doc/ci_time.md`). Pushing is positive at -40 °C and slightly negative at 125 °C at tt and ff_hot: the
-comparator and latch delays fall as the supply rises, and the 9 fF compensation in `tcap` takes most of
-that back. The jitter estimate is dominated by the charging current's noise and the comparator's input
-noise. The error budget (`doc/budget.md`) and the datasheet (`doc/datasheet.md`) were generated from the
-run at be2d9e7 and have not been regenerated for the repaired circuit. The figures of the design-review
-benches are in `doc/design_review.rst`, those of the power-on clear there and in `doc/failures.md`.
+end of the sign-off), and `.ci/run` took 13 min 59 s and 95.0 CPU-minutes on 8 cores; the run at 35b7cc5,
+before the frequency runs were shared, took 20 min 7 s and 137.6 CPU-minutes (`doc/ci_time.md`). The
+pushing figure at ff_hot, 125 °C moved from -0.24 to -0.59 %/V between the runs at 053e935 and 653d0c9
+through the settling that a two-period run keeps (`doc/failures.md`). Pushing is positive at -40 °C and
+negative at 125 °C at tt and ff_hot: the comparator and latch delays fall as the supply rises, and the 9
+fF compensation in `tcap` takes most of that back. The jitter estimate is dominated by the charging
+current's noise and the comparator's input noise. The error budget (`doc/budget.md`) and the datasheet
+(`doc/datasheet.md`) were generated from the run at be2d9e7 and have not been regenerated for the
+repaired circuit. The figures of the design-review benches are in `doc/design_review.rst`, those of the
+power-on clear there and in `doc/failures.md`.
 
 ## Ports
 

@@ -159,12 +159,13 @@ includes, with a lock that parallel points wait on), so the search runs once a c
 |---|---|---|---|
 | commit 35b7cc5, the repaired circuit and the cheaper runs | 20 min 7 s | 137.6 | 0 of 186 |
 | commit 053e935, frequency runs shared within a build | 13 min 7 s | 89.4 | 0 of 186 |
+| commit 653d0c9, the power-on clear's caps and thresholds and the start-up hold | 13 min 59 s | 95.0 | 0 of 186 |
 
-Both ran on 8 cores with an empty HOME and ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on
-`signoff/agrin_tick.toml`, open only on the rows of the 4 MHz range, with the same sign-off table. The
-figures are those `.ci/run` printed at its end. The repaired circuit costs more a run than the one that
-was timed above: the new mirror adds 18 devices to the core (95 against 77 in LVS), and one `trim` at tt
-on the redrawn core took 169 s alone (`python3 -m meas.whole --extracted trim --corner tt`). Sharing the
-runs took 48 CPU-minutes off the whole run and left every figure of the sign-off as it was. At 89.4
-CPU-minutes a 2-core machine needs about 45 minutes, and the aim of about 180 CPU-minutes leaves about 90
-for the 4 MHz range's benches.
+All three ran on 8 cores with an empty HOME and ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF
+OPEN on `signoff/agrin_tick.toml`, open only on the rows of the 4 MHz range; the first two gave the same
+sign-off table. The figures are those `.ci/run` printed at its end. The repaired circuit costs more a run
+than the one that was timed above: the new mirror adds 18 devices to the core (95 against 77 in LVS), and
+one `trim` at tt on the redrawn core took 169 s alone (`python3 -m meas.whole --extracted trim --corner
+tt`). Sharing the runs took 48 CPU-minutes off the whole run and left every figure of the sign-off as it
+was. At 89.4 to 95.0 CPU-minutes a 2-core machine needs about 45 to 48 minutes, and the aim of about 180
+CPU-minutes leaves about 85 for the 4 MHz range's benches.

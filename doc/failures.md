@@ -639,6 +639,19 @@ ss_cold, -40 C.
   295, `range` 926 against 1436 for its six points, `push` 378 against 760, `model` 67 against 109 and
   `startup` 43 against 50.
 
+- **Two-period runs keep some of their settling.** After the power-on clear's caps and the start-up
+  hold (commit 653d0c9) the sign-off's `pushing` at ff_hot, 125 °C moved from -0.24 to -0.59 %/V
+  (clean-clone CI runs at 053e935 and 653d0c9), because code 53 at 1.08 V read 16.0476 and then
+  16.0602 MHz. Run on for six periods at that point (`benches/osc.sp`, extracted core, `edges=7`),
+  the periods after the first were 62.377, 62.252, 62.244, 62.244, 62.250 and 62.247 ns before the
+  change and 62.287, 62.244, 62.248, 62.252, 62.250 and 62.251 ns after it: the first measured
+  period still carries up to 0.2 % of settling, which enters a pushing figure over 0.24 V at up to
+  0.8 %/V. The slow part is likely the comparators' filtered reference VREFC, whose RC of about 80 ns
+  takes the kickback's average over several periods; this was not isolated. Measuring after two
+  settling periods would cost about a quarter more CPU on every frequency run and take `.ci/run`
+  above its 110 CPU-minutes. Not fixed; the worst pushing, +1.09 %/V at ss_cold, -40 °C, leaves
+  0.9 %/V to the limit.
+
 - **Mismatch bench passed singular matrices.** Every operating point and every threshold sweep of
   `make mismatch` started from the deck's few nodesets and needed gmin stepping (1192 times in the run
   at tt), which warned of a singular matrix at the mirror's cascode gate four times on the way, and
