@@ -398,8 +398,14 @@ ss_cold, -40 C.
   hour on two cores allows. Dips and falls therefore run the model's clock 100 times slower. With the
   model, the 1 ms ramp at ss_cold with VREF present stopped at four tries in a row, at 0.561 ms (0.606 V)
   and at 0.900 ms (the release), so the model runs are not yet usable at ss_cold. `make power-ramp
-  WHOLE_ONLY=1` runs the whole-circuit part alone. Not fixed. Neither the cost nor the stops with the
-  model were taken up with the present guard, and `make power-ramp` has not been run with it.
+  WHOLE_ONLY=1` runs the whole-circuit part alone. Not fixed. With the circuit of commit 653d0c9
+  (`python3 -m meas.power_ramp --corner tt --corner ss_cold --jobs 8`, stopped after 35 minutes), the
+  1 ms ramps with the model ran at tt with VREF present at the third try (READY at 0.983 V, worst
+  period +0.19 %) and at ss_cold with VREF at a quarter of VDD at the first (0.994 V, +1.34 %); at
+  ss_cold with VREF present all five tries stopped, at 0.776 to 0.920 ms ("trouble with node" vref, nocur or
+  en, 2.5e-19 s steps), the last at the release. The run of tt with VREF at a quarter of VDD had
+  taken 31 CPU-minutes without ending when the target was stopped, so the rest of the list did not
+  run.
 
 - **Released by the detector with VREF following the supply.** With VREF at a quarter of VDD the sense
   tap (0.326 VDD) is always above VREF and VREF always above the present tap, so both comparators
