@@ -402,8 +402,8 @@ ss_cold, -40 C.
   (`python3 -m meas.power_ramp --corner tt --corner ss_cold --jobs 8`, stopped after 35 minutes), the
   1 ms ramps with the model ran at tt with VREF present at the third try (READY at 0.983 V, worst
   period +0.19 %) and at ss_cold with VREF at a quarter of VDD at the first (0.994 V, +1.34 %); at
-  ss_cold with VREF present all five tries stopped, at 0.776 to 0.920 ms ("trouble with node" vref, nocur or
-  en, 2.5e-19 s steps), the last at the release. The run of tt with VREF at a quarter of VDD had
+  ss_cold with VREF present all five tries stopped, at 0.776 to 0.920 ms ("trouble with node" vref,
+  nocur or en, 2.5e-19 s steps), the last at the release. The run of tt with VREF at a quarter of VDD had
   taken 31 CPU-minutes without ending when the target was stopped, so the rest of the list did not
   run.
 
