@@ -24,15 +24,15 @@ or the extracted core.
 - **Supply current without VREF at ff_hot.** With the single kick the flag holds still at every corner
   (`make startup-kick`: one kick, no late flip), and the block draws 0.149 uA at tt and 0.047 uA at
   ss_cold 1 us after the kick, but 29.5 uA at ff_hot, where the flag ends at 1.256 V of 1.32 V. With
-  every node saved (`benches/blocks/startup_novref.sp`, ff_hot) the cause is the follower: with VREFA
-  at 0 V the amplifier holds FG at 35 mV, 1 mV below FORCE, the 60 um follower leaks 3.1 uA at
-  125 C, that current biases the amplifier's source device and tail through PB, which keeps FG from
-  falling further, and every copy of PB draws its share, 33.7 uA in all from the bench's supply. Fix:
-  after the first kick, while no current flows and REFOK is low, a 1 by 0.5 um PMOS holds PB at VDD.
-  `make startup-kick`: one kick, no late flip, the flag at the full supply, and 0.467, 0.314 and
-  3.35 uA at tt, ss_cold and ff_hot (the follower's leak, now through the hold); kick and settling
-  as before. With VREF lost at 2 us and back at 4 us at tt (`make vref-loss`) the first CLK edge
-  comes 418 ns after the return (406 ns without the hold) and READY 1.41 us after it (1.34 us).
+  every node saved (`benches/blocks/startup_novref.sp`, ff_hot) the cause is the follower: with VREFA at
+  0 V the amplifier holds FG at 35 mV, 1 mV below FORCE, the 60 um follower leaks 3.1 uA at 125 C, that
+  current biases the amplifier's source device and tail through PB, which keeps FG from falling further,
+  and every copy of PB draws its share, 33.7 uA in all from the bench's supply. Fix: after the first
+  kick, while no current flows and REFOK is low, a 1 by 0.5 um PMOS holds PB at VDD. `make startup-kick`:
+  one kick, no late flip, the flag at the full supply, and 0.467, 0.314 and 3.35 uA at tt, ss_cold and
+  ff_hot (the follower's leak, now through the hold); kick and settling as before. With VREF lost at 2 us
+  and back at 4 us at tt (`make vref-loss`) the first CLK edge comes 418 ns after the return (406 ns
+  without the hold) and READY 1.41 us after it (1.34 us).
 - **V-to-I offset moved every charging current.** The 1 × 1 um first-stage mirror (3.9 mV sigma) and the
   10 × 1 um pair gave 1.35 % sigma of the untrimmed frequency at tt (`make mismatch`). Fix: a 4 × 4 um
   mirror and a 20 × 2 um pair, 0.37 %. `lg_vtoi` then gives 74.4 to 85.0 degrees and `startup` 159 to
@@ -343,43 +343,42 @@ ss_cold, -40 C.
   V-to-I loop's regulation (FG against the amplifier's top rail), is the next thing to try.
 - **Where the clock leaves its band, and a regulation test.** The same fall at 0.12 V/us with VREF at a
   quarter of VDD, run with PORB held high by a source so that the clear never comes
-  (`benches/review/power_floor.sp` with that source added, schematic), passes +3 % of the period held
-  at the corner's supply at 0.877 V at ss_cold, 0.826 V at tt and 0.748 V at ff_hot. The unchanged
-  bench from fixed starts (1.015, 0.92 and 0.92 V) cleared at 0.907, 0.793 and 0.782 V with worst
-  periods of +1.61, +4.55 and +2.45 %, so ss_cold and ff_hot keep about 30 mV and tt misses by
-  33 mV. Held at 0.78 V at tt (`benches/osc.sp` with VREF at a quarter of VDD and PORB held), the
-  V-to-I loop still regulates (SENSE 1.9 mV from VREFA, FG 0.29 V below VDD), while the periods are
-  3.3 % long: the clock leaves its band through delays and the smaller VREF, not through the loop, so
-  a test of FG against the amplifier's top rail would trip only below the point it must guard. Not
-  built.
-- **A faster guard and a higher supply threshold.** On the 0.12 V/us fall at tt, pbias lags its
-  slow-fall value by 10 mV, because the kit's model puts about 100 fF at each end of the 6.5 Mohm bias
-  resistor, so each copy loses about a quarter of its current and gy sits 10 mV low; the guard tap lags
-  3.5 mV. About 150 fF from VDD to pbias and 40 fF from VDD to the guard tap moved the fast fall at tt
-  from 0.794 to 0.809 V and the 10 us release at ss, -40 C from 1.043 to 1.027 V (VREF at a quarter of
-  VDD, block runs on shortened stimuli). The same cap from vsw instead of VDD stretched the settling
-  after EN to 650 ns at ss, -40 C, because pbias then starts at vsw. A third of the guard's hysteresis
-  current and a tap 1 % lower then gave 0.831 V at tt, but a 1.0015 V release on a 100 us ramp at
-  ss, -40 C with 17 mV of hysteresis there, so that part was not kept. The guard's static release
-  moves 0.12 V between ss, -40 C and tt, 27 C, which leaves no room between the 1.00 V rise, 20 mV of
-  hysteresis, the remaining lag of about 30 mV and the 0.826 V at which the clock leaves its band at
-  tt; the guard pair's mismatch (0.5 and 1 um by 0.5 um NMOS) is not in `make por` either. Kept: both
-  caps. This is the third recorded attempt on the tt fall with VREF at a quarter of VDD, which stays
-  missed.
-- **Supply-good fall below the clock's band at ss_cold.** With VREF present, the whole circuit falling
-  at 0.108 V/us from 1.10 V at ss_cold (`make power-ramp WHOLE_ONLY=1`, schematic, the circuit of
-  commit b9e6967 with the start-up hold of the first section) cleared at 0.926 V, and its last whole period was
-  +3.07 % at 0.930 V against 71.377 ns held at 1.08 V (+3.55 % as the target measures it); the same
-  deck on the circuit without the hold gave the same periods. The earlier record of +2.75 % (above)
-  came from a start at 1.015 V on an earlier circuit; the difference was not traced. Fix: the sense tap at 0.306 VDD (0.313 VDD with the top piece shorted), so
-  that both supply thresholds are 1 % higher, with the two caps above. `make por`: release on 1 ms
-  ramps 0.982 to 0.993 V with VREF present, fast fall at ss, -40 C 0.942 V. The same fall then cleared
-  near 0.94 V with a worst period of +1.80 % at 0.946 V (`benches/review/power_floor.sp`, schematic),
-  +0.66 % at tt and +0.27 % at ff_hot. With VREF at a quarter of VDD the worst periods were +1.77 %
-  at ss_cold (from 1.08 V), +1.85 % at ff_hot (from 0.909 V) and +3.65 % at 0.812 V at tt (from
-  1.062 V), where the tt fall stays missed. From 1.10 V at ss_cold with VREF at a quarter of VDD the
-  run stopped at its first time point at every try, on the circuit before these changes too; from
-  1.08 V it ran. `meas.power_ramp` now starts a fall no higher than the corner's supply.
+  (`benches/review/power_floor.sp` with that source added, schematic), passes +3 % of the period held at
+  the corner's supply at 0.877 V at ss_cold, 0.826 V at tt and 0.748 V at ff_hot. The unchanged bench
+  from fixed starts (1.015, 0.92 and 0.92 V) cleared at 0.907, 0.793 and 0.782 V with worst periods of
+  +1.61, +4.55 and +2.45 %, so ss_cold and ff_hot keep about 30 mV and tt misses by 33 mV. Held at 0.78 V
+  at tt (`benches/osc.sp` with VREF at a quarter of VDD and PORB held), the V-to-I loop still regulates
+  (SENSE 1.9 mV from VREFA, FG 0.29 V below VDD), while the periods are 3.3 % long: the clock leaves its
+  band through delays and the smaller VREF, not through the loop, so a test of FG against the amplifier's
+  top rail would trip only below the point it must guard. Not built.
+- **A faster guard and a higher supply threshold.** On the 0.12 V/us fall at tt, pbias lags its slow-fall
+  value by 10 mV, because the kit's model puts about 100 fF at each end of the 6.5 Mohm bias resistor, so
+  each copy loses about a quarter of its current and gy sits 10 mV low; the guard tap lags 3.5 mV. About
+  150 fF from VDD to pbias and 40 fF from VDD to the guard tap moved the fast fall at tt from 0.794 to
+  0.809 V and the 10 us release at ss, -40 C from 1.043 to 1.027 V (VREF at a quarter of VDD, block runs
+  on shortened stimuli). The same cap from vsw instead of VDD stretched the settling after EN to 650 ns
+  at ss, -40 C, because pbias then starts at vsw. A third of the guard's hysteresis current and a tap 1 %
+  lower then gave 0.831 V at tt, but a 1.0015 V release on a 100 us ramp at ss, -40 C with 17 mV of
+  hysteresis there, so that part was not kept. The guard's static release moves 0.12 V between ss, -40 C
+  and tt, 27 C, which leaves no room between the 1.00 V rise, 20 mV of hysteresis, the remaining lag of
+  about 30 mV and the 0.826 V at which the clock leaves its band at tt; the guard pair's mismatch (0.5
+  and 1 um by 0.5 um NMOS) is not in `make por` either. Kept: both caps. This is the third recorded
+  attempt on the tt fall with VREF at a quarter of VDD, which stays missed.
+- **Supply-good fall below the clock's band at ss_cold.** With VREF present, the whole circuit falling at
+  0.108 V/us from 1.10 V at ss_cold (`make power-ramp WHOLE_ONLY=1`, schematic, the circuit of commit
+  b9e6967 with the start-up hold of the first section) cleared at 0.926 V, and its last whole period was
+  +3.07 % at 0.930 V against 71.377 ns held at 1.08 V (+3.55 % as the target measures it); the same deck
+  on the circuit without the hold gave the same periods. The earlier record of +2.75 % (above) came from
+  a start at 1.015 V on an earlier circuit; the difference was not traced. Fix: the sense tap at 0.306
+  VDD (0.313 VDD with the top piece shorted), so that both supply thresholds are 1 % higher, with the two
+  caps above. `make por`: release on 1 ms ramps 0.982 to 0.993 V with VREF present, fast fall at ss, -40
+  C 0.942 V. The same fall then cleared near 0.94 V with a worst period of +1.80 % at 0.946 V
+  (`benches/review/power_floor.sp`, schematic), +0.66 % at tt and +0.27 % at ff_hot. With VREF at a
+  quarter of VDD the worst periods were +1.77 % at ss_cold (from 1.08 V), +1.85 % at ff_hot (from 0.909
+  V) and +3.65 % at 0.812 V at tt (from 1.062 V), where the tt fall stays missed. From 1.10 V at ss_cold
+  with VREF at a quarter of VDD the run stopped at its first time point at every try, on the circuit
+  before these changes too; from 1.08 V it ran. `meas.power_ramp` now starts a fall no higher than the
+  corner's supply.
 - **Release on the 10 us ramp above 1.00 V.** With VREF present the release on the 10 us ramp comes
   at 1.046 V at ss, -40 C, 1.028 V at ss, 125 C, 1.010 V at fs, -40 C and 1.001 V at fs, 125 C
   (`make por`). At ss, -40 C the guard lags by about 0.5 us on either slope, so the 10 us release sits
@@ -392,20 +391,19 @@ ss_cold, -40 C.
   ("trouble with node en"). Each ran at a later try. Both show the 2.5e-19 s step of the NaN stops
   above. Not fixed.
 - **Supply-ramp target too slow and not robust.** Every CLK period with transistors costs about 10 s of
-  CPU, in the whole circuit and with the model alike, because the steps cluster at the edges (510 steps
-  a period at tt with the model). A rising run needs about 20 periods (16 for READY), so the full list
-  of `make power-ramp` (23 runs a corner) comes to roughly 100 CPU-minutes a corner, not the 20 that an
-  hour on two cores allows. Dips and falls therefore run the model's clock 100 times slower. With the
-  model, the 1 ms ramp at ss_cold with VREF present stopped at four tries in a row, at 0.561 ms (0.606 V)
-  and at 0.900 ms (the release), so the model runs are not yet usable at ss_cold. `make power-ramp
-  WHOLE_ONLY=1` runs the whole-circuit part alone. Not fixed. With the circuit of commit 653d0c9
-  (`python3 -m meas.power_ramp --corner tt --corner ss_cold --jobs 8`, stopped after 35 minutes), the
-  1 ms ramps with the model ran at tt with VREF present at the third try (READY at 0.983 V, worst
-  period +0.19 %) and at ss_cold with VREF at a quarter of VDD at the first (0.994 V, +1.34 %); at
-  ss_cold with VREF present all five tries stopped, at 0.776 to 0.920 ms ("trouble with node" vref,
-  nocur or en, 2.5e-19 s steps), the last at the release. The run of tt with VREF at a quarter of VDD had
-  taken 31 CPU-minutes without ending when the target was stopped, so the rest of the list did not
-  run.
+  CPU, in the whole circuit and with the model alike, because the steps cluster at the edges (510 steps a
+  period at tt with the model). A rising run needs about 20 periods (16 for READY), so the full list of
+  `make power-ramp` (23 runs a corner) comes to roughly 100 CPU-minutes a corner, not the 20 that an hour
+  on two cores allows. Dips and falls therefore run the model's clock 100 times slower. With the model,
+  the 1 ms ramp at ss_cold with VREF present stopped at four tries in a row, at 0.561 ms (0.606 V) and at
+  0.900 ms (the release), so the model runs are not yet usable at ss_cold. `make power-ramp WHOLE_ONLY=1`
+  runs the whole-circuit part alone. Not fixed. With the circuit of commit 653d0c9 (`python3 -m
+  meas.power_ramp --corner tt --corner ss_cold --jobs 8`, stopped after 35 minutes), the 1 ms ramps with
+  the model ran at tt with VREF present at the third try (READY at 0.983 V, worst period +0.19 %) and at
+  ss_cold with VREF at a quarter of VDD at the first (0.994 V, +1.34 %); at ss_cold with VREF present all
+  five tries stopped, at 0.776 to 0.920 ms ("trouble with node" vref, nocur or en, 2.5e-19 s steps), the
+  last at the release. The run of tt with VREF at a quarter of VDD had taken 31 CPU-minutes without
+  ending when the target was stopped, so the rest of the list did not run.
 
 - **Released by the detector with VREF following the supply.** With VREF at a quarter of VDD the sense
   tap (0.326 VDD) is always above VREF and VREF always above the present tap, so both comparators
@@ -645,18 +643,17 @@ ss_cold, -40 C.
   295, `range` 926 against 1436 for its six points, `push` 378 against 760, `model` 67 against 109 and
   `startup` 43 against 50.
 
-- **Two-period runs keep some of their settling.** After the power-on clear's caps and the start-up
-  hold (commit 653d0c9) the sign-off's `pushing` at ff_hot, 125 °C moved from -0.24 to -0.59 %/V
-  (clean-clone CI runs at 053e935 and 653d0c9), because code 53 at 1.08 V read 16.0476 and then
-  16.0602 MHz. Run on for six periods at that point (`benches/osc.sp`, extracted core, `edges=7`),
-  the periods after the first were 62.377, 62.252, 62.244, 62.244, 62.250 and 62.247 ns before the
-  change and 62.287, 62.244, 62.248, 62.252, 62.250 and 62.251 ns after it: the first measured
-  period still carries up to 0.2 % of settling, which enters a pushing figure over 0.24 V at up to
-  0.8 %/V. The slow part is likely the comparators' filtered reference VREFC, whose RC of about 80 ns
-  takes the kickback's average over several periods; this was not isolated. Measuring after two
-  settling periods would cost about a quarter more CPU on every frequency run and take `.ci/run`
-  above its 110 CPU-minutes. Not fixed; the worst pushing, +1.09 %/V at ss_cold, -40 °C, leaves
-  0.9 %/V to the limit.
+- **Two-period runs keep some of their settling.** After the power-on clear's caps and the start-up hold
+  (commit 653d0c9) the sign-off's `pushing` at ff_hot, 125 °C moved from -0.24 to -0.59 %/V (clean-clone
+  CI runs at 053e935 and 653d0c9), because code 53 at 1.08 V read 16.0476 and then 16.0602 MHz. Run on
+  for six periods at that point (`benches/osc.sp`, extracted core, `edges=7`), the periods after the
+  first were 62.377, 62.252, 62.244, 62.244, 62.250 and 62.247 ns before the change and 62.287, 62.244,
+  62.248, 62.252, 62.250 and 62.251 ns after it: the first measured period still carries up to 0.2 % of
+  settling, which enters a pushing figure over 0.24 V at up to 0.8 %/V. The slow part is likely the
+  comparators' filtered reference VREFC, whose RC of about 80 ns takes the kickback's average over
+  several periods; this was not isolated. Measuring after two settling periods would cost about a quarter
+  more CPU on every frequency run and take `.ci/run` above its 110 CPU-minutes. Not fixed; the worst
+  pushing, +1.09 %/V at ss_cold, -40 °C, leaves 0.9 %/V to the limit.
 
 - **Mismatch bench passed singular matrices.** Every operating point and every threshold sweep of
   `make mismatch` started from the deck's few nodesets and needed gmin stepping (1192 times in the run
