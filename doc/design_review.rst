@@ -756,12 +756,12 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        VREF-present comparator and a supply guard that does not read VREF's value (a PMOS VSG against a
        tap at 0.549 VDD, each unit at half the bias current).
      - ``make por`` (schematic, 36 runs at ss and ff and sf and fs at -40 and 125 °C and tt, four VREF
-       cases), with the sense tap at 0.306 VDD and the guard's two caps: release on 1 ms ramps 0.982
-       to 0.993 V and on 10 ms ramps 0.982 to 0.992 V with VREF present, hysteresis 22.4 to 40.7 mV,
-       settled within 289 ns of EN, 0.870 µA at tt. With VREF at a quarter of VDD the clear is no
-       longer released by the detector. **Missed**: on the 10 µs ramp the release reaches 1.001 to
-       1.038 V at ss and fs, above the plan's 1.00 V, because the guard lags the ramp at ss, -40 °C
-       (1.046 V before the caps). ``make power-ramp`` has not run whole: its runs with the model stop
+       cases) at 653d0c9, with the sense tap at 0.306 VDD and the guard's two caps: release on 1 ms ramps
+       0.982 to 0.993 V and on 10 ms ramps 0.982 to 0.992 V with VREF present, hysteresis 22.4 to 40.7
+       mV, settled within 289 ns of EN, 0.870 µA at tt. With VREF at a quarter of VDD the clear is no
+       longer released by the detector. **Missed**: on the 10 µs ramp the release reaches 1.001 to 1.038
+       V at ss and fs, above the plan's 1.00 V, because the guard lags the ramp at ss, -40 °C (1.046 V
+       before the caps). ``make power-ramp`` has not run whole: its runs with the model stop
        (``por_release_stops``). Open in ``signoff/pending`` (``review_power_ramp``).
    * - R36
      - The main mirror's dummies stood in separate active areas, so only A's end fingers saw the active
@@ -786,28 +786,29 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
      - serious
      - The supply guard, as in R31.
      - ``make por`` with VREF at a quarter of VDD: on 1 ms ramps the release follows the guard, and on
-       the 0.12 V/µs fall at ss, -40 °C the clear comes at 0.906 V. Whole circuit falling from just
-       above the release (``benches/review/power_floor.sp``, schematic): ss_cold clear at 0.914 V,
-       worst period +2.03 %. **Missed** at tt: clear at 0.793 V, a period +4.92 % at 0.803 V. ff_hot
-       cleared at the start of its run, so it gave no period; from 0.92 V it cleared at 0.782 V with
-       a worst period of +2.45 %. With the clear held off the clock leaves 3 % at 0.877, 0.826 and
-       0.748 V at ss_cold, tt and ff_hot, and at 0.78 V at tt the V-to-I loop still regulates, so a
-       regulation test would not guard it. With the guard's caps and the higher supply threshold the
-       same falls (schematic) gave +1.77 % at ss_cold from 1.08 V, +1.85 % at ff_hot from 0.909 V and,
-       still **missed**, +3.65 % at 0.812 V at tt from 1.062 V. Three attempts are in
-       ``doc/failures.md``. Open (``review_power_ramp``).
+       the 0.12 V/µs fall at ss, -40 °C the clear comes at 0.906 V. Whole circuit falling from just above
+       the release (``benches/review/power_floor.sp``, schematic): ss_cold clear at 0.914 V, worst period
+       +2.03 %. **Missed** at tt: clear at 0.793 V, a period +4.92 % at 0.803 V. ff_hot cleared at the
+       start of its run, so it gave no period; from 0.92 V it cleared at 0.782 V with a worst period of
+       +2.45 % (schematic, circuit of da60161). With the clear held off the clock leaves 3 % at 0.877,
+       0.826 and 0.748 V at ss_cold, tt and ff_hot, and at 0.78 V at tt the V-to-I loop still regulates,
+       so a regulation test would not guard it (same circuit). With the guard's caps and the higher
+       supply threshold the same falls (schematic, 653d0c9) gave +1.77 % at ss_cold from 1.08 V, +1.85 %
+       at ff_hot from 0.909 V and, still **missed**, +3.65 % at 0.812 V at tt from 1.062 V. Three
+       attempts are in ``doc/failures.md``. Open (``review_power_ramp``).
    * - R44
      - In a dip from 1.2 to 0.8 V at tt, CLK ran four periods 16.8 % slow with READY high.
      - serious
      - The supply guard's fall, each unit at half the bias current, and a 0.12 V/µs fall in the
        power-on clear's bench at every ``make por`` point.
      - Whole circuit falling at 0.12 V/µs from just above the release with VREF present (schematic):
-       ss_cold clear at 0.926 V, worst period +2.75 %; tt 0.931 V, +0.87 %; ff_hot 0.939 V, +0.36 %.
-       Run again from 1.10 V at ss_cold (``make power-ramp WHOLE_ONLY=1``) the last period before the
-       clear read +3.07 % at 0.930 V, so both supply thresholds were raised 1 %: then +1.80 % at
-       ss_cold (from 1.10 V), +0.66 % at tt, +0.27 % at ff_hot (``benches/review/power_floor.sp``).
-       The dips of ``make power-ramp`` use the model and stop. Met on the falls with VREF present; the
-       case with VREF at a quarter of VDD is R42.
+       ss_cold clear at 0.926 V, worst period +2.75 %; tt 0.931 V, +0.87 %; ff_hot 0.939 V, +0.36 %. Run
+       again from 1.10 V at ss_cold (``make power-ramp WHOLE_ONLY=1``, schematic, circuit of b9e6967 with
+       the start-up hold) the last period before the clear read +3.07 % at 0.930 V, so both supply
+       thresholds were raised 1 %: then +1.80 % at ss_cold (from 1.10 V), +0.66 % at tt, +0.27 % at
+       ff_hot (``benches/review/power_floor.sp``, schematic, 653d0c9). The dips of ``make power-ramp``
+       use the model and stop. Met on the falls with VREF present; the case with VREF at a quarter of VDD
+       is R42.
    * - R45
      - With EN high and VREF absent the kick and the no-current flag hunted every 22 ns, 62.6 µA.
      - serious
@@ -817,8 +818,9 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        1.66, 3.94 and 0.97 ns of EN at tt, ss_cold and ff_hot, leakage into FG 0.285 nA at ff_hot. The
        block then drew 0.149 µA at tt and 0.047 µA at ss_cold but 33.7 µA at ff_hot, where the
        follower's leak at 125 °C biased PB. With PB held at VDD after the first kick while no current
-       flows and REFOK is low: one kick, no late flip, 0.467, 0.314 and 3.35 µA at tt, ss_cold and
-       ff_hot, and the whole circuit's start-up 155 to 257 ns (extracted core, three corners). Fixed.
+       flows and REFOK is low (``make startup-kick``, schematic, 653d0c9): one kick, no late flip, 0.467,
+       0.314 and 3.35 µA at tt, ss_cold and ff_hot; the whole circuit's start-up 151 to 257 ns in the CI
+       run at 653d0c9 (extracted core). Fixed.
    * - R46
      - Mismatch spread the untrimmed frequency by about 2.7 % σ at tt, so a part 2σ from nominal at
        ss_cold or ff_hot could not be trimmed.

@@ -49,8 +49,9 @@ xgatep3 kickn REFOK gatetop VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p
 * its own current biased the amplifier's source device through PB and held
 * FG there, and every copy of PB drew about ten times that (33.7 uA in
 * all). When REFOK rises the hold lets go and the kick, which REFOK allows,
-* starts the loop. A 0.5 um switch leaks little into PB at 125 C while off,
-* and at ff_hot it holds PB 20 mV below VDD against the follower's leak.
+* starts the loop. A 0.5 um switch leaks little into PB at 125 C while off
+* (the settled period at ff_hot, 125 C, 1.08 V, code 53 moved 0.006 %), and
+* at ff_hot it holds PB 20 mV below VDD against the follower's leak.
 xrefokbn refokb REFOK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrefokbp refokb REFOK VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xholdn1 holdn used holdm1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -41,7 +41,10 @@ SLOWEST_PERIOD = 1.0 / 13.3e6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 # frequency runs shared between the benches and points of one build, keyed
-# by the deck's text and the files that it reads
+# by the deck's text and the files that its own .include and .lib lines name.
+# The files those name in turn (the kit's model cards) and the OSDI models of
+# .spiceinit are not in the key, so after a change of the kit or of ngspice
+# the store goes with `make clean`.
 SHARED = ROOT / "build" / "shared_runs"
 STARTUP = ROOT / "benches" / "startup.sp"
 

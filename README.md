@@ -87,8 +87,9 @@ through the settling that a two-period run keeps (`doc/failures.md`). Pushing is
 negative at 125 °C at tt and ff_hot: the comparator and latch delays fall as the supply rises, and the 9
 fF compensation in `tcap` takes most of that back. The jitter estimate is dominated by the charging
 current's noise and the comparator's input noise. The error budget (`doc/budget.md`) and the datasheet
-(`doc/datasheet.md`) were generated from the run at be2d9e7 and have not been regenerated for the
-repaired circuit. The figures of the design-review benches are in `doc/design_review.rst`, those of the
+(`doc/datasheet.md`) were generated at commit 736ead0 with local changes, from the sign-off run of the CI
+at 120ade6, and have not been regenerated for the repaired circuit (`datasheet_regenerated` in
+`signoff/pending`). The figures of the design-review benches are in `doc/design_review.rst`, those of the
 power-on clear there and in `doc/failures.md`.
 
 ## Ports

@@ -28,11 +28,11 @@ or the extracted core.
   0 V the amplifier holds FG at 35 mV, 1 mV below FORCE, the 60 um follower leaks 3.1 uA at 125 C, that
   current biases the amplifier's source device and tail through PB, which keeps FG from falling further,
   and every copy of PB draws its share, 33.7 uA in all from the bench's supply. Fix: after the first
-  kick, while no current flows and REFOK is low, a 1 by 0.5 um PMOS holds PB at VDD. `make startup-kick`:
-  one kick, no late flip, the flag at the full supply, and 0.467, 0.314 and 3.35 uA at tt, ss_cold and
-  ff_hot (the follower's leak, now through the hold); kick and settling as before. With VREF lost at 2 us
-  and back at 4 us at tt (`make vref-loss`) the first CLK edge comes 418 ns after the return (406 ns
-  without the hold) and READY 1.41 us after it (1.34 us).
+  kick, while no current flows and REFOK is low, a 1 by 0.5 um PMOS holds PB at VDD. `make startup-kick`
+  at 653d0c9: one kick, no late flip, the flag at the full supply, and 0.467, 0.314 and 3.35 uA at tt,
+  ss_cold and ff_hot (the follower's leak, now through the hold); kick and settling as before. With VREF
+  lost at 2 us and back at 4 us at tt (`make vref-loss`) the first CLK edge comes 418 ns after the return
+  (406 ns without the hold) and READY 1.41 us after it (1.34 us).
 - **V-to-I offset moved every charging current.** The 1 × 1 um first-stage mirror (3.9 mV sigma) and the
   10 × 1 um pair gave 1.35 % sigma of the untrimmed frequency at tt (`make mismatch`). Fix: a 4 × 4 um
   mirror and a 20 × 2 um pair, 0.37 %. `lg_vtoi` then gives 74.4 to 85.0 degrees and `startup` 159 to
@@ -343,14 +343,14 @@ ss_cold, -40 C.
   V-to-I loop's regulation (FG against the amplifier's top rail), is the next thing to try.
 - **Where the clock leaves its band, and a regulation test.** The same fall at 0.12 V/us with VREF at a
   quarter of VDD, run with PORB held high by a source so that the clear never comes
-  (`benches/review/power_floor.sp` with that source added, schematic), passes +3 % of the period held at
-  the corner's supply at 0.877 V at ss_cold, 0.826 V at tt and 0.748 V at ff_hot. The unchanged bench
-  from fixed starts (1.015, 0.92 and 0.92 V) cleared at 0.907, 0.793 and 0.782 V with worst periods of
-  +1.61, +4.55 and +2.45 %, so ss_cold and ff_hot keep about 30 mV and tt misses by 33 mV. Held at 0.78 V
-  at tt (`benches/osc.sp` with VREF at a quarter of VDD and PORB held), the V-to-I loop still regulates
-  (SENSE 1.9 mV from VREFA, FG 0.29 V below VDD), while the periods are 3.3 % long: the clock leaves its
-  band through delays and the smaller VREF, not through the loop, so a test of FG against the amplifier's
-  top rail would trip only below the point it must guard. Not built.
+  (`benches/review/power_floor.sp` with that source added, schematic, circuit of da60161), passes +3 % of
+  the period held at the corner's supply at 0.877 V at ss_cold, 0.826 V at tt and 0.748 V at ff_hot. The
+  unchanged bench from fixed starts (1.015, 0.92 and 0.92 V) cleared at 0.907, 0.793 and 0.782 V with
+  worst periods of +1.61, +4.55 and +2.45 %, so ss_cold and ff_hot keep about 30 mV and tt misses by 33
+  mV. Held at 0.78 V at tt (`benches/osc.sp` with VREF at a quarter of VDD and PORB held), the V-to-I
+  loop still regulates (SENSE 1.9 mV from VREFA, FG 0.29 V below VDD), while the periods are 3.3 % long:
+  the clock leaves its band through delays and the smaller VREF, not through the loop, so a test of FG
+  against the amplifier's top rail would trip only below the point it must guard. Not built.
 - **A faster guard and a higher supply threshold.** On the 0.12 V/us fall at tt, pbias lags its slow-fall
   value by 10 mV, because the kit's model puts about 100 fF at each end of the 6.5 Mohm bias resistor, so
   each copy loses about a quarter of its current and gy sits 10 mV low; the guard tap lags 3.5 mV. About
@@ -371,10 +371,10 @@ ss_cold, -40 C.
   on the circuit without the hold gave the same periods. The earlier record of +2.75 % (above) came from
   a start at 1.015 V on an earlier circuit; the difference was not traced. Fix: the sense tap at 0.306
   VDD (0.313 VDD with the top piece shorted), so that both supply thresholds are 1 % higher, with the two
-  caps above. `make por`: release on 1 ms ramps 0.982 to 0.993 V with VREF present, fast fall at ss, -40
-  C 0.942 V. The same fall then cleared near 0.94 V with a worst period of +1.80 % at 0.946 V
-  (`benches/review/power_floor.sp`, schematic), +0.66 % at tt and +0.27 % at ff_hot. With VREF at a
-  quarter of VDD the worst periods were +1.77 % at ss_cold (from 1.08 V), +1.85 % at ff_hot (from 0.909
+  caps above (commit 653d0c9). `make por`: release on 1 ms ramps 0.982 to 0.993 V with VREF present, fast
+  fall at ss, -40 C 0.942 V. The same fall then cleared near 0.94 V with a worst period of +1.80 % at
+  0.946 V (`benches/review/power_floor.sp`, schematic), +0.66 % at tt and +0.27 % at ff_hot. With VREF at
+  a quarter of VDD the worst periods were +1.77 % at ss_cold (from 1.08 V), +1.85 % at ff_hot (from 0.909
   V) and +3.65 % at 0.812 V at tt (from 1.062 V), where the tt fall stays missed. From 1.10 V at ss_cold
   with VREF at a quarter of VDD the run stopped at its first time point at every try, on the circuit
   before these changes too; from 1.08 V it ran. `meas.power_ramp` now starts a fall no higher than the
