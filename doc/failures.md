@@ -385,11 +385,15 @@ ss_cold, -40 C.
   about 50 mV above the 1 ms one (0.993 V) and the fast fall about 70 mV below the slow one. Both
   targets (1.00 V on the rise, 0.89 V on the fall) can hold together only with a faster guard. Not
   fixed.
-- **Stops in `make por` after the guard change.** In the set of 36 runs with the present guard, sf,
-  -40 C with VREF present stopped once, at 33.7 us on the fall after the 10 us ramp ("trouble with
-  node eni"), and tt with VREF at 0 V stopped three times at 1.2365 ms, in the rise out of the dip
-  ("trouble with node en"). Each ran at a later try. Both show the 2.5e-19 s step of the NaN stops
-  above. Not fixed.
+- **Stops in `make por` after the guard change.** In the set of 36 runs with the present guard, sf, -40 C
+  with VREF present stopped once, at 33.7 us on the fall after the 10 us ramp ("trouble with node eni"),
+  and tt with VREF at 0 V stopped three times at 1.2365 ms, in the rise out of the dip ("trouble with
+  node en"). Each ran at a later try. Both show the 2.5e-19 s step of the NaN stops above. With the
+  guard's caps and the higher supply thresholds (commit 653d0c9), 5 of the 36 runs stopped at the first
+  try: ff, 125 C and fs, -40 C with VREF at a quarter of VDD, ss, -40 C with VREF at 0 V and at a quarter
+  of VDD, and tt with VREF present (at 5.2 us to 1.21 ms, "trouble with node" en, eni, vref or the enable
+  buffer's inner node), and each ran at its second try. With the caps alone 7 of 36 stopped. Since any
+  change of the step history moves these stops, the count does not single out the caps. Not fixed.
 - **Supply-ramp target too slow and not robust.** Every CLK period with transistors costs about 10 s of
   CPU, in the whole circuit and with the model alike, because the steps cluster at the edges (510 steps a
   period at tt with the model). A rising run needs about 20 periods (16 for READY), so the full list of
