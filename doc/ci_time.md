@@ -164,10 +164,10 @@ includes, with a lock that parallel points wait on), so the search runs once a c
 
 All four ran on 8 cores with an empty HOME and ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN
 on `signoff/agrin_tick.toml`, open only on the rows of the 4 MHz range; the first two gave the same
-sign-off table, and so did the last two. In the clone under /tmp, which has no ../shared beside it, the
-lock check had nothing to compare and read N/A. The figures are those `.ci/run` printed at its end. The
-repaired circuit costs more a run than the one that was timed above: the new mirror adds 18 devices to
-the core (95 against 77 in LVS), and one `trim` at tt on the redrawn core took 169 s alone (`python3 -m
-meas.whole --extracted trim --corner tt`). Sharing the runs took 48 CPU-minutes off the whole run and
-left every figure of the sign-off as it was. At 89.4 to 95.0 CPU-minutes a 2-core machine needs about 45
-to 48 minutes, and the aim of about 180 CPU-minutes leaves about 85 for the 4 MHz range's benches.
+sign-off table, and so did the last two. In the clone under /tmp, with no locked set beside it to compare
+against, the lock check read N/A. The figures are those `.ci/run` printed at its end. The repaired
+circuit costs more a run than the one that was timed above: the new mirror adds 18 devices to the core
+(95 against 77 in LVS), and one `trim` at tt on the redrawn core took 169 s alone (`python3 -m meas.whole
+--extracted trim --corner tt`). Sharing the runs took 48 CPU-minutes off the whole run and left every
+figure of the sign-off as it was. At 88.1 to 95.0 CPU-minutes a 2-core machine needs about 44 to 48
+minutes, and the aim of about 180 CPU-minutes leaves about 85 for the 4 MHz range's benches.
