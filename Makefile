@@ -226,16 +226,21 @@ duty-ends: rtl
 
 # each block's bench, the loop benches and the trimmed whole circuit at the
 # crossings of the corners (slow and cold at both supply ends, fast and hot at
-# 1.08 V, passives at bcs and wcs against typical transistors)
+# 1.08 V, passives at bcs and wcs against typical transistors, slow
+# transistors with bcs passives and fast ones with wcs passives, both at
+# 125 C and 1.08 V)
 CROSS := build/crossings
 CROSS_BENCHES := vtoi_dc rstring_tc startup_kick mirror_compliance ramp_start comp_delay latch_delay \
-	latch_powerup outbuf_edge lg_vtoi lg_rcasc osc
-CROSSINGS := ss_cold ss_cold-1v32 ff_hot-1v08 tt-res_cap_bcs tt-res_cap_wcs
+	latch_powerup outbuf_edge por_enable lg_vtoi lg_rcasc osc
+CROSSINGS := ss_cold ss_cold-1v32 ff_hot-1v08 tt-res_cap_bcs tt-res_cap_wcs ss-res_cap_bcs-125c-1v08 \
+	ff-res_cap_wcs-125c-1v08
 crossing_ss_cold := --corner ss_cold
 crossing_ss_cold-1v32 := --corner ss_cold --vdd 1.32
 crossing_ff_hot-1v08 := --corner ff_hot --vdd 1.08
 crossing_tt-res_cap_bcs := --corner tt --passives bcs
 crossing_tt-res_cap_wcs := --corner tt --passives wcs
+crossing_ss-res_cap_bcs-125c-1v08 := --corner ss_cold --passives bcs --temp 125
+crossing_ff-res_cap_wcs-125c-1v08 := --corner ff_hot --passives wcs --vdd 1.08
 cross_bench = $(firstword $(subst -, ,$(1)))
 cross_point = $(patsubst $(call cross_bench,$(1))-%,%,$(1))
 cross_deck = $(firstword $(wildcard benches/blocks/$(1).sp benches/$(1).sp))
@@ -253,7 +258,9 @@ $(CROSS)/%/figures.txt: rtl
 	  $(PYTHON) -m meas.whole $(VIEW_FLAG) trimmed $(crossing_$(call cross_point,$*)) --run $(@D), \
 	  $(if $(filter lg_rcasc,$(call cross_bench,$*)), \
 	    $(PYTHON) -m meas.loops $(VIEW_FLAG) $(crossing_$(call cross_point,$*)) --run $(@D), \
-	    $(PYTHON) -m meas.deck $(call cross_deck,$(call cross_bench,$*)) $(crossing_$(call cross_point,$*)) --run $(@D))) \
+	  $(if $(filter por_enable,$(call cross_bench,$*)), \
+	    $(PYTHON) -m meas.block por_enable $(crossing_$(call cross_point,$*)) --run $(@D), \
+	    $(PYTHON) -m meas.deck $(call cross_deck,$(call cross_bench,$*)) $(crossing_$(call cross_point,$*)) --run $(@D)))) \
 	  > $@.part
 	mv $@.part $@
 

@@ -65,6 +65,8 @@ class Setting:
     @classmethod
     def from_signoff(cls):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        if os.environ.get("SIGNOFF_PASSIVES"):
+            header = with_passives(header, os.environ["SIGNOFF_PASSIVES"])
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         if not re.search(r"(?im)^\s*\.subckt\s+sg13g2_inv_1\b", cells):
             cells = f".include {deck.STDCELLS}\n" + cells
@@ -131,6 +133,23 @@ class Setting:
         deck.spiceinit(folder)
         deck.tries(folder, self.deck_text(template, temp, vdd, params))
         return raw.read(folder / raw_name)
+
+
+def with_passives(header, passives):
+    """Signoff's header with its resistor and capacitor sections at another passive corner.
+
+    A row reaches a crossing of the corners (slow transistors with bcs
+    passives, say) by a passives entry in its points, which signoff passes
+    as SIGNOFF_PASSIVES and as a .param line that ngspice cannot read.
+    """
+    if passives not in deck.PASSIVES:
+        raise deck.DeckError(f"unknown passive corner '{passives}'; the passive corners are {', '.join(deck.PASSIVES)}")
+    for library in ("RES", "CAP"):
+        pattern = rf"(?im)^(\s*\.lib\s+\S*corner{library}\.lib\s+{library.lower()}_)(typ|bcs|wcs)(?=_mismatch\b|\s*$)"
+        header, count = re.subn(pattern, rf"\g<1>{passives}", header)
+        if count != 1:
+            raise deck.DeckError(f"the header holds {count} corner{library}.lib sections, 1 expected")
+    return re.sub(r"(?im)^\s*\.param\s+passives\s*=.*\n?", "", header)
 
 
 def run_key(text):

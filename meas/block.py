@@ -1,0 +1,74 @@
+"""Block benches judged from their raw file: the power-on clear's release after EN.
+
+    python3 -m meas.block por_enable [--corner C] [--temp T] [--vdd V] [--seed N] [--process P]
+        [--passives R] [--run DIR]
+
+Under signoff the corner, the point and the run folder come from the
+SIGNOFF_* variables, and the models and cells from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, as in meas.whole. Only figures are printed on stdout.
+"""
+
+import argparse
+import os
+import sys
+
+from meas import deck, raw, wave, whole
+
+ROOT = deck.ROOT
+POR_ENABLE = ROOT / "benches" / "blocks" / "por_enable.sp"
+
+
+def release(table, vdd):
+    """Time from EN's rise to the release of the clear that holds to the end of the run, or nan.
+
+    The clear counts as released where PORB rises through half the supply
+    and stays above it to the end; releases counts every rise after EN, so
+    a release that does not hold shows as more than one.
+    """
+    time = raw.trace(table, "time")
+    enable = wave.crossings(time, raw.trace(table, "v(en)"), 0.5 * vdd, +1)
+    if len(enable) == 0:
+        raise wave.WaveError("EN never rises")
+    porb = raw.trace(table, "v(porb)")
+    rises = wave.crossings(time, porb, 0.5 * vdd, +1)
+    rises = rises[rises > enable[0]]
+    if len(rises) == 0 or porb[-1] < 0.5 * vdd:
+        print("por_enable: the clear is not released to the end of the run", file=sys.stderr)
+        return {"t_release_ns": float("nan"), "releases": float(len(rises))}
+    return {"t_release_ns": (rises[-1] - enable[0]) * 1e9, "releases": float(len(rises))}
+
+
+def por_enable(setting):
+    table = setting.simulate(POR_ENABLE, setting.run_dir / "por_enable", setting.temp, setting.vdd, {},
+                             "por_enable.raw")
+    return release(table, setting.vdd)
+
+
+BENCHES = {"por_enable": por_enable}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    deck.point_arguments(parser, "build/run/BENCH-CORNER")
+    parser.add_argument("--seed", type=int)
+    args = parser.parse_args(argv)
+    if args.extracted:
+        deck.VIEW["name"] = "extracted"
+    try:
+        if "SIGNOFF_HEADER" in os.environ:
+            setting = whole.Setting.from_signoff()
+        else:
+            run_dir = args.run or ROOT / "build" / "run" / f"{args.bench}-{args.corner}"
+            setting = whole.Setting.local(args.corner, args.temp, args.vdd, args.seed, run_dir,
+                                          args.process, args.passives)
+        figures = BENCHES[args.bench](setting)
+    except (deck.DeckError, raw.RawError, wave.WaveError, OSError) as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    deck.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
