@@ -11,34 +11,42 @@ xenbp enb ENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * 0.108 V/us at ss, -40 C the clock passes +3 % near 0.93 V with VREF
 * present, and with the tap at 0.309 VDD the comparator's lag put the clear
 * at 0.926 V, so both thresholds are now 1 % higher. The guard tap sits at
-* 0.549 VDD, 0.562 VDD with the top piece shorted, and the present tap at
+* 0.515 VDD, 0.528 VDD with the top piece shorted, and the present tap at
 * 0.152 VDD. Every test keeps its own hysteresis, so no loop closes through
 * the clear.
 xhyst hyst supbad VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrhyst VDD hyst VSS rhigh w=0.5u l=38u b=0
-xrtop hyst guard VSS rhigh w=0.5u l=668u b=0
-xrguard guard sense VSS rhigh w=0.5u l=380u b=0
+xrtop hyst guard VSS rhigh w=0.5u l=720u b=0
+xrguard guard sense VSS rhigh w=0.5u l=328u b=0
 xrmid sense present VSS rhigh w=0.5u l=240u b=0
 xrbot present bottom VSS rhigh w=0.5u l=238u b=0
 * About 25 fF from VDD to the sense tap matches the divider's own time
 * constant, so the tap follows a 10 us ramp within a few mV.
 xcsense VDD sense cap_cmim w=4u l=4u
-* About 40 fF from VDD to the guard tap does the same for the guard, which
-* lagged its slow fall by 3.5 mV on a 0.12 V/us fall at tt.
-xcguard VDD guard cap_cmim w=5u l=5u
+* About 180 fF from VDD to the guard tap, four times what would match the
+* divider's own time constant, makes the tap lead the supply on a ramp and
+* so takes up the guard pair's lag: the guard clears earlier on a fast fall
+* and releases earlier on a fast rise.
+xcguard VDD guard cap_cmim w=11u l=11u
 * The switch is at the bottom so that the disabled divider rests at VDD. On
 * enable the present tap, next to the switch, falls first and the sense tap
 * comes down from above, so the release does not wait for the divider's own
-* RC of about 70 ns. A top switch gave 357 ns at ss, -40 C.
+* RC of about 70 ns. A top switch gave 357 ns at ss, -40 C. About 340 fF
+* across the bottom piece takes the present tap down with the switch, so
+* that the VREF-present test does not wait for the guard tap's charge to
+* run down through it.
+xcpresent present bottom cap_cmim w=15u l=15u
 xdivsw bottom ENI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * self bias, Ib = (VDD - VSG)/6.5 Mohm, 108 nA at tt
 * The bias resistor hangs from the diode, so on enable it starts discharged
 * and the diode first carries several times Ib: every branch starts fast.
 * Every copy sources from the switched rail vsw, so nothing conducts while
-* ENI is low. Copies are short and narrow to keep pbias light.
+* ENI is low. The diode and the unit copies are 0.3 by 4 um, and fractions
+* of Ib are longer copies of that width, because the diode's threshold
+* mismatch reaches every copy in full, the guard's VSG among them.
 xbiassw vsw enb VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbiasp pbias pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbiasp pbias pbias vsw VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrbias pbias VSS VSS rhigh w=0.5u l=2200u b=0
 * The bias resistor carries about 100 fF at each end in the kit's model, so
 * on a 0.12 V/us fall pbias lagged 10 mV, every copy lost about a quarter of
@@ -51,7 +59,7 @@ xcbias VDD pbias cap_cmim w=10u l=10u
 * NMOS bias for the guard, Ib/4 from a quarter copy into two units in
 * series, so that every NMOS unit below carries Ib/2 and the bias costs
 * little of the 1 uA budget
-xnbiasp nbias pbias vsw VDD sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnbiasp nbias pbias vsw VDD sg13_lv_pmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnbiasn1 nbias nbias nbiasmid VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnbiasn2 nbiasmid nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -61,7 +69,7 @@ xnbiasn2 nbiasmid nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=
 * assert the clear. Once detlow is low, Ib/16 more into det lowers its
 * threshold by about 6 %, a hysteresis local to the inverter. One Ib rather
 * than two leaves the current to the guard.
-xdetp det pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdetp det pbias vsw VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrdet det detr VSS rhigh w=0.5u l=1400u b=0
 xrdet2 detr VSS VSS rhigh w=0.5u l=1400u b=0
 xdethyst dethyst detlow vsw VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -79,14 +87,14 @@ xdetip detlow det VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 * 0.85 V and ss, -40 C. The sense tap drives the output side, so a falling
 * supply raises sb and the gain device pulls supgood down with several times
 * the bias current; only the release waits for the Ib source.
-xsuptail1 stail pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsuptail2 stail pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsuptail1 stail pbias vsw VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsuptail2 stail pbias vsw VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsupa sa VREF stail stail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsupb sb sense stail stail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsuploada sa sa VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsuploadb sb sa VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsupgain supgood sb VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsupsource supgood pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsupsource supgood pbias vsw VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * disabled outputs go low: pulled high they would feed vsw back through the
 * second-stage source and bias the block with ENI low
 xsupoff sb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -99,41 +107,41 @@ xsupbadp supbad supgood VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 * oriented as the supply comparator. Tail Ib/2. Its release waits for the
 * present tap to come down from VDD after enable, so the second stage
 * carries Ib to keep the settling within 300 ns.
-xreftail rtail pbias vsw VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xreftail rtail pbias vsw VDD sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrefa ra present rtail rtail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrefb rb VREF rtail rtail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrefloada ra ra VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrefloadb rb ra VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrefgain refgood rb VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrefsource refgood pbias vsw VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrefsource refgood pbias vsw VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrefoff rb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrefon refgood enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * guard, gdbad high while the supply is below about 0.99 V rising at ss,
 * -40 C, whatever VREF's value. A PMOS diode from gy to VSS in its own well
-* carries Ib/4 at the density of the bias diode, so gy is a VSG, and an NMOS
-* pair holds it against the guard tap; their low threshold leaves room for
-* the PMOS mirror at 0.7 V. The gy side is twice as wide, which adds nUT ln 2
-* and about cancels the fall of the VSG with temperature. Eight times wider
-* lifted the guard at ss, 125 C to a release at 1.026 V, above the one at
-* -40 C, where it must be highest. With VREF at a quarter of VDD the guard
-* alone asserts the clear on a falling supply, so it must trip before the
-* clock leaves its band on a 0.12 V/us fall. At ss, -40 C the bias is then
-* near 60 nA and the pair needs about 0.5 us, so the tap sits for a release
-* just below 1.00 V and the hysteresis is small, and the fast fall still
-* clears above 0.89 V. Each NMOS unit carries Ib/2, the pair is short to keep
-* gdb light, and the gain device is wide and short, so that it outruns the
-* sink after a small swing of gdb. On enable the tap comes down from VDD and
-* gy from the copy's first, larger current, so the guard reads a good supply
-* from the start. Tail Ib, sink Ib/2.
-xgdcopy gy pbias vsw VDD sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xgddiode VSS VSS gy gy sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* carries Ib/4, so gy is a VSG, and an NMOS pair holds it against the guard
+* tap; their low threshold leaves room for the PMOS mirror at 0.7 V. Ib
+* follows the rhigh corner, so the diode runs at a quarter of the bias
+* diode's current density, near weak inversion, where its VSG moves least
+* with Ib. The gy side has 16 times the W/L of the tap side, an offset that
+* grows with temperature against the fall of that VSG. With VREF at a
+* quarter of VDD the guard alone asserts the clear on a falling supply, so
+* it must trip before the clock leaves its band on a 0.12 V/us fall, and the
+* tap sits for a release just below 1.00 V at ss, -40 C. The pair, its loads
+* and the diode are long, so that their mismatch moves the release little,
+* and long rather than wide, so that gda and gdb stay light. The gain device
+* is wide and short, so that it outruns the sink after a small swing of gdb.
+* On enable the tap comes down from VDD and gy from the copy's first, larger
+* current, so the guard reads a good supply from the start. Tail Ib, sink
+* Ib/2.
+xgdcopy gy pbias vsw VDD sg13_lv_pmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgddiode VSS VSS gy gy sg13_lv_pmos w=0.6u l=8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xgdtail1 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgdtail2 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgda gda guard gtail VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xgdb gdb gy gtail VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xgdloada gda gda vsw VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xgdloadb gdb gda vsw VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgda gda guard gtail VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgdb gdb gy gtail VSS sg13_lv_nmos w=6u l=1.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xgdloada gda gda vsw VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgdloadb gdb gda vsw VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xgdgain gdbad gdb vsw VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * while gdbad is high, about Ib/12 more out of gdb holds the guard at a low
 * supply, about 20 mV of hysteresis at ss, -40 C; the source of the switch

@@ -121,7 +121,7 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 | comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
 | latch | `ip/srlatch.spice` | reset-dominant latch, held reset while disabled or while the power-on clear is asserted, reset winning when both comparator outputs are active, one make-before-break driver pair a capacitor |
 | buffer | `ip/outbuf.spice` | two inverters |
-| power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good) and VREF against a lower tap (VREF present, also sent to the start-up block as REFOK), a supply guard that compares a PMOS VSG with a tap at 0.549 VDD and does not read VREF, and a self-biased detector that only asserts the clear; the release needs both comparators and the guard. A clamp holds READY low |
+| power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good) and VREF against a lower tap (VREF present, also sent to the start-up block as REFOK), a supply guard that compares a PMOS VSG with a tap at 0.515 VDD and does not read VREF, and a self-biased detector that only asserts the clear; the release needs both comparators and the guard. A clamp holds READY low |
 | control | `rtl/osc_ctrl.sv` | string decoders, the enable that waits for the CLK fall, two-flop synchroniser, READY counter |
 | levels | `ip/core.spice`, `ip/agrin_tick.spice` | the core (drawn, see Layout) and the whole IP |
 
@@ -294,7 +294,7 @@ mismatch), and the design-review benches (`make review`, or each of `mirror-comp
 `mirror-headroom`, `vsd`, `lg-rcasc`, `latch-delay`, `ramp-start`, `latch-powerup`, `en-low`, `power-ramp`, `vref-loss`,
 `duty-ends`, `en-fall`, `both-inputs`, `vref-impedance`), `make push-terms` (each term of the supply
 pushing), `make trim-check CORNER=C` (the trim search against full runs), `make crossings` (the blocks at
-the crossings of the corners) and `make por` for the power-on clear. A corner is one of tt, ss_cold and ff_hot, or its process name.
+the crossings of the corners, slow transistors with bcs passives and fast ones with wcs passives among them) and `make por` for the power-on clear. A corner is one of tt, ss_cold and ff_hot, or its process name.
 `python3 -m meas.deck DECK --corner tt --process sf --temp -40 --vdd 1.2` runs the skewed processes (sf
 and fs) with typical resistors and capacitors. `make layout` draws the core (`make gds`), measures it
 with the own rule script (`make rules`), runs `signoff run signoff/core.toml` (DRC, LVS, extraction and

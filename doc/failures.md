@@ -432,6 +432,42 @@ ss_cold, -40 C.
   the fall on a 10 us slope then came at 0.715 V at tt against 0.791 V on a 1 ms fall, below the
   clock's range. The long diode is kept, because the fall decides the clock's periods. Not fixed.
 
+- **No release at 1.08 V with slow transistors and bcs passives.** At ss with res and cap bcs, 125 °C,
+  1.08 V the clear was released for a moment 100 ns after EN and then held (`por_enable_crossed`), 11 of 16
+  mismatch seeds were never released (`por_enable_crossed_mismatch`), and the whole circuit gave no CLK
+  edge (`startup_crossed`). In DC sweeps of the clear alone the guard released at 1.051, 1.071 and
+  1.091 V at -40, 27 and 125 °C there. gy is the VSG of a PMOS fed from a copy of Ib = (VDD - VSG)/R, so
+  low-resistance rhigh raises Ib by a third and slow PMOS raise the VSG, and the diode ran near its
+  zero-temperature-coefficient point, where its VSG follows Ib most, so at 125 °C the 2:1 pair's offset
+  left nothing. The project's corners pair ss only with wcs passives, and `make crossings` crossed the
+  passives with typical transistors alone. A sensitivity run (each device shifted by one sigma of the
+  kit's threshold mismatch) put the release's spread at 31 mV (sigma) at ss with bcs passives, 125 °C:
+  21 and 15 mV from the 0.25 and 0.5 um2 NMOS pair, 9 mV from the 0.3 um2 bias diode, whose threshold
+  every copy takes in full, and 8 and 9 mV from the loads; 20 seeds spread from 1.037 to 1.145 V. Fix:
+  the gy diode at a quarter of its copy's current density (0.6 by 8 um against a 0.3 by 16 um copy), the
+  pair 1 by 4 um against 6 by 1.5 um (16 times the W/L on the gy side, for the temperature offset), the
+  loads 0.5 by 4 um, the bias diode and unit copies 0.3 by 4 um, and the guard tap at 0.515 VDD. DC
+  sweeps of the guard alone with VREF at a quarter of VDD, over tt, ss, ff, sf and fs with typ, bcs and
+  wcs passives at -40, 27 and 125 °C, now release between 0.749 V (ff, wcs, 125 °C) and 1.039 V (ss, bcs,
+  27 °C), against 0.711 to 1.091 V before, and 20 seeds at ss with bcs passives give 7.8 mV (sigma) at
+  27 °C and 8.9 mV at 125 °C, highest seed 1.053 V (schematic).
+- **Slower guard and a race on enable after the repair above.** The long pair slowed the guard: in a
+  short block bench the 0.12 V/us fall at ss, -40 °C with VREF at a quarter of VDD cleared at 0.905 V
+  against 0.924 V before. A 180 fF lead cap from VDD to the guard tap took that back, but on enable its
+  charge ran down through the present tap and held the VREF-present test off: `make por` settled 430 ns
+  after EN at ss, -40 °C with VREF at a quarter of VDD (324 ns with 75 fF), against 300 ns. With the old
+  40 fF the settling held, but the start raced at ss with bcs passives, 125 °C: gy overshoots while pbias
+  settles through the bias resistor's own RC (about 1 us), the tap came down first, and the clear was
+  released at 110 ns, asserted again at 330 ns and released for good at 1.0 us. Fix: the 180 fF lead cap
+  and 340 fF across the divider's bottom piece, which takes the present tap down with the switch.
+  `make por` then settles within 82 ns of EN, clears the fast fall at ss, -40 °C at 0.923 V with VREF at
+  a quarter of VDD, and releases on the 10 us ramp at 0.987 to 1.037 V with VREF present (1.001 to
+  1.038 V at ss and fs before). The whole circuit falling at the 10 us ramp's slope with VREF at a
+  quarter of VDD (`benches/review/power_floor.sp`, schematic core, from 1.08, 1.062 and 0.909 V) now
+  clears at 0.926, 0.840 and 0.796 V at ss_cold, tt and ff_hot, with worst periods of +1.85, +2.51 and
+  +1.75 %, so the fall at tt, missed at +3.65 % before, holds; with VREF present ss_cold clears at
+  0.954 V with +1.31 %.
+
 ## Whole circuit
 
 - **READY before CLK on a fast supply ramp.** On a 10 us supply ramp with EN tied high at ss_cold, READY
