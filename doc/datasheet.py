@@ -557,10 +557,13 @@ first (206 ns after the loss at tt on the extracted core), and CLK then stops.
 ## Power-on clear
 
 The power-on clear holds the latch in reset and clears the READY counter until the supply has risen past
-about 0.92 V with VREF present. `make por` (schematic, every corner at both temperature ends, netlists of commit fb5279d) released it
-at 0.921 to 0.970 V with 42 to 49 mV of hysteresis, and found its clear valid from a supply of 0.05 to
-0.30 V up. With VREF at 0 V it is never released, and with VREF late it is released when VREF arrives. Its
-bias is off while EN is low, and it settles within 272 ns of EN. With EN tied high and the supply ramped,
+about 0.98 to 0.99 V with VREF present. `make por` (schematic, every corner at both temperature ends,
+commit 7905e8c) released it at 0.982 to 0.992 V on 1 ms and 10 ms ramps with 23 to 28 mV of hysteresis,
+and found its clear valid from a supply of 0.05 to 0.13 V up. With VREF at 0 V it is never released, and
+with VREF late it is released when VREF arrives. A supply guard that does not read VREF's value holds the
+clear while VREF rises in proportion to the supply, and releases it between 0.75 and 1.04 V over every
+process and passive corner from -40 to 125 °C (`benches/blocks/por_dc.sp`, schematic, same commit). Its
+bias is off while EN is low, and it settles within 82 ns of EN. With EN tied high and the supply ramped,
 READY follows at least 16 CLK edges.
 
 ## Supply current

@@ -189,9 +189,8 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - serious
      - The power-on clear ``ip/por.spice`` clears the READY counter and holds the latch reset.
      - ``make por`` (ss_cold, ff_hot, sf, fs at -40 and 125 °C and tt, four VREF cases, ramps of 10 µs,
-       1 ms and 10 ms and a dip to 0.7 V): release 0.921 to 0.970 V, hysteresis 42.0 to 49.2 mV, clear
-       valid from 0.05 to 0.30 V, settled 113 to 272 ns after EN, 0.779 µA at tt. ``make power-ramp``:
-       see the runs below. One or two of the 36 block runs stop at a release at the first try
+       1 ms and 10 ms and a dip to 0.7 V): see the ``por`` row of the runs below. ``make power-ramp``:
+       see the runs below. A few of the 36 block runs stop at a release at the first try
        (``por_release_stops`` in ``signoff/pending``).
    * - R17
      - ``range`` and ``push`` did not use the trimmed code.
@@ -291,7 +290,8 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - The power-on detector alone could exceed the disabled-current budget.
      - minor
      - Its bias is off while EN is low, with its clear held, and it settles within 300 ns of EN.
-     - ``make por``: 0.43 nA at tt with EN low, settled 113 to 272 ns after EN. ``startup`` (``signoff
+     - ``make por`` (schematic, commit 7905e8c): 1.70 nA at tt with EN low, settled 34 to 82 ns after
+       EN. ``startup`` (``signoff
        sim``): 140.6 and 112.7 ns at ss_cold, 79.0 and 67.3 ns at ff_hot. Met.
    * - R27
      - The pushing allocation summed to more than its design target.
@@ -358,14 +358,15 @@ the try that ran is named.
        50 minutes and was stopped.
    * - ``por`` (block), ramps of 10 µs, 1 ms and 10 ms, a dip from 1.2 to 0.7 V, an EN edge
      - ss_cold, ff_hot, sf and fs at -40 and 125 °C, tt
-     - With VREF present the clear is released at 0.921 to 0.932 V on the slow ramps and at 0.954 to
-       0.970 V on the 10 µs ramp, asserted again at 0.876 to 0.892 V in the dip, so the hysteresis is
-       42.0 to 49.2 mV. It is a valid low from 0.05 V up, from 0.158 V at sf, 125 °C and from 0.300 V at
-       ss_cold, -40 °C with VREF at a quarter of VDD. It is never released with VREF at 0 V, released when
-       VREF arrives, and released by the detector at 0.527 to 0.839 V with VREF at a quarter of VDD. It
-       settles 113 to 272 ns after EN. The block draws 0.779 µA with EN high and 0.43 nA with EN low at
-       tt (1.75 µA and 33.4 nA at ff_hot, 125 °C). Met (``make por``, netlists of commit fb5279d), except
-       that one run of the 36 stopped at its first try (``doc/failures.md``).
+     - With VREF present the clear is released at 0.982 to 0.992 V on the 1 ms and 10 ms ramps and at
+       0.987 to 1.037 V on the 10 µs ramp, asserted again at 0.958 to 0.969 V in the dip, so the
+       hysteresis is 23.1 to 28.3 mV (up to 41.8 mV with the other VREF cases). It is a valid low from
+       0.05 V up, from 0.131 V at sf, 125 °C. It is never released with VREF at 0 V and released when VREF
+       arrives. With VREF at a quarter of VDD the supply guard releases it at 0.812 to 0.992 V on the 1 ms
+       ramp. It settles 34 to 82 ns after EN. The block draws 0.864 µA with EN high and 1.70 nA with EN low
+       at tt (2.11 µA and 52.8 nA at ff, 125 °C). Met (``make por``, schematic at commit 7905e8c), except
+       the 10 µs release at ss and fs, -40 °C (R31); 3 of the 36 runs stopped at their first try
+       (``por_release_stops``).
    * - ``vref_loss``, VREF to 0 V at 2 µs
      - tt
      - READY fell 207 ns after VREF was lost, and CLK stopped with the clear (schematic at commit
@@ -756,12 +757,13 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        VREF-present comparator and a supply guard that does not read VREF's value (a PMOS VSG against a
        tap at 0.549 VDD, each unit at half the bias current).
      - ``make por`` (schematic, 36 runs at ss and ff and sf and fs at -40 and 125 °C and tt, four VREF
-       cases) at 653d0c9, with the sense tap at 0.306 VDD and the guard's two caps: release on 1 ms ramps
-       0.982 to 0.993 V and on 10 ms ramps 0.982 to 0.992 V with VREF present, hysteresis 22.4 to 40.7
-       mV, settled within 289 ns of EN, 0.870 µA at tt. With VREF at a quarter of VDD the clear is no
-       longer released by the detector. **Missed**: on the 10 µs ramp the release reaches 1.001 to 1.038
-       V at ss and fs, above the plan's 1.00 V, because the guard lags the ramp at ss, -40 °C (1.046 V
-       before the caps). ``make power-ramp`` has not run whole: its runs with the model stop
+       cases, commit 7905e8c): release on 1 ms ramps 0.982 to 0.992 V and on 10 ms ramps 0.982 to
+       0.990 V with VREF present, hysteresis 23.1 to 41.8 mV, settled within 82 ns of EN, 0.864 µA at tt.
+       With VREF at a quarter of VDD the clear is not released by the detector. The guard alone
+       releases at 0.749 to 1.039 V over tt, ss, ff, sf and fs with typ, bcs and wcs passives at -40, 27
+       and 125 °C (``benches/blocks/por_dc.sp``, same commit). **Missed**: on the 10 µs ramp the release
+       reaches 1.037 V at ss, -40 °C and 1.021 V at fs, -40 °C, above the plan's 1.00 V, because the guard
+       lags the ramp. ``make power-ramp`` has not run whole: its runs with the model stop
        (``por_release_stops``). Open in ``signoff/pending`` (``review_power_ramp``).
    * - R36
      - The main mirror's dummies stood in separate active areas, so only A's end fingers saw the active
@@ -785,30 +787,26 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        from the detector at 0.53 to 0.84 V.
      - serious
      - The supply guard, as in R31.
-     - ``make por`` with VREF at a quarter of VDD: on 1 ms ramps the release follows the guard, and on
-       the 0.12 V/µs fall at ss, -40 °C the clear comes at 0.906 V. Whole circuit falling from just above
-       the release (``benches/review/power_floor.sp``, schematic): ss_cold clear at 0.914 V, worst period
-       +2.03 %. **Missed** at tt: clear at 0.793 V, a period +4.92 % at 0.803 V. ff_hot cleared at the
-       start of its run, so it gave no period; from 0.92 V it cleared at 0.782 V with a worst period of
-       +2.45 % (schematic, circuit of da60161). With the clear held off the clock leaves 3 % at 0.877,
-       0.826 and 0.748 V at ss_cold, tt and ff_hot, and at 0.78 V at tt the V-to-I loop still regulates,
-       so a regulation test would not guard it (same circuit). With the guard's caps and the higher
-       supply threshold the same falls (schematic, 653d0c9) gave +1.77 % at ss_cold from 1.08 V, +1.85 %
-       at ff_hot from 0.909 V and, still **missed**, +3.65 % at 0.812 V at tt from 1.062 V. Three
-       attempts are in ``doc/failures.md``. Open (``review_power_ramp``).
+     - ``make por`` with VREF at a quarter of VDD (schematic, commit 7905e8c): on 1 ms ramps the release
+       follows the guard, and on the 0.12 V/µs fall at ss, -40 °C the clear comes at 0.923 V. Whole
+       circuit falling at the 10 µs ramp's slope from 1.08, 1.062 and 0.909 V
+       (``benches/review/power_floor.sp``, schematic core, same commit): the clear comes at 0.926, 0.840
+       and 0.796 V at ss_cold, tt and ff_hot, with worst periods of +1.85, +2.51 and +1.75 %. With the
+       clear held off the clock leaves 3 % at 0.877, 0.826 and 0.748 V there, and at 0.78 V at tt the
+       V-to-I loop still regulates, so a regulation test would not guard it (circuit of da60161). Met on
+       these falls; ``make power-ramp`` has not run whole (R31).
    * - R44
      - In a dip from 1.2 to 0.8 V at tt, CLK ran four periods 16.8 % slow with READY high.
      - serious
      - The supply guard's fall, each unit at half the bias current, and a 0.12 V/µs fall in the
        power-on clear's bench at every ``make por`` point.
-     - Whole circuit falling at 0.12 V/µs from just above the release with VREF present (schematic):
-       ss_cold clear at 0.926 V, worst period +2.75 %; tt 0.931 V, +0.87 %; ff_hot 0.939 V, +0.36 %. Run
-       again from 1.10 V at ss_cold (``make power-ramp WHOLE_ONLY=1``, schematic, circuit of b9e6967 with
-       the start-up hold) the last period before the clear read +3.07 % at 0.930 V, so both supply
-       thresholds were raised 1 %: then +1.80 % at ss_cold (from 1.10 V), +0.66 % at tt, +0.27 % at
-       ff_hot (``benches/review/power_floor.sp``, schematic, 653d0c9). The dips of ``make power-ramp``
-       use the model and stop. Met on the falls with VREF present; the case with VREF at a quarter of VDD
-       is R42.
+     - Whole circuit falling at the 10 µs ramp's slope with VREF present
+       (``benches/review/power_floor.sp``, schematic core, commit 7905e8c): from 1.08 V at ss_cold the
+       clear comes at 0.954 V with a worst period of +1.31 %, and from 1.0 V at tt and ff_hot at 0.951 and
+       0.955 V with +0.65 and +0.34 %. Both supply thresholds sit 1 % above the first cut's, because from
+       1.10 V at ss_cold a period read +3.07 % at 0.930 V before (``doc/failures.md``). The dips of
+       ``make power-ramp`` use the model and stop. Met on the falls with VREF present; the case with
+       VREF at a quarter of VDD is R42.
    * - R45
      - With EN high and VREF absent the kick and the no-current flag hunted every 22 ns, 62.6 µA.
      - serious
@@ -837,3 +835,8 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        ``make trim-check EXTRACTED=1`` (commit 64ea746 with the REFOK wiring of 35b7cc5): the search
        takes codes 31, 10 and 53 at tt, ss_cold and ff_hot in 3 runs each, the codes of full
        four-period runs. Met.
+   * - C1
+     - Crossing at ss with res and cap bcs, 125 °C, 1.08 V: the clear was never released.
+     - serious
+     - Guard diode near weak inversion, a 1:16 pair, long pair and loads, lead caps on the divider.
+     - ``por_enable_crossed`` (16 seeds) and ``startup_crossed``. Met.
