@@ -180,9 +180,9 @@ def startup_deck(folder):
     """benches/startup.sp run on past READY: no stop at the first edge, READY saved."""
     text = STARTUP.read_text()
     changes = (
-        (r"(?m)^stop when v\(clk\).*\n", ""),
+        (r"(?m)^stop when v\(clk_measured\).*\n", ""),
         (r"(?m)^tran (\S+) \S+$", rf"tran \1 {STARTUP_STOP}"),
-        (r"(?m)^save v\(clk\) v\(en\) v\(vdd\)$", "save v(clk) v(en) v(vdd) v(ready)"),
+        (r"(?m)^save v\(clk\) v\(en\) v\(vdd\) v\(clk_measured\)$", "save v(clk) v(en) v(vdd) v(ready)"),
         (r"(?m)^write startup\.raw v\(clk\) v\(en\) v\(vdd\)$", "write startup.raw v(clk) v(en) v(vdd) v(ready)"),
     )
     for pattern, replacement in changes:

@@ -44,6 +44,7 @@ def osc(table, vdd, periods=PERIODS, edge=+1):
 
 
 def startup(table, vdd):
+    """Time from the last EN rise to the first full-swing CLK edge after it."""
     time = raw.trace(table, "time")
     enable = wave.crossings(time, raw.trace(table, "v(en)"), 0.5 * vdd, +1)
     if len(enable) == 0:
@@ -51,7 +52,7 @@ def startup(table, vdd):
     # a circuit that never starts is a result, not a broken run: it prints
     # nan, which signoff reads as a row the circuit did not meet
     try:
-        delay = wave.first_edge(time, raw.trace(table, "v(clk)"), vdd, enable[0])
+        delay = wave.first_edge(time, raw.trace(table, "v(clk)"), vdd, enable[-1])
     except wave.WaveError as reason:
         print(f"startup: {reason}, the circuit did not start within the run", file=sys.stderr)
         return {"t_first_edge_ns": float("nan")}

@@ -344,10 +344,34 @@ def trimmed(setting):
             "duty_pct": 100.0 * found["duty"], "idd_ua": 1e6 * found["idd"]}
 
 
+# start-up cases: EN from the settled disabled state; EN low again for 0.1
+# and 0.4 us once CLK runs; EN 0.5 us after a 100 ns supply ramp from 0 V
+START_CASES = {
+    "rest": {},
+    "again_100ns": {"ton": "20n", "tlow": "400n", "toff": "100n"},
+    "again_400ns": {"ton": "20n", "tlow": "400n", "toff": "400n"},
+    "powerup": {"tramp": "100n", "ton": "600n"},
+}
+
+
 def start(setting):
-    """First full-swing CLK edge after EN rises, from the disabled state."""
-    table = setting.simulate(STARTUP, setting.run_dir / "startup", setting.temp, setting.vdd, {}, "startup.raw")
-    return post.startup(table, setting.vdd)
+    """First full-swing CLK edge after the last EN rise of each start-up case, and the latest of them."""
+    figures = {}
+    for case, params in START_CASES.items():
+        table = setting.simulate(STARTUP, setting.run_dir / f"startup_{case}", setting.temp, setting.vdd,
+                                 params, "startup.raw")
+        figures[f"t_first_edge_{case}_ns"] = post.startup(table, setting.vdd)["t_first_edge_ns"]
+    return {"t_first_edge_ns": latest(figures.values()), **figures}
+
+
+def latest(delays):
+    """The latest first edge of the start-up cases, or nan where any case did not start."""
+    delays = list(delays)
+    if not delays:
+        raise wave.WaveError("no start-up case to pick from")
+    if any(delay != delay for delay in delays):
+        return float("nan")
+    return max(delays)
 
 
 BENCHES = {"osc": oscillate, "startup": start, "trim": trim, "range": span, "push": push,

@@ -190,3 +190,13 @@ def test_vref_return_without_restart_reports_no_ready():
     assert figures["ready_back"] == 0
     assert np.isnan(figures["t_first_clk_after_return_ns"])
     assert np.isnan(figures["t_ready_back_us"])
+
+
+def test_post_startup_counts_from_the_last_enable(tmp_path):
+    time = np.linspace(0, 2e-6, 20001)
+    enable = np.where((time > 100e-9) & (time < 700e-9) | (time > 1100e-9), 1.2, 0.0)
+    clk = np.where((time > 400e-9) & (time < 430e-9) | (time > 1350e-9) & (time < 1380e-9), 1.2, 0.0)
+    data = raw_cases.binary(["time", "v(clk)", "v(en)"], [time, clk, enable])
+    write(tmp_path, "startup.raw", data)
+    figures = post.startup(raw.read(tmp_path / "startup.raw"), 1.2)
+    assert figures["t_first_edge_ns"] == pytest.approx(250.0, abs=0.5)
