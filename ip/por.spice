@@ -28,6 +28,9 @@ xcsense VDD sense cap_cmim w=4u l=4u
 * so takes up the guard pair's lag: the guard clears earlier on a fast fall
 * and releases earlier on a fast rise.
 xcguard VDD guard cap_cmim w=11u l=11u
+* holds the guard tap at VDD while ENI is low, as a long disabled time
+* leaves it (see the guard)
+xguardon guard ENI VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * The switch is at the bottom so that the disabled divider rests at VDD. On
 * enable the present tap, next to the switch, falls first and the sense tap
 * comes down from above, so the release does not wait for the divider's own
@@ -48,6 +51,12 @@ xdivsw bottom ENI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xbiassw vsw enb VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbiasp pbias pbias vsw VDD sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrbias pbias VSS VSS rhigh w=0.5u l=2200u b=0
+* While ENI is low pbias is held at VSS, so that every enable starts the
+* bias from there, however short the time low and however fast the supply
+* rose. Left to the bias resistor, pbias took microseconds to fall after a
+* short EN low or after the supply lifted it through the cap below. Long
+* enough to leak little into pbias at ff, 125 C.
+xbiasoff pbias enb VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * The bias resistor carries about 100 fF at each end in the kit's model, so
 * on a 0.12 V/us fall pbias lagged 10 mV, every copy lost about a quarter of
 * its current and the guard cleared 55 mV below its slow fall at tt. About
@@ -131,9 +140,15 @@ xrefon refgood enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.
 * and the diode are long, so that their mismatch moves the release little,
 * and long rather than wide, so that gda and gdb stay light. The gain device
 * is wide and short, so that it outruns the sink after a small swing of gdb.
-* On enable the tap comes down from VDD and gy from the copy's first, larger
-* current, so the guard reads a good supply from the start. Tail Ib, sink
-* Ib/2.
+* On enable the tap comes down from VDD while gy overshoots with the copy's
+* first, larger current until pbias settles through the bias resistor's own
+* RC, so the guard reads a good supply from the start only as long as the
+* tap comes down slowly enough. The tap is therefore held at VDD while ENI
+* is low: after a short EN low it had not risen back, and the clear was
+* released, asserted again and released for good about 1 us later at ss,
+* 125 C. gy is left alone, because at ff, 125 C and a low supply the copy
+* carries only nanoamperes, and a switch's leakage there pulled gy low
+* enough to release the clear at 0.43 V. Tail Ib, sink Ib/2.
 xgdcopy gy pbias vsw VDD sg13_lv_pmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgddiode VSS VSS gy gy sg13_lv_pmos w=0.6u l=8u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xgdtail1 gtail nbias VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u

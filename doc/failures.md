@@ -468,6 +468,26 @@ ss_cold, -40 C.
   +1.75 %, so the fall at tt, missed at +3.65 % before, holds; with VREF present ss_cold clears at
   0.954 V with +1.31 %.
 
+- **Slow start after a short EN low or soon after power-up.** The start-up row's cases of EN low again
+  for 0.1 and 0.4 us and of EN raised 0.5 us after a 100 ns supply ramp from 0 V (`startup`, extracted
+  core) gave no CLK edge within 1 us of EN after the ramp at ss_cold, -40 and 125 °C, 848 ns at tt, and
+  472 ns after 0.1 us low at ss_cold, -40 °C, against 168 ns from rest. The clear's self-bias starts fast
+  only from pbias near VSS, where the diode first carries several times Ib, and with ENI low only the
+  6.5 Mohm bias resistor discharged pbias, while a supply ramp lifted it through xcbias. Fix: an NMOS
+  holds pbias at VSS while ENI is low. The whole circuit then still took 532 ns after 0.1 us low at
+  ss_cold, 125 °C and gave no edge within 1 us at ss with bcs passives, 125 °C: the clear was released,
+  asserted again and released for good near 1 us, because the guard tap had not risen back to VDD while
+  gy overshoots on every enable (a block bench of ENI held low for 30 ns to 0.4 us showed the same at
+  ss, 125 °C). A PMOS now holds the guard tap at VDD while ENI is low. An NMOS holding gy at VSS as well
+  was tried and dropped: at ff with wcs passives, 125 °C its leakage pulled gy low enough that a 100 us
+  ramp with VREF at a quarter of VDD released the clear at 0.43 V instead of 0.75 V. With the two holds
+  every start-up case comes within 86 to 168 ns of EN at every corner and both temperature ends and
+  within 124 ns at ss with bcs passives, 125 °C (`signoff sim signoff/agrin_tick.toml startup`, extracted
+  core), and the clear alone releases within 38 to 90 ns after ENI low for 30 ns to 0.4 us. The pbias
+  hold's leakage lifts the guard's release on that 100 us ramp at ff, 125 °C from 0.752 to 0.778 V with
+  wcs passives and from 0.817 to 0.838 V with bcs passives. A 1 us supply ramp with EN tied high, which
+  no row binds, was not run again.
+
 ## Whole circuit
 
 - **READY before CLK on a fast supply ramp.** On a 10 us supply ramp with EN tied high at ss_cold, READY
