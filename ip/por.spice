@@ -34,11 +34,12 @@ xguardon guard ENI VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u
 * The switch is at the bottom so that the disabled divider rests at VDD. On
 * enable the present tap, next to the switch, falls first and the sense tap
 * comes down from above, so the release does not wait for the divider's own
-* RC of about 70 ns. A top switch gave 357 ns at ss, -40 C. About 340 fF
-* across the bottom piece takes the present tap down with the switch, so
-* that the VREF-present test does not wait for the guard tap's charge to
-* run down through it.
-xcpresent present bottom cap_cmim w=15u l=15u
+* RC of about 70 ns. A top switch gave 357 ns at ss, -40 C. About 490 fF
+* across the bottom piece takes the present tap down with the switch and
+* holds it below VREF while the guard tap's charge runs down through it, so
+* that the VREF-present test neither waits nor reads absent for a moment
+* after enable (with 340 fF it did at ff, -40 C after EN low for 0.1 us).
+xcpresent present bottom cap_cmim w=18u l=18u
 xdivsw bottom ENI VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * self bias, Ib = (VDD - VSG)/6.5 Mohm, 108 nA at tt

@@ -87,3 +87,10 @@ def test_header_without_a_passive_section_fails():
 def test_unknown_passive_corner_fails():
     with pytest.raises(deck.DeckError):
         whole.with_passives(HEADER.format(tail=""), "nominal")
+
+
+def test_release_that_wavers_at_mid_rail_counts_once():
+    table = enable_table([(EN_AT + 100e-9, 0.55 * VDD), (EN_AT + 103e-9, 0.45 * VDD), (EN_AT + 106e-9, VDD)])
+    found = block.release(table, VDD)
+    assert found["releases"] == 1
+    assert found["t_release_ns"] == pytest.approx(100.0, abs=1.0)

@@ -2,8 +2,12 @@ power-on clear alone, released after an EN step from the disabled state
 
 vdd vdd 0 {vdd}
 
-* EN edge of 1 ns through 1 kOhm into the enable buffer
-ven en_source 0 pwl(0 0 100n 0 101n {vdd})
+* EN edge of 1 ns through 1 kOhm into the enable buffer at 100 ns; with
+* tlow set, EN falls there and rises again toff later
+.param tlow=10
+.param toff=1u
+.csparam tstop={tlow < 10 ? tlow + toff + 3u : 3.1u}
+ven en_source 0 pwl(0 0 100n 0 101n {vdd} {tlow} {vdd} {tlow + 1n} 0 {tlow + toff} 0 {tlow + toff + 1n} {vdd})
 ren en_source en 1k
 xenable eni en vdd 0 sg13g2_buf_1
 
@@ -27,7 +31,7 @@ xreadydrive ready vdd vdd vdd 0 sg13g2_nor2_1
 
 .control
 save v(en) v(porb)
-tran 1n 3.1u 0 10n
+tran 1n $&tstop 0 10n
 write por_enable.raw v(en) v(porb)
 let vdd_v = v(en)[length(v(en)) - 1]
 echo "vdd_v = $&vdd_v"
