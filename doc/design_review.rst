@@ -289,10 +289,14 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
    * - R26
      - The power-on detector alone could exceed the disabled-current budget.
      - minor
-     - Its bias is off while EN is low, with its clear held, and it settles within 300 ns of EN.
-     - ``make por`` (schematic, commit 7905e8c): 1.70 nA at tt with EN low, settled 34 to 82 ns after
-       EN. ``startup`` (``signoff
-       sim``): 140.6 and 112.7 ns at ss_cold, 79.0 and 67.3 ns at ff_hot. Met.
+     - Its bias is off while EN is low, with its clear held, and it settles within 300 ns of EN from
+       any state that EN low or a power-up leaves.
+     - ``make por`` (schematic, commit be15d19): 1.14 nA at tt with EN low, settled 33 to 79 ns after
+       EN. ``startup`` (``signoff sim``, extracted core, same commit): from rest, after EN low for 0.1
+       and 0.4 µs and 0.5 µs after a 100 ns supply ramp, the first edge comes 86 to 168 ns after EN
+       at every corner and both temperature ends. The clear alone releases once within 27 to 94 ns of
+       ENI held low for 30 ns to 0.4 µs (``python3 -m meas.block por_enable --param tlow=1.1u --param
+       toff=T`` at ss, tt and ff at both temperature ends, same commit). Met.
    * - R27
      - The pushing allocation summed to more than its design target.
      - minor
@@ -359,13 +363,13 @@ the try that ran is named.
    * - ``por`` (block), ramps of 10 µs, 1 ms and 10 ms, a dip from 1.2 to 0.7 V, an EN edge
      - ss_cold, ff_hot, sf and fs at -40 and 125 °C, tt
      - With VREF present the clear is released at 0.982 to 0.992 V on the 1 ms and 10 ms ramps and at
-       0.987 to 1.037 V on the 10 µs ramp, asserted again at 0.958 to 0.969 V in the dip, so the
-       hysteresis is 23.1 to 28.3 mV (up to 41.8 mV with the other VREF cases). It is a valid low from
+       0.991 to 1.041 V on the 10 µs ramp, asserted again at 0.957 to 0.969 V in the dip, so the
+       hysteresis is 23.2 to 28.7 mV (up to 42.0 mV with the other VREF cases). It is a valid low from
        0.05 V up, from 0.131 V at sf, 125 °C. It is never released with VREF at 0 V and released when VREF
-       arrives. With VREF at a quarter of VDD the supply guard releases it at 0.812 to 0.992 V on the 1 ms
-       ramp. It settles 34 to 82 ns after EN. The block draws 0.864 µA with EN high and 1.70 nA with EN low
-       at tt (2.11 µA and 52.8 nA at ff, 125 °C). Met (``make por``, schematic at commit 7905e8c), except
-       the 10 µs release at ss and fs, -40 °C (R31); 3 of the 36 runs stopped at their first try
+       arrives. With VREF at a quarter of VDD the supply guard releases it at 0.816 to 0.992 V on the 1 ms
+       ramp. It settles 33 to 79 ns after EN. The block draws 0.864 µA with EN high and 1.14 nA with EN low
+       at tt (2.07 µA and 56.2 nA at ff, 125 °C). Met (``make por``, schematic at commit be15d19), except
+       the 10 µs release at ss and fs (R31); 4 of the 36 runs stopped at their first try
        (``por_release_stops``).
    * - ``vref_loss``, VREF to 0 V at 2 µs
      - tt
@@ -696,6 +700,11 @@ figures miss the plan's block targets:
 - The comparator's 1.24 ns at ss_cold is above the 1.2 ns that the plan sets at typical, and its
   change over the supply is the pushing term of ``doc/failures.md``.
 
+The crossings of ss transistors with bcs passives and of ff transistors with wcs passives, both at
+125 °C and 1.08 V, ran later on the circuit of commit 7905e8c (``make crossings``, schematic): the
+trimmed whole circuit took codes 55 and 14 with errors of -0.29 and +0.20 %, ``lg_vtoi`` read 74.7 and
+77.1°, ``lg_rcasc`` 72.2 and 81.7°, and the power-on clear alone was released 97 and 58 ns after EN.
+
 On the 1 µs supply ramp of ``latch_powerup`` the copy started with Q high holds CLK at the supply
 until the forced reset takes over at about 0.61 V at ss, -40 °C, on either ramp. The figure counts from
 0.6 V, so it reads 0.10 V on the ramp to 1.08 V and 0.64 V on the faster ramp to 1.32 V. Two
@@ -757,14 +766,14 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        VREF-present comparator and a supply guard that does not read VREF's value (a PMOS VSG against a
        tap at 0.549 VDD, each unit at half the bias current).
      - ``make por`` (schematic, 36 runs at ss and ff and sf and fs at -40 and 125 °C and tt, four VREF
-       cases, commit 7905e8c): release on 1 ms ramps 0.982 to 0.992 V and on 10 ms ramps 0.982 to
-       0.990 V with VREF present, hysteresis 23.1 to 41.8 mV, settled within 82 ns of EN, 0.864 µA at tt.
+       cases, commit be15d19): release on 1 ms ramps 0.982 to 0.992 V and on 10 ms ramps 0.982 to
+       0.990 V with VREF present, hysteresis 23.2 to 42.0 mV, settled within 79 ns of EN, 0.864 µA at tt.
        With VREF at a quarter of VDD the clear is not released by the detector. The guard alone
-       releases at 0.749 to 1.039 V over tt, ss, ff, sf and fs with typ, bcs and wcs passives at -40, 27
-       and 125 °C (``benches/blocks/por_dc.sp``, same commit). **Missed**: on the 10 µs ramp the release
-       reaches 1.037 V at ss, -40 °C and 1.021 V at fs, -40 °C, above the plan's 1.00 V, because the guard
-       lags the ramp. ``make power-ramp`` has not run whole: its runs with the model stop
-       (``por_release_stops``). Open in ``signoff/pending`` (``review_power_ramp``).
+       releases at 0.776 to 1.039 V over tt, ss, ff, sf and fs with typ, bcs and wcs passives at -40, 27
+       and 125 °C (``benches/blocks/por_dc.sp``, commit 1d0e70d). **Missed**: on the 10 µs ramp the
+       release reaches 1.041 and 1.004 V at ss, -40 and 125 °C and 1.024 and 1.004 V at fs, above the
+       plan's 1.00 V, because the guard lags the ramp. ``make power-ramp`` has not run whole: its runs with the
+       model stop (``por_release_stops``). Open in ``signoff/pending`` (``review_power_ramp``).
    * - R36
      - The main mirror's dummies stood in separate active areas, so only A's end fingers saw the active
        edge (2.72 against 1.52 µm² of drain area).
@@ -787,11 +796,12 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
        from the detector at 0.53 to 0.84 V.
      - serious
      - The supply guard, as in R31.
-     - ``make por`` with VREF at a quarter of VDD (schematic, commit 7905e8c): on 1 ms ramps the release
-       follows the guard, and on the 0.12 V/µs fall at ss, -40 °C the clear comes at 0.923 V. Whole
+     - ``make por`` with VREF at a quarter of VDD (schematic, commit be15d19): on 1 ms ramps the release
+       follows the guard, and on the 0.12 V/µs fall at ss, -40 °C the clear comes at 0.921 V. Whole
        circuit falling at the 10 µs ramp's slope from 1.08, 1.062 and 0.909 V
-       (``benches/review/power_floor.sp``, schematic core, same commit): the clear comes at 0.926, 0.840
-       and 0.796 V at ss_cold, tt and ff_hot, with worst periods of +1.85, +2.51 and +1.75 %. With the
+       (``benches/review/power_floor.sp``, schematic core, commit 1d0e70d, whose divider differs only in
+       the cap across its bottom piece): the clear comes at 0.926, 0.840
+       and 0.797 V at ss_cold, tt and ff_hot, with worst periods of +1.86, +2.51 and +1.75 %. With the
        clear held off the clock leaves 3 % at 0.877, 0.826 and 0.748 V there, and at 0.78 V at tt the
        V-to-I loop still regulates, so a regulation test would not guard it (circuit of da60161). Met on
        these falls; ``make power-ramp`` has not run whole (R31).
@@ -801,9 +811,10 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
      - The supply guard's fall, each unit at half the bias current, and a 0.12 V/µs fall in the
        power-on clear's bench at every ``make por`` point.
      - Whole circuit falling at the 10 µs ramp's slope with VREF present
-       (``benches/review/power_floor.sp``, schematic core, commit 7905e8c): from 1.08 V at ss_cold the
-       clear comes at 0.954 V with a worst period of +1.31 %, and from 1.0 V at tt and ff_hot at 0.951 and
-       0.955 V with +0.65 and +0.34 %. Both supply thresholds sit 1 % above the first cut's, because from
+       (``benches/review/power_floor.sp``, schematic core): from 1.08 V at ss_cold the clear comes at
+       0.949 V with a worst period of +1.48 % (commit be15d19), and from 1.0 V at tt and ff_hot at 0.951
+       and 0.955 V with +0.65 and +0.34 % (commit 1d0e70d, before the larger cap across the divider's
+       bottom piece). Both supply thresholds sit 1 % above the first cut's, because from
        1.10 V at ss_cold a period read +3.07 % at 0.930 V before (``doc/failures.md``). The dips of
        ``make power-ramp`` use the model and stop. Met on the falls with VREF present; the case with
        VREF at a quarter of VDD is R42.
@@ -840,3 +851,9 @@ are not covered here yet. Each figure names its run, and "schematic" or "extract
      - serious
      - Guard diode near weak inversion, a 1:16 pair, long pair and loads, lead caps on the divider.
      - ``por_enable_crossed`` (16 seeds) and ``startup_crossed``. Met.
+   * - C2
+     - EN raised again after 0.1 µs low, or 0.5 µs after a supply ramp: no CLK edge within 1 µs at
+       ss_cold.
+     - serious
+     - pbias held at VSS and the guard tap at VDD while ENI is low.
+     - The ``startup`` row's cases of every start. Met.

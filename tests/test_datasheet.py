@@ -95,3 +95,23 @@ def test_pending_reasons_lose_file_pointers():
     assert datasheet.readable("one run stops (doc/failures.md)") == "one run stops"
     assert datasheet.readable("READY at 0.839 V (make power-ramp EXTRACTED=1)") == \
         "READY at 0.839 V (make power-ramp EXTRACTED=1)"
+
+
+def test_startup_figures_give_the_short_first_period(tmp_path):
+    import numpy as np
+    import raw_cases
+
+    time = np.arange(0.0, 1.6e-6, 0.1e-9)
+    enable = np.where(time > 100e-9, 1.2, 0.0)
+    # first rising edges at 220 and 240 ns, then every 60 ns; 30 ns high each
+    rises = [220e-9, 240e-9] + [240e-9 + 60e-9 * k for k in range(1, 22)]
+    clk = np.zeros_like(time)
+    for rise in rises:
+        clk[(time >= rise) & (time < rise + 10e-9 if rise == 220e-9 else time < rise + 30e-9)] = 1.2
+    ready = np.where(time > 1.2e-6, 1.2, 0.0)
+    (tmp_path / "startup.raw").write_bytes(raw_cases.binary(["time", "v(clk)", "v(en)", "v(vdd)", "v(ready)"],
+                                                            [time, clk, enable, np.full_like(time, 1.2), ready]))
+    found = datasheet.startup_figures({"startup": {"raw": str(tmp_path / "startup.raw")}})
+    assert found["first_ns"] == pytest.approx(120.0, abs=0.5)
+    assert found["first_period_ns"] == pytest.approx(20.0, abs=0.5)
+    assert found["settled_period_ns"] == pytest.approx(60.0, abs=0.5)

@@ -100,7 +100,7 @@ power-on clear there and in `doc/failures.md`.
 | EN | input | high to run. Low gives zero current, CLK low and READY low. A falling EN takes effect at the next CLK fall |
 | VREF | input | 0.3 V reference, filtered on the IP. The testbenches drive it from 10 kΩ |
 | T5 to T0 | input | trim code, static |
-| CLK | output | full-swing clock into 50 fF and one kit cell input. It starts once the power-on clear releases (supply above about 0.98 to 0.99 V on a slow ramp, with VREF present) and stops while the clear is asserted |
+| CLK | output | full-swing clock into 50 fF and one kit cell input. It starts once the power-on clear releases (supply above about 0.98 to 0.99 V on a slow ramp, with VREF present) and stops while the clear is asserted. The first CLK periods after EN can be shorter than the settled period |
 | READY | output | rises on the 16th CLK cycle after EN. Cleared while EN is low, while no current flows, and while the power-on clear is asserted |
 
 ## Blocks
@@ -121,7 +121,7 @@ gm/ID and VDS(sat) from the all-region inversion-level model, for the devices li
 | comparator | `ip/comp.spice` | continuous-time two-stage comparator, PMOS inputs in their own well |
 | latch | `ip/srlatch.spice` | reset-dominant latch, held reset while disabled or while the power-on clear is asserted, reset winning when both comparator outputs are active, one make-before-break driver pair a capacitor |
 | buffer | `ip/outbuf.spice` | two inverters |
-| power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good) and VREF against a lower tap (VREF present, also sent to the start-up block as REFOK), a supply guard that compares a PMOS VSG with a tap at 0.515 VDD and does not read VREF, and a self-biased detector that only asserts the clear; the release needs both comparators and the guard. A clamp holds READY low |
+| power-on clear | `ip/por.spice` | rhigh divider against VREF (supply good) and VREF against a lower tap (VREF present, also sent to the start-up block as REFOK), a supply guard that compares a PMOS VSG with a tap at 0.515 VDD and does not read VREF, and a self-biased detector that only asserts the clear; the release needs both comparators and the guard. While ENI is low the bias is held at VSS and the guard tap at VDD, so that every enable starts from rest. A clamp holds READY low |
 | control | `rtl/osc_ctrl.sv` | string decoders, the enable that waits for the CLK fall, two-flop synchroniser, READY counter |
 | levels | `ip/core.spice`, `ip/agrin_tick.spice` | the core (drawn, see Layout) and the whole IP |
 

@@ -106,9 +106,15 @@ At the codes that the trim search took, the model differs from the transistors b
 ![Start-up waveform](startup.png)
 
 The IP starts from EN low, where CLK and READY are held low and the bias is off. In this run (extracted
-core, tt, code 28, EN rising at 100 ns) the first full-swing CLK edge came 223 ns after
-EN and READY rose 1157 ns after EN, after 16 full-swing CLK
-edges. The start-up block kicks the V-to-I loop out of its zero-current state. When EN falls, the clock
+core, tt, code 28, EN rising at 100 ns from the settled disabled state) the first full-swing CLK edge came
+120 ns after EN and READY rose 1005 ns after EN, after
+16 full-swing CLK edges. The first edge comes as soon from any state that EN low
+or a power-up leaves: from rest, with EN low again for 0.1 or 0.4 µs, and with EN raised 0.5 µs after a
+100 ns supply ramp from 0 V, it came 86 to 168 ns after EN at every corner and both temperature ends
+(`startup` row, `signoff sim` on the extracted core at commit be15d19). The first CLK periods after EN can
+be shorter than the settled period: in this run the first period was 20.8 ns
+against a settled 60.7 ns. The start-up block kicks the V-to-I loop out of its zero-current
+state. When EN falls, the clock
 stops at the next CLK fall, so no runt pulse is sent, and READY is cleared at once. READY is also cleared
 when the bias current is lost and when VREF is lost, where the power-on clear's VREF-present check acts
 first (206 ns after the loss at tt on the extracted core), and CLK then stops.
@@ -117,12 +123,12 @@ first (206 ns after the loss at tt on the extracted core), and CLK then stops.
 
 The power-on clear holds the latch in reset and clears the READY counter until the supply has risen past
 about 0.98 to 0.99 V with VREF present. `make por` (schematic, every corner at both temperature ends,
-commit 7905e8c) released it at 0.982 to 0.992 V on 1 ms and 10 ms ramps with 23 to 28 mV of hysteresis,
+commit be15d19) released it at 0.982 to 0.992 V on 1 ms and 10 ms ramps with 23 to 29 mV of hysteresis,
 and found its clear valid from a supply of 0.05 to 0.13 V up. With VREF at 0 V it is never released, and
 with VREF late it is released when VREF arrives. A supply guard that does not read VREF's value holds the
-clear while VREF rises in proportion to the supply, and releases it between 0.75 and 1.04 V over every
-process and passive corner from -40 to 125 °C (`benches/blocks/por_dc.sp`, schematic, same commit). Its
-bias is off while EN is low, and it settles within 82 ns of EN. With EN tied high and the supply ramped,
+clear while VREF rises in proportion to the supply, and releases it between 0.78 and 1.04 V over every
+process and passive corner from -40 to 125 °C (`benches/blocks/por_dc.sp`, schematic, commit 1d0e70d). Its
+bias is off while EN is low, and it settles within 79 ns of EN. With EN tied high and the supply ramped,
 READY follows at least 16 CLK edges.
 
 ## Supply current
