@@ -9,7 +9,6 @@ $SIGNOFF_NETLIST, as in meas.whole. Only figures are printed on stdout.
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -76,18 +75,7 @@ def main(argv=None):
     if args.extracted:
         deck.VIEW["name"] = "extracted"
     try:
-        if "SIGNOFF_HEADER" in os.environ:
-            setting = whole.Setting.from_signoff()
-        else:
-            run_dir = args.run or ROOT / "build" / "run" / f"{args.bench}-{args.corner}"
-            setting = whole.Setting.local(args.corner, args.temp, args.vdd, args.seed, run_dir,
-                                          args.process, args.passives)
-        for param in args.param:
-            name, equals, value = param.partition("=")
-            if not equals or not name.strip():
-                raise deck.DeckError(f"--param wants NAME=VALUE, not '{param}'")
-            setting.params[name.strip()] = value.strip()
-        figures = BENCHES[args.bench](setting)
+        figures = BENCHES[args.bench](whole.setting_of(args))
     except (deck.DeckError, raw.RawError, wave.WaveError, OSError) as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -378,6 +378,21 @@ BENCHES = {"osc": oscillate, "startup": start, "trim": trim, "range": span, "pus
            "trim-check": trim_check, "trimmed": trimmed}
 
 
+def setting_of(args):
+    """The setting of a command line: signoff's where it runs the bench, else the point asked for."""
+    if "SIGNOFF_HEADER" in os.environ:
+        setting = Setting.from_signoff()
+    else:
+        run_dir = args.run or ROOT / "build" / "run" / f"{args.bench}-{args.corner}"
+        setting = Setting.local(args.corner, args.temp, args.vdd, args.seed, run_dir, args.process, args.passives)
+    for param in args.param:
+        name, equals, value = param.partition("=")
+        if not equals or not name.strip():
+            raise deck.DeckError(f"--param wants NAME=VALUE, not '{param}'")
+        setting.params[name.strip()] = value.strip()
+    return setting
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -389,18 +404,8 @@ def main(argv=None):
     if args.extracted:
         deck.VIEW["name"] = "extracted"
     try:
-        if "SIGNOFF_HEADER" in os.environ:
-            setting = Setting.from_signoff()
-        else:
-            run_dir = args.run or ROOT / "build" / "run" / f"{args.bench}-{args.corner}"
-            setting = Setting.local(args.corner, args.temp, args.vdd, args.seed, run_dir,
-                                    args.process, args.passives)
+        setting = setting_of(args)
         setting.code = args.code
-        for param in args.param:
-            name, equals, value = param.partition("=")
-            if not equals or not name.strip():
-                raise deck.DeckError(f"--param wants NAME=VALUE, not '{param}'")
-            setting.params[name.strip()] = value.strip()
         figures = BENCHES[args.bench](setting)
     except (deck.DeckError, raw.RawError, wave.WaveError, OSError) as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
