@@ -88,9 +88,9 @@ Findings
      - serious
      - EN low pulls each comparator output low with an NMOS, holds the set input inactive, and the latch
        is reset-dominant.
-     - ``make en-low``: in all 24 runs (tt, ff_hot, ss_cold) CLK stays below 27 µV and the first edge
-       rises from Q = 0. Supply current while disabled 0.041 µA at tt (at most 1 µA, met) and 3.92 µA
-       at ff_hot (recorded, R21). See below.
+     - ``make en-low`` (schematic, commit be15d19): in all 24 runs (tt, ff_hot, ss_cold) CLK stays
+       below 19 µV and the first edge rises from Q = 0. Supply current while disabled 0.047 µA at tt (at
+       most 1 µA, met) and 4.83 µA at ff_hot (recorded, R21). See below.
    * - R8
      - The string's temperature drift is twice its allocation at ff_hot.
      - serious
@@ -238,8 +238,9 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
      - Disabled current 3.8 µA at ff_hot.
      - minor
      - 1 µA holds at tt, the ff_hot figure is recorded.
-     - ``make en-low``: 0.041 µA at tt (met), 3.92 µA at ff_hot (recorded). The power-on clear adds
-       0.43 nA at tt and 33.4 nA at ff_hot with EN low (``make por``).
+     - ``make en-low`` (schematic, commit be15d19, CLK into 50 fF and one kit cell input): 0.047 µA at
+       tt (met), 4.83 µA at ff_hot and 1.4 nA at ss_cold (recorded). The power-on clear alone draws
+       1.14 nA at tt and 56.2 nA at ff, 125 °C with EN low (``make por``, same commit).
    * - R22
      - CI time grows with the trim search and the extracted core.
      - minor
@@ -391,16 +392,16 @@ the try that ran is named.
        both capacitors and never left that state.
    * - ``en_low``, 10 µs, Q and each comparator output started at each rail
      - tt
-     - All 8 ran at the first try. CLK at most 26 µV from 100 ns on, Q at most 3.2 µV before EN rises,
-       the first edge 98.1 to 98.2 ns after EN. Supply current 0.041 µA.
+     - All 8 ran at the first try. CLK at most 0.07 µV from 100 ns on, Q at most 0.09 µV before EN
+       rises, the first edge 115.9 ns after EN. Supply current 0.047 µA (schematic, commit be15d19).
    * - ``en_low``, as above
      - ff_hot
-     - All 8 ran at the first try. CLK at most 26 µV, Q at most 18 µV, the first edge 68.4 to 68.5 ns
-       after EN. Supply current 3.92 µA.
+     - All 8 ran at the first try. CLK at most 19 µV, Q at most 18 µV, the first edge 84.4 ns after EN.
+       Supply current 4.83 µA (schematic, commit be15d19).
    * - ``en_low``, as above
      - ss_cold
-     - All 8 ran at the first try. CLK at most 13 µV, Q at most 0.3 µV, the first edge 141.3 to
-       141.5 ns after EN. Supply current 1.2 nA.
+     - All 8 ran at the first try. CLK at most 0.003 µV, Q at most 0.007 µV, the first edge 160.7 ns
+       after EN. Supply current 1.4 nA (schematic, commit be15d19).
    * - ``mc``, 16 seeds at code 28
      - ss_cold
      - 12.715 MHz mean, sigma 0.313 MHz, 12.156 to 13.306 MHz. Duty 49.74 % mean, sigma 1.03 %, 47.92 to

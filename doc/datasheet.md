@@ -151,8 +151,8 @@ runs of `make datasheet`.
 | ff_hot | 1.2 | 235.6 | `make datasheet` |
 | ff_hot | 1.32 | 240.1 | sign-off run |
 
-With EN low the IP drew 0.041 µA at tt and 3.92 µA at ff_hot in `make en-low` (schematic, recorded in the
-design review under finding R21). The limit of 1 µA applies at tt alone.
+With EN low the IP drew 0.047 µA at tt, 4.83 µA at ff_hot and 1.4 nA at ss_cold in `make en-low`
+(schematic, commit be15d19, CLK into 50 fF and one kit cell input). The limit of 1 µA applies at tt alone.
 
 ## Layout and integration
 

@@ -513,7 +513,9 @@ ss_cold, -40 C.
   restarts 347 ns after the return, and READY follows 16 edges.
 - **Disabled current at ff_hot.** With EN low the whole circuit draws 3.79 uA at ff_hot (`en_low`),
   mostly the off wide PMOS tails of the comparators and the latch, against 1 uA. Not fixed yet; listed.
-  With the tail hold below, `make en-low` gives 3.92 uA at ff_hot and 0.041 uA at tt, against 1 uA at tt.
+  With the tail hold below, `make en-low` gave 3.92 uA at ff_hot and 0.041 uA at tt on the circuit of
+  that time, against 1 uA at tt; on the circuit of commit be15d19 it gives 4.83 uA at ff_hot and
+  0.047 uA at tt (schematic). Recorded, not fixed: the limit applies at tt alone.
 - **Disabled operating point unsolved at ss_cold.** Two `en_low` runs at ss_cold (latch reset,
   comparator A output low) stopped in ngspice's transient operating point at every try, and the other
   ss_cold runs reached their start only through that fallback. The tail node of each mirror side sits
