@@ -483,8 +483,12 @@ ss_cold, -40 C.
   ramp with VREF at a quarter of VDD released the clear at 0.43 V instead of 0.75 V. With the two holds
   every start-up case comes within 86 to 168 ns of EN at every corner and both temperature ends and
   within 124 ns at ss with bcs passives, 125 °C (`signoff sim signoff/agrin_tick.toml startup`, extracted
-  core), and the clear alone releases within 38 to 90 ns after ENI low for 30 ns to 0.4 us. The pbias
-  hold's leakage lifts the guard's release on that 100 us ramp at ff, 125 °C from 0.752 to 0.778 V with
+  core). The clear alone still gave a release, a second clear and a final release 280 to 470 ns after
+  ENI low for 0.1 and 0.2 us at ff, -40 C, because the present tap rose to 0.304 V, past VREF, while
+  the guard tap's charge ran down through it; 490 fF across the divider's bottom piece in place of
+  340 fF holds it below, and the clear alone then releases once within 27 to 94 ns after ENI low for
+  30 ns to 0.4 us at ss, tt and ff at both temperature ends (`meas.block por_enable` with tlow and
+  toff, commit be15d19). The pbias hold's leakage lifts the guard's release on that 100 us ramp at ff, 125 °C from 0.752 to 0.778 V with
   wcs passives and from 0.817 to 0.838 V with bcs passives. A 1 us supply ramp with EN tied high, which
   no row binds, was not run again.
 
