@@ -344,23 +344,42 @@ def trimmed(setting):
             "duty_pct": 100.0 * found["duty"], "idd_ua": 1e6 * found["idd"]}
 
 
-# start-up cases: EN from the settled disabled state; EN low again for 0.1
-# and 0.4 us once CLK runs; EN 0.5 us after a 100 ns supply ramp from 0 V
-START_CASES = {
-    "rest": {},
-    "again_100ns": {"ton": "20n", "tlow": "400n", "toff": "100n"},
-    "again_400ns": {"ton": "20n", "tlow": "400n", "toff": "400n"},
-    "powerup": {"tramp": "100n", "ton": "600n"},
-}
+# start-up cases after the start from rest: EN low again for 0.1 and 0.4 us
+# right after the first CLK edge, and EN 0.5 us after a 100 ns supply ramp
+# from 0 V
+START_AGAIN = {"again_100ns": "100n", "again_400ns": "400n"}
+START_TON = 20e-9
+# EN falls this long after the first edge of the start from rest, so that
+# ENI follows at the next CLK fall with the clock running
+START_AFTER_EDGE = 20e-9
+START_POWERUP = {"tramp": "100n", "ton": "600n"}
 
 
 def start(setting):
-    """First full-swing CLK edge after the last EN rise of each start-up case, and the latest of them."""
-    figures = {}
-    for case, params in START_CASES.items():
+    """First full-swing CLK edge after the last EN rise of each start-up case, and the latest of them.
+
+    The start from rest runs first. EN falls again shortly after its first
+    edge, so that each case has the clock running for about one period
+    before EN low. Where the start from rest gives no edge the other cases
+    cannot meet the row either, so they are not run and print no value.
+    """
+    def run(case, params):
         table = setting.simulate(STARTUP, setting.run_dir / f"startup_{case}", setting.temp, setting.vdd,
                                  params, "startup.raw")
-        figures[f"t_first_edge_{case}_ns"] = post.startup(table, setting.vdd)["t_first_edge_ns"]
+        return post.startup(table, setting.vdd)["t_first_edge_ns"]
+
+    figures = {"t_first_edge_rest_ns": run("rest", {})}
+    rest = figures["t_first_edge_rest_ns"]
+    if rest != rest:
+        print("startup: no edge from rest, so the other cases are not run", file=sys.stderr)
+        for case in [*START_AGAIN, "powerup"]:
+            figures[f"t_first_edge_{case}_ns"] = float("nan")
+    else:
+        low = START_TON + rest * 1e-9 + START_AFTER_EDGE
+        for case, toff in START_AGAIN.items():
+            figures[f"t_first_edge_{case}_ns"] = run(case, {"ton": f"{START_TON:.4g}", "tlow": f"{low:.4g}",
+                                                            "toff": toff})
+        figures["t_first_edge_powerup_ns"] = run("powerup", START_POWERUP)
     return {"t_first_edge_ns": latest(figures.values()), **figures}
 
 
