@@ -253,7 +253,9 @@ from the schematic unless it names the extracted core. Figures named "CI" come f
        slower hour of the host. Each frequency run now stops at the CLK edge that closes its last
        measured period and each start-up run at its first edge, and the clean-clone run at commit
        120ade6, with the model, the logic bench, the flow and the routed logic, took 17 min 15 s and
-       122.2 CPU-minutes with no repeated run (``doc/ci_time.md``). Met.
+       122.2 CPU-minutes with no repeated run, and at commit 870429b, with the start-up row's four cases
+       and no frequency run shared between points, 31 min 11 s and 168.0 CPU-minutes
+       (``doc/ci_time.md``). Met.
    * - R23
      - The power-on clear cannot see an absent or late VREF.
      - serious

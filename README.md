@@ -37,7 +37,7 @@ The core (mirror, steering and reset switches, both capacitors and both comparat
 locked row of `signoff/agrin_tick.toml` simulates its extracted netlist (capacitance only), with the
 rest of the IP as schematic (sg13_lv transistors, the kit's resistors and capacitors, junction areas
 and estimated wire loads, and the routed netlist of the logic as kit cells). The column "now" comes from
-`.ci/run` on a clean clone at commit 653d0c9, which ended SIGNOFF PASS on `signoff/core.toml` and
+`.ci/run` on a clean clone at commit 870429b, which ended SIGNOFF PASS on `signoff/core.toml` and
 SIGNOFF OPEN on `signoff/agrin_tick.toml`, open only on the rows of the 4 MHz range, which is not built
 yet. Its `signoff run signoff/agrin_tick.toml` covers the three corners (tt: 1.2 V, 27 °C; ss_cold: ss
 with res and cap wcs, 1.08 V, -40 °C; ff_hot: ff with res and cap bcs, 1.32 V, 125 °C), the points each
@@ -45,23 +45,26 @@ row names, and 16 fixed mismatch seeds at tt. The column "before" is the clean-c
 120ade6, before the repairs of the mirror, the string, the comparator and the power-on clear and before
 the core was redrawn.
 
-| row | limit | before (120ade6) | now (653d0c9) | status |
+| row | limit | before (120ade6) | now (870429b) | status |
 |---|---|---|---|---|
 | function_typ: frequency at code 28, tt | 15.2 to 16.8 MHz | 16.11 MHz | 16.46 MHz | met |
 | function: frequency at code 28, each corner | 12 to 21 MHz | 13.31 to 19.81 MHz | 13.66 (ss_cold) to 20.05 MHz (ff_hot) | met |
 | freq_trim: after the trim search, tt | 15.92 to 16.08 MHz | 15.974 MHz at code 29 | 16.034 MHz at code 31 (+0.21 %) | met |
 | freq_range: after the 27 °C trim, -40/27/125 °C, 1.08/1.32 V | ±3 % | -0.49 to +0.38 % | -0.53 to +0.38 % | met |
 | freq_range_1pct (stretch) | ±1 % | -0.49 to +0.38 % | -0.53 to +0.38 % | met |
-| pushing at -40 and 125 °C | ±2 %/V | +0.01 to +1.61 %/V | -0.59 to +1.09 %/V | met |
+| pushing at -40 and 125 °C | ±2 %/V | +0.01 to +1.61 %/V | -0.58 to +1.07 %/V | met |
 | duty | 45 to 55 % | 49.64 to 49.77 % | 49.62 to 49.76 % | met |
 | duty_mismatch, 16 seeds | 45 to 55 % | 47.86 to 50.87 % | 49.16 to 50.32 % | met |
-| startup: first full-swing edge after EN | at most 1000 ns | 167 to 278 ns | 151 to 257 ns | met |
+| startup: first full-swing edge after EN, the latest of the start from rest, EN low again for 0.1 and 0.4 µs, and EN 0.5 µs after a 100 ns supply ramp | at most 1000 ns | 167 to 278 ns (from rest alone) | 86 to 168 ns | met |
 | pm_vtoi, the whole core as the load | at least 55° | 82.0 to 91.1° | 72.5 to 85.2° | met |
 | pm_rcasc, worst of output A, the reference side and PB | at least 55° | 77.3 to 83.6° (PB not opened) | 70.0 to 78.6° | met |
 | vsd_ratio, smallest VSD/VDS(sat) of the mirror devices, -40 and 125 °C (project row) | at least 1.3 | | 1.573 to 1.587 | met |
 | vsd_ratio_max, largest VSD/VDS(sat) (project row) | at most 2.5 | | 1.683 to 1.749 | met |
+| por_enable, por_enable_once: the power-on clear alone, released once within 300 ns of an EN step, -40 and 125 °C (project rows) | at most 300 ns, one release | | 32.6 to 78.9 ns, one | met |
+| por_enable_crossed: the same at ss with res and cap bcs, 125 °C, 1.08 V, nominal and 16 seeds (project rows) | at most 300 ns, one release | | 94.5 ns; 88.1 to 99.1 ns | met |
+| startup_crossed: the start-up row's cases at that crossing (project row) | at most 1000 ns | | 124.5 ns | met |
 | idd at tt | at most 400 µA | 198.7 µA | 226.4 µA | met |
-| model: Verilog-A model against the whole circuit at code 28, each corner | ±1 % | -0.030 to -0.016 % | -0.090 to -0.020 % | met |
+| model: Verilog-A model against the whole circuit at code 28, each corner | ±1 % | -0.030 to -0.016 % | -0.089 to -0.019 % | met |
 | logic_bench: misses of the logic bench around the model | 0 | 0 in 112 checks | 0 | met |
 | logic_reset: unknown outputs after reset, RTL and routed netlist | 0 | 0 | 0 | met |
 | slack_setup, slack_hold: routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | 22.13 ns, 0.125 ns | 22.13 ns, 0.125 ns | met |
@@ -74,14 +77,16 @@ the core was redrawn.
 | fault mirror_via (`core.toml`) | fails lvs | caught | caught | caught |
 | the 4 MHz range (rows ending in `_4m`, `range_switch`) | | | not built yet | open |
 
-`trim`, `range` and `push` share one trim search, which takes codes 31, 10 and 53 at tt, ss_cold and
-ff_hot on the extracted core, and the frequency runs of one build are shared between the benches and
-points that make the same run, so the search runs once a corner. `make trim-check EXTRACTED=1` shows that
+`trim`, `range` and `push` run one trim search, which takes codes 31, 10 and 53 at tt, ss_cold and
+ff_hot on the extracted core. The store of shared frequency runs (`build/shared_runs`) shared no run in
+the CI runs at c257f93 and 870429b: signoff opens each point's header with a comment that names the
+point, and each bench's netlist with one that names the bench, so the deck texts differ, and every point
+runs its own 27 °C search. `make trim-check EXTRACTED=1` shows that
 it picks the code of a search of full runs at each corner, and `make mc-trim EXTRACTED=1` that every one
-of 16 seeds at ss_cold and at ff_hot trims with at least 7 codes to spare. In the run at 653d0c9 none of
-the 186 whole-circuit run folders held a repeat after "timestep too small" (the count is printed at the
-end of the sign-off), and `.ci/run` took 13 min 59 s and 95.0 CPU-minutes on 8 cores; the run at 35b7cc5,
-before the frequency runs were shared, took 20 min 7 s and 137.6 CPU-minutes (`doc/ci_time.md`). The
+of 16 seeds at ss_cold and at ff_hot trims with at least 7 codes to spare. In the run at 870429b none of
+the 240 whole-circuit run folders held a repeat after "timestep too small" (the count is printed at the
+end of the sign-off), and `.ci/run` took 31 min 11 s and 168.0 CPU-minutes on 8 cores
+(`doc/ci_time.md`). The
 pushing figure at ff_hot, 125 °C moved from -0.24 to -0.59 %/V between the runs at 053e935 and 653d0c9
 through the settling that a two-period run keeps (`doc/failures.md`). Pushing is positive at -40 °C and
 negative at 125 °C at tt and ff_hot: the comparator and latch delays fall as the supply rises, and the 9

@@ -171,3 +171,29 @@ circuit costs more a run than the one that was timed above: the new mirror adds 
 --extracted trim --corner tt`). Sharing the runs took 48 CPU-minutes off the whole run and left every
 figure of the sign-off as it was. At 88.1 to 95.0 CPU-minutes a 2-core machine needs about 44 to 48
 minutes, and the aim of about 180 CPU-minutes leaves about 85 for the 4 MHz range's benches.
+## Start-up cases and unshared runs
+
+The start-up row now runs four cases at each of its six points and at the crossing of ss transistors
+with bcs passives, 125 °C, 1.08 V (`startup_crossed`): the start from rest, EN low again for 0.1 and
+0.4 µs, and EN raised 0.5 µs after a 100 ns supply ramp. In the first clean-clone run with them the EN
+low came after about five CLK periods of running, about 200 s of CPU a run on the extracted core.
+
+| clean-clone `.ci/run` | wall time | CPU-minutes | repeated run folders |
+|---|---|---|---|
+| commit c257f93, EN low again at 0.4 µs | 51 min 18 s | 259.1 | 0 of 249 |
+| commit 870429b, EN low again 20 ns after the first edge | 31 min 11 s | 168.0 | 0 of 240 |
+
+Both ran on 8 cores with an empty HOME, cloned beside the locked set so that the lock check ran, and
+ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/agrin_tick.toml`, open only on
+the rows of the 4 MHz range. The figures are those `.ci/run` printed at its end. Summed over the run
+folders of the first run (each run's wall time with eight runs at once, so about its CPU time), `range`
+took 92.5 minutes in 72 runs, `startup` 54.7 in 28, `push` 38.5 in 30, the start-up fault's reruns 28.6
+in 24 and `osc` 23.6 in 19. No frequency run was shared between points in either run: signoff opens
+each point's header with a comment that names the point and each bench's netlist with one that names
+the bench, so the deck texts that the store keys on differ, and every point of `range` and `push` runs
+its own 27 °C search, against one a corner when the store last shared runs (88.1 to 95.0 CPU-minutes at
+053e935 to 5a66beb). In the second run EN falls 20 ns after the first edge of the start from rest, which
+runs first, and where the start from rest gives no edge, as under the planted start-up fault, the other
+cases are not run. Its rows took 1286 s and its faults 478 s, against 2023 s and 939 s. At 168
+CPU-minutes a 2-core machine needs about 84 minutes, within CI's 120-minute limit and the aim of about
+180 CPU-minutes, but over the 30-minute aim on 8 cores by about a minute.
