@@ -554,7 +554,8 @@ trim search took in the sign-off run (extracted core), at the frequency that the
 ![Start-up waveform](startup.png)
 
 The IP starts from EN low, where CLK and READY are held low and the bias is off. In this run (extracted
-core, tt, code 28, EN rising at 100 ns from the settled disabled state) the first full-swing CLK edge came
+core, tt, code 28, EN rising at 100 ns from the settled disabled state, at commit {provenance['commit']}) the first
+full-swing CLK edge came
 {start['first_ns']:.0f} ns after EN and READY rose {start['ready_ns']:.0f} ns after EN, after
 {start['edges_before_ready']} full-swing CLK edges. The first edge comes as soon from any state that EN low
 or a power-up leaves: from rest, with EN low again for 0.1 or 0.4 µs, and with EN raised 0.5 µs after a

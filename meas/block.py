@@ -39,9 +39,10 @@ def releases(time, porb, vdd, low=0.3, high=0.7):
 def release(table, vdd):
     """Time from EN's last rise to the release of the clear that holds to the end of the run, or nan.
 
-    The clear counts as released where PORB rises through half the supply
-    and stays above it to the end; releases counts every rise after that EN
-    rise, so a release that does not hold shows as more than one.
+    A release is a rise of PORB from below 0.3 to above 0.7 of the supply,
+    timed at mid-rail, and the clear must still be released at the end of
+    the run; releases counts every release after that EN rise, so one that
+    does not hold shows as more than one.
     """
     time = raw.trace(table, "time")
     enable = wave.crossings(time, raw.trace(table, "v(en)"), 0.5 * vdd, +1)

@@ -94,3 +94,11 @@ def test_release_that_wavers_at_mid_rail_counts_once():
     found = block.release(table, VDD)
     assert found["releases"] == 1
     assert found["t_release_ns"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_release_counts_from_the_last_enable():
+    table = enable_table([(EN_AT + 100e-9, VDD), (1.1e-6, 0.0), (1.3e-6, VDD)])
+    table["v(en)"] = np.where((table["time"] >= 1.05e-6) & (table["time"] < 1.25e-6), 0.0, table["v(en)"])
+    found = block.release(table, VDD)
+    assert found["t_release_ns"] == pytest.approx(50.0, abs=1.0)
+    assert found["releases"] == 1

@@ -21,6 +21,9 @@ xreadydrive ready vdd vdd vdd 0 sg13g2_nor2_1
 bporb porb_half 0 v = v(porb) - 0.5 * v(vdd)
 
 .control
+* The sweep starts at 0.7 V: started at 0.5 V, the operating point at ff,
+* 125 C with wcs passives came out with the clear released, which a real ramp
+* does not reach (a 100 us ramp released it once, at 0.78 V).
 dc vdd 0.7 1.3 0.001
 meas dc release_v find v(vdd) when v(porb_half)=0 rise=1
 meas dc gy_v find v(xdut.gy) at=release_v

@@ -106,7 +106,8 @@ At the codes that the trim search took, the model differs from the transistors b
 ![Start-up waveform](startup.png)
 
 The IP starts from EN low, where CLK and READY are held low and the bias is off. In this run (extracted
-core, tt, code 28, EN rising at 100 ns from the settled disabled state) the first full-swing CLK edge came
+core, tt, code 28, EN rising at 100 ns from the settled disabled state, at commit 1d0e70d) the first
+full-swing CLK edge came
 120 ns after EN and READY rose 1005 ns after EN, after
 16 full-swing CLK edges. The first edge comes as soon from any state that EN low
 or a power-up leaves: from rest, with EN low again for 0.1 or 0.4 µs, and with EN raised 0.5 µs after a
