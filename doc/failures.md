@@ -559,6 +559,12 @@ ss_cold, -40 C.
 
 ## Benches and simulation
 
+- **Start-up cases too costly for CI.** With EN low again at 0.4 us, after about five CLK periods, each
+  of the start-up row's re-enable runs cost about 200 s of CPU on the extracted core, and the clean-clone
+  CI at c257f93 took 51 min 18 s and 259.1 CPU-minutes, more than a 2-core machine finishes in 120
+  minutes. Fix: EN falls 20 ns after the first edge of the start from rest, which runs first, and the
+  other cases are skipped where the start from rest gives no edge; CI at 870429b took 31 min 11 s and
+  168.0 CPU-minutes (`doc/ci_time.md`).
 - **Both capacitors charging from the `.ic` state.** `make mc-trim EXTRACTED=1` stopped with "frequency
   does not fall with the code": seed 14 at ff_hot read 21.44 MHz at code 53 against 19.94 MHz at 28.
   The `.ic` set Q and both ramps but not the switch lines, whose cross-coupled pairs hold their own
